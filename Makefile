@@ -1,0 +1,52 @@
+PYTHON ?= /usr/bin/python3
+JOBS ?= $(shell nproc)
+AGAVE := build/bin/agave
+TEMPLATE := spec/template.toml
+CELLS := $(sort $(wildcard cells/*.toml))
+ENGINE_SOURCES := $(wildcard engine/CMakeLists.txt engine/src/*.cpp engine/include/agave/*.hpp engine/tests/*)
+
+.PHONY: all engine cells views expected test ctest pytest signoff bench-engine clean
+
+all: cells
+
+engine: $(AGAVE)
+
+$(AGAVE): $(ENGINE_SOURCES)
+	cmake -S engine -B build/engine -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/engine -j $(JOBS)
+	touch $@
+
+# views of every cell; a cell that fails leaves a status line and no views
+cells: $(AGAVE)
+	$(AGAVE) template --template $(TEMPLATE) --lef build/lef/agave_site.lef --tracks build/tracks.info
+	$(AGAVE) cdl --template $(TEMPLATE) --out build/cdl $(CELLS)
+	$(AGAVE) layout --template $(TEMPLATE) --mag build/mag --lef build/lef $(CELLS)
+
+# copies the built views over the committed ones, which signoff's rebuilt compares
+views: cells
+	cp build/cdl/*.cdl cdl/
+	cp build/lef/*.lef lef/
+	cp build/tracks.info spec/tracks.info
+
+expected: $(AGAVE)
+	$(AGAVE) layout --template $(TEMPLATE) --mag tests/cases/expected --lef tests/cases/expected tests/cases/fold_2.toml
+
+test: ctest pytest signoff
+
+ctest: cells
+	ctest --test-dir build/engine --output-on-failure
+
+pytest: cells
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells
+	signoff run signoff/agave.toml
+
+bench-engine: $(AGAVE)
+	@for run in 1 2 3 4 5; do \
+	  $(AGAVE) layout --time --template $(TEMPLATE) --mag build/bench/mag --lef build/bench/lef \
+	    cells/inv_1.toml cells/tap_1.toml cells/fill_1.toml; \
+	done
+
+clean:
+	rm -rf build

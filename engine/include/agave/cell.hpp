@@ -1,0 +1,75 @@
+#pragma once
+
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "agave/geometry.hpp"
+#include "agave/template.hpp"
+
+namespace agave {
+
+enum class CellKind { logic, tap, fill };
+enum class Direction { input, output };
+enum class Polarity { nmos, pmos };
+
+struct Pin {
+    std::string name;
+    Direction direction = Direction::input;
+    int track = 0;
+    std::string function;
+    Coord bottom = 0;
+    Coord top = 0;
+};
+
+struct Device {
+    std::string name;
+    std::string model;
+    Polarity polarity = Polarity::nmos;
+    std::string drain;
+    std::string gate;
+    std::string source;
+    std::string body;
+    Coord w = 0;
+    Coord l = 0;
+    int nf = 1;
+
+    Coord finger_width() const { return w / nf; }
+};
+
+struct Finger {
+    std::string device;
+    std::string left;
+    std::string right;
+};
+
+struct Column {
+    std::string gate;
+    std::optional<Finger> nmos;
+    std::optional<Finger> pmos;
+};
+
+struct Cell {
+    std::string source;
+    std::string name;
+    CellKind kind = CellKind::logic;
+    int sites = 1;
+    std::vector<Pin> pins;
+    std::vector<std::string> nets;
+    std::vector<std::string> probes;
+    std::vector<Device> devices;
+    std::vector<Column> columns;
+
+    // kit order: inputs, VGND, VNB, VPB, VPWR, outputs
+    std::vector<std::string> ports() const;
+    std::vector<std::string> supplies() const;
+    const Device& device(const std::string& name) const;
+    const Pin* pin(const std::string& name) const;
+};
+
+extern const char* const kNmosModel;
+extern const char* const kPmosModel;
+
+Cell load_cell(const std::string& path, const Template& t);
+
+}  // namespace agave

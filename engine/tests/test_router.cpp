@@ -1,0 +1,183 @@
+#include <catch2/catch_test_macros.hpp>
+
+#include "agave/router.hpp"
+#include "support.hpp"
+
+using namespace agave;
+using namespace agave::testing;
+
+namespace {
+
+Rect pad_at(Coord x, Coord y)
+{
+    const Coord side = row_template().rule("li.1");
+    return centred(x, y, side, side);
+}
+
+std::vector<Shape> added(const Layout& before, const Layout& after)
+{
+    return {after.shapes.begin() + static_cast<long>(before.shapes.size()), after.shapes.end()};
+}
+
+Coord wire_length(const std::vector<Shape>& shapes)
+{
+    const Coord width = row_template().rule("li.1");
+    Coord length = 0;
+    for (const Shape& s : shapes)
+        if (s.layer == Layer::li1)
+            length += std::max(s.rect.width(), s.rect.height()) - width;
+    return length;
+}
+
+Coord nearest(const std::vector<Shape>& shapes, Layer layer, const Rect& other)
+{
+    Coord least = 1 << 30;
+    for (const Shape& s : shapes)
+        if (s.layer == layer)
+            least = std::min(least, gap(s.rect, other));
+    return least;
+}
+
+}  // namespace
+
+TEST_CASE("clearance rounds up to whole grid steps")
+{
+    CHECK(clearance_steps(34, 17, 1) == 51);
+    CHECK(clearance_steps(34, 17, 2) == 26);
+    CHECK(clearance_steps(28, 29, 2) == 29);
+}
+
+TEST_CASE("a net on an open grid takes the shortest path")
+{
+    Layout layout = bare(um(2.88));
+    layout.shapes.push_back({Layer::li1, pad_at(um(0.48), um(2.0)), "a"});
+    layout.shapes.push_back({Layer::li1, pad_at(um(2.40), um(2.0)), "a"});
+    const Layout before = layout;
+    const RouteReport report = route(layout, row_template());
+    const auto wires = added(before, layout);
+    CHECK(report.rip_ups == 0);
+    REQUIRE(wires.size() == 1);
+    CHECK(wires[0].layer == Layer::li1);
+    CHECK(wire_length(wires) == um(1.92));
+}
+
+TEST_CASE("a net detours around a blocked node")
+{
+    Layout layout = bare(um(2.88));
+    layout.shapes.push_back({Layer::li1, pad_at(um(0.48), um(2.0)), "a"});
+    layout.shapes.push_back({Layer::li1, pad_at(um(2.40), um(2.0)), "a"});
+    const Rect wall{um(1.36), um(1.5), um(1.53), um(2.5)};
+    layout.shapes.push_back({Layer::li1, wall, "b"});
+    const Layout before = layout;
+    route(layout, row_template());
+    const auto wires = added(before, layout);
+    CHECK(wire_length(wires) > um(1.92));
+    CHECK(nearest(wires, Layer::li1, wall) >= row_template().rule("li.3"));
+}
+
+TEST_CASE("an unroutable net fails with the cell and net named and leaves the layout")
+{
+    Layout layout = bare(um(2.88));
+    layout.cell = "agave__boxed";
+    layout.shapes.push_back({Layer::li1, pad_at(um(0.48), um(2.0)), "a"});
+    layout.shapes.push_back({Layer::li1, pad_at(um(2.40), um(2.0)), "a"});
+    for (const Rect& r : {Rect{um(1.9), um(1.5), um(2.88), um(1.67)}, Rect{um(1.9), um(2.33), um(2.88), um(2.5)},
+                          Rect{um(1.9), um(1.5), um(2.07), um(2.5)}})
+        layout.shapes.push_back({Layer::li1, r, "b"});
+    layout.shapes.push_back({Layer::met1, {um(1.9), um(1.5), um(2.88), um(2.5)}, "b"});
+    const Layout before = layout;
+    try {
+        route(layout, row_template());
+        FAIL("the boxed net was routed");
+    } catch (const RouteError& error) {
+        const std::string text = error.what();
+        CHECK(text.find("agave__boxed") != std::string::npos);
+        CHECK(text.find("net a") != std::string::npos);
+    }
+    CHECK(layout.shapes.size() == before.shapes.size());
+}
+
+TEST_CASE("a wire runs exactly at the clearance beside a rail and not one step inside")
+{
+    const Template& t = row_template();
+    const Coord rail_top = t.rail_li1_width / 2;
+    const Coord at_rule = rail_top + t.rule("li.3") + t.rule("li.1") / 2;
+
+    Layout open = bare(um(2.88));
+    open.shapes.push_back({Layer::li1, pad_at(um(0.48), at_rule), "a"});
+    open.shapes.push_back({Layer::li1, pad_at(um(2.40), at_rule), "a"});
+    const Layout before = open;
+    route(open, t);
+    const auto wires = added(before, open);
+    REQUIRE(wires.size() == 1);
+    CHECK(gap(wires[0].rect, {0, -rail_top, um(2.88), rail_top}) == t.rule("li.3"));
+
+    Layout tight = bare(um(2.88));
+    tight.shapes.push_back({Layer::li1, pad_at(um(0.48), at_rule - t.grid), "a"});
+    tight.shapes.push_back({Layer::li1, pad_at(um(2.40), at_rule - t.grid), "a"});
+    CHECK_THROWS_AS(route(tight, t), RouteError);
+}
+
+TEST_CASE("a via stands exactly at the clearance beside a rail and not one step inside")
+{
+    const Template& t = row_template();
+    const Coord rail_top = t.rail_met1_width / 2;
+    const Coord pad = t.rule("mcon.1") + 2 * t.rule("m1.5");
+    const Coord at_rule = rail_top + t.rule("m1.2") + pad / 2;
+    const Coord column = t.met1_offset + t.met1_pitch;
+    const Coord keep = t.rule("li.3") + t.rule("li.1") / 2;
+    const Coord bar = t.rule("li.1");
+
+    // li1 of another net walls the pad in on three sides, so the via can
+    // stand only on the pad itself
+    auto case_at = [&](Coord y) {
+        Layout layout = bare(um(2.88));
+        layout.shapes.push_back({Layer::li1, pad_at(column, y), "a"});
+        layout.shapes.push_back(
+            {Layer::met1, {column - t.rule("m1.1") / 2, y + um(0.6), column + t.rule("m1.1") / 2, y + um(1.2)}, "a"});
+        layout.shapes.push_back({Layer::li1, {column - keep - bar, y - um(0.1), column - keep, y + keep + bar}, "b"});
+        layout.shapes.push_back({Layer::li1, {column + keep, y - um(0.1), column + keep + bar, y + keep + bar}, "b"});
+        layout.shapes.push_back({Layer::li1, {column - keep - bar, y + keep, column + keep + bar, y + keep + bar}, "b"});
+        return layout;
+    };
+
+    Layout open = case_at(at_rule);
+    const Layout before = open;
+    route(open, t);
+    const auto shapes = added(before, open);
+    const Rect rail{0, -rail_top, um(2.88), rail_top};
+    CHECK(nearest(shapes, Layer::met1, rail) == t.rule("m1.2"));
+
+    Layout tight = case_at(at_rule - t.grid);
+    CHECK_THROWS_AS(route(tight, t), RouteError);
+}
+
+TEST_CASE("nets route shortest first and rip up the net that blocks a later one")
+{
+    // b is shorter, routes first and takes the only li1 gap that a needs
+    Layout layout = bare(um(2.88));
+    layout.shapes.push_back({Layer::li1, pad_at(um(1.44), um(1.5)), "a"});
+    layout.shapes.push_back({Layer::li1, pad_at(um(1.44), um(2.5)), "a"});
+    layout.shapes.push_back({Layer::li1, pad_at(um(0.96), um(2.0)), "b"});
+    layout.shapes.push_back({Layer::li1, pad_at(um(1.92), um(2.0)), "b"});
+    for (const Rect& r : {Rect{0, um(1.9), um(0.6), um(2.1)}, Rect{um(2.32), um(1.9), um(2.88), um(2.1)}})
+        layout.shapes.push_back({Layer::li1, r, "c"});
+    layout.shapes.push_back({Layer::met1, {0, um(1.3), um(2.88), um(2.7)}, "c"});
+    const RouteReport report = route(layout, row_template());
+    CHECK(report.rip_ups == 1);
+}
+
+TEST_CASE("rip-up stops after the template's count of retries")
+{
+    Template t = row_template();
+    t.retries = 0;
+    Layout layout = bare(um(2.88));
+    layout.shapes.push_back({Layer::li1, pad_at(um(1.44), um(1.5)), "a"});
+    layout.shapes.push_back({Layer::li1, pad_at(um(1.44), um(2.5)), "a"});
+    layout.shapes.push_back({Layer::li1, pad_at(um(0.96), um(2.0)), "b"});
+    layout.shapes.push_back({Layer::li1, pad_at(um(1.92), um(2.0)), "b"});
+    for (const Rect& r : {Rect{0, um(1.9), um(0.6), um(2.1)}, Rect{um(2.32), um(1.9), um(2.88), um(2.1)}})
+        layout.shapes.push_back({Layer::li1, r, "c"});
+    layout.shapes.push_back({Layer::met1, {0, um(1.3), um(2.88), um(2.7)}, "c"});
+    CHECK_THROWS_AS(route(layout, t), RouteError);
+}

@@ -1,0 +1,102 @@
+#include <catch2/catch_test_macros.hpp>
+
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+#include "agave/router.hpp"
+#include "agave/writers.hpp"
+#include "support.hpp"
+
+using namespace agave;
+using namespace agave::testing;
+
+namespace {
+
+std::string read(const std::string& path)
+{
+    std::ifstream file(path);
+    REQUIRE(file);
+    return {std::istreambuf_iterator<char>(file), std::istreambuf_iterator<char>()};
+}
+
+struct Built {
+    std::string mag;
+    std::string lef;
+};
+
+// The expected files are the engine's own output for the case, kept so that
+// any change of the writers shows up as a diff.
+Built build_case(const std::string& name)
+{
+    const Template& t = row_template();
+    std::filesystem::current_path(root());
+    const Cell cell = load_cell("tests/cases/" + name + ".toml", t);
+    Layout layout = place(cell, t);
+    route(layout, t);
+    label_probes(layout, cell);
+    std::ostringstream mag;
+    std::ostringstream lef;
+    write_mag(mag, layout, cell);
+    write_lef(lef, layout, cell, t);
+    return {mag.str(), lef.str()};
+}
+
+}  // namespace
+
+TEST_CASE("the .mag of a small case matches its expected file")
+{
+    const Built built = build_case("fold_2");
+    CHECK(built.mag == read(root() + "/tests/cases/expected/case__fold_2.mag"));
+}
+
+TEST_CASE("the LEF of a small case matches its expected file")
+{
+    const Built built = build_case("fold_2");
+    CHECK(built.lef == read(root() + "/tests/cases/expected/case__fold_2.lef"));
+}
+
+TEST_CASE("the .mag carries the template's mask hints and a fixed timestamp")
+{
+    const std::string mag = build_case("fold_2").mag;
+    const Template& t = row_template();
+    CHECK(mag.find("timestamp " + std::to_string(kMagicTimestamp) + "\n") != std::string::npos);
+    CHECK(mag.find("magscale 1 2\n") != std::string::npos);
+    const std::string hvntm = "string MASKHINTS_HVNTM 0 " + std::to_string(t.hvntm_bottom) + " ";
+    CHECK(mag.find(hvntm) != std::string::npos);
+    for (const char* layer : {"HVI", "NSDM", "PSDM"})
+        CHECK(mag.find(std::string("string MASKHINTS_") + layer + " ") != std::string::npos);
+    CHECK(mag.find("flabel nwell") != std::string::npos);
+    CHECK(mag.find("flabel pwell") != std::string::npos);
+}
+
+TEST_CASE("the CDL of inv_1 follows its schematic table")
+{
+    const Cell cell = load_cell(root() + "/cells/inv_1.toml", row_template());
+    const std::string cdl = read(root() + "/cdl/agave__inv_1.cdl");
+
+    std::string ports;
+    for (const std::string& p : cell.ports())
+        ports += " " + p;
+    CHECK(cdl.find(".SUBCKT agave__inv_1" + ports + "\n") != std::string::npos);
+
+    const std::regex line(R"(^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+)$)");
+    int devices = 0;
+    std::istringstream lines(cdl);
+    for (std::string text; std::getline(lines, text);) {
+        std::smatch m;
+        if (!std::regex_match(text, m, line))
+            continue;
+        const Device& d = cell.device(m[1]);
+        CHECK(m[2] == d.drain);
+        CHECK(m[3] == d.gate);
+        CHECK(m[4] == d.source);
+        CHECK(m[5] == d.body);
+        CHECK(m[6] == d.model);
+        CHECK(to_dbu(std::stod(m[7]), "w") == d.w);
+        CHECK(to_dbu(std::stod(m[8]), "l") == d.l);
+        ++devices;
+    }
+    CHECK(devices == static_cast<int>(cell.devices.size()));
+}

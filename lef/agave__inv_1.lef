@@ -1,0 +1,74 @@
+# agave__inv_1 written by agave from cells/inv_1.toml
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO agave__inv_1
+  CLASS CORE ;
+  FOREIGN agave__inv_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.440 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE agave_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 1.200 0.805 2.270 ;
+    END
+  END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.440 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.365 1.440 1.345 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.500 1.630 4.470 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 1.440 4.310 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.025 0.660 1.195 0.820 ;
+        RECT 1.025 0.820 1.285 0.990 ;
+        RECT 1.115 0.990 1.285 2.305 ;
+        RECT 1.025 2.305 1.285 2.475 ;
+        RECT 1.025 2.475 1.195 3.655 ;
+    END
+  END Y
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.170 1.440 0.170 ;
+        RECT 0.245 0.170 0.415 0.990 ;
+        RECT 0.245 2.305 0.415 3.900 ;
+        RECT 0.000 3.900 1.440 4.240 ;
+  END
+END agave__inv_1
+END LIBRARY

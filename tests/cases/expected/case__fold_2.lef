@@ -1,0 +1,83 @@
+# case__fold_2 written by agave from tests/cases/fold_2.toml
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO case__fold_2
+  CLASS CORE ;
+  FOREIGN case__fold_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.400 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE agave_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 1.200 0.805 1.305 ;
+        RECT 1.455 1.210 1.625 1.305 ;
+        RECT 0.635 1.305 0.895 1.635 ;
+        RECT 1.455 1.305 1.675 1.475 ;
+        RECT 1.505 1.475 1.675 1.635 ;
+        RECT 0.635 1.635 0.805 1.900 ;
+      LAYER met1 ;
+        RECT 0.575 1.180 0.865 1.225 ;
+        RECT 1.395 1.180 1.685 1.225 ;
+        RECT 0.575 1.225 1.685 1.365 ;
+        RECT 0.575 1.365 0.865 1.410 ;
+        RECT 1.395 1.365 1.685 1.410 ;
+    END
+  END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.400 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.365 2.400 1.345 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.500 2.590 4.470 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 2.400 4.310 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.115 0.660 1.285 3.655 ;
+    END
+  END Y
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.170 2.400 0.170 ;
+        RECT 0.335 0.170 0.505 0.990 ;
+        RECT 1.895 0.170 2.065 0.990 ;
+        RECT 0.335 2.305 0.505 3.900 ;
+        RECT 1.895 2.305 2.065 3.900 ;
+        RECT 0.000 3.900 2.400 4.240 ;
+  END
+END case__fold_2
+END LIBRARY
