@@ -5,7 +5,7 @@ TEMPLATE := spec/template.toml
 CELLS := $(sort $(wildcard cells/*.toml))
 ENGINE_SOURCES := $(wildcard engine/CMakeLists.txt engine/src/*.cpp engine/include/agave/*.hpp engine/tests/*)
 
-.PHONY: all engine cells views expected test ctest pytest signoff bench-engine clean
+.PHONY: all engine cells views expected test ctest pytest signoff bench-engine study-aoi21 clean
 
 all: cells
 
@@ -13,7 +13,7 @@ engine: $(AGAVE)
 
 $(AGAVE): $(ENGINE_SOURCES)
 	cmake -S engine -B build/engine -DCMAKE_BUILD_TYPE=Release
-	cmake --build build/engine -j $(JOBS)
+	cmake --build build/engine -j $(JOBS) --target agave
 	touch $@
 
 # views of every cell; a cell that fails leaves a status line and no views
@@ -29,11 +29,15 @@ views: cells
 	cp build/tracks.info spec/tracks.info
 
 expected: $(AGAVE)
-	$(AGAVE) layout --template $(TEMPLATE) --mag tests/cases/expected --lef tests/cases/expected tests/cases/fold_2.toml
+	$(AGAVE) layout --template $(TEMPLATE) --mag tests/cases/expected --lef tests/cases/expected tests/cases/probe_buf.toml
 
-test: ctest pytest signoff
+test:
+	scripts/stage ctest $(MAKE) --no-print-directory ctest
+	scripts/stage pytest $(MAKE) --no-print-directory pytest
+	scripts/stage signoff $(MAKE) --no-print-directory signoff
 
 ctest: cells
+	cmake --build build/engine -j $(JOBS) --target engine_tests
 	ctest --test-dir build/engine --output-on-failure
 
 pytest: cells
@@ -44,9 +48,18 @@ signoff: cells
 
 bench-engine: $(AGAVE)
 	@for run in 1 2 3 4 5; do \
+	  start=$$(date +%s%N); \
 	  $(AGAVE) layout --time --template $(TEMPLATE) --mag build/bench/mag --lef build/bench/lef \
 	    cells/inv_1.toml cells/tap_1.toml cells/fill_1.toml; \
+	  echo "run $$run: $$(( ($$(date +%s%N) - start) / 1000000 )) ms for the three cells"; \
 	done
 
 clean:
 	rm -rf build
+
+# review study of a second reading of the plan, case 2
+study-aoi21:
+	mkdir -p build/studies
+	printf '* aoi21 side-input states\n.lib "%s/sky130A/libs.tech/combined/sky130.lib.spice" tt\n.include %s\n' \
+	  "$(PDK_ROOT)" "$(CURDIR)/studies/aoi21_side_states.sp" > build/studies/aoi21_side_states.sp
+	cd build/studies && ngspice -b aoi21_side_states.sp 2>&1 | grep '^state'

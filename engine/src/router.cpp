@@ -121,7 +121,7 @@ public:
 private:
     std::vector<std::vector<Piece>> components(const std::string& net) const;
     Masks masks_for(const std::string& net, bool ignore_routed) const;
-    bool search(const std::string& net, const Masks& masks, const std::vector<Piece>& from,
+    bool search(const Masks& masks, const std::vector<Piece>& from,
                 const std::vector<std::vector<Piece>>& to, std::vector<Vertex>& path) const;
     std::vector<Shape> shapes_of(const std::string& net, const std::vector<Vertex>& path) const;
     void route_net(const std::string& net);
@@ -281,7 +281,7 @@ std::vector<char> Router::inside(const std::vector<Piece>& pieces, const Masks& 
     return mark;
 }
 
-bool Router::search(const std::string& net, const Masks& masks, const std::vector<Piece>& from,
+bool Router::search(const Masks& masks, const std::vector<Piece>& from,
                     const std::vector<std::vector<Piece>>& to, std::vector<Vertex>& path) const
 {
     boost::array<std::size_t, 3> lengths = {{static_cast<size_t>(nx_), static_cast<size_t>(ny_), 2}};
@@ -302,7 +302,7 @@ bool Router::search(const std::string& net, const Masks& masks, const std::vecto
         return false;
     for (const Vertex& v : starts)
         if (to_mark[get(boost::vertex_index, grid, v)]) {
-            path = {v};
+            path.assign(1, v);
             return true;
         }
 
@@ -336,7 +336,6 @@ bool Router::search(const std::string& net, const Masks& masks, const std::vecto
         std::reverse(path.begin(), path.end());
         return true;
     }
-    (void)net;
     return false;
 }
 
@@ -404,7 +403,7 @@ std::string Router::blocker(const std::string& net) const
     Masks loose = masks_for(net, true);
     std::vector<Vertex> path;
     std::vector<std::vector<Piece>> rest(groups.begin() + 1, groups.end());
-    if (!search(net, loose, groups[0], rest, path))
+    if (!search(loose, groups[0], rest, path))
         return "";
     for (auto it = order_.rbegin(); it != order_.rend(); ++it) {
         auto found = routed_.find(*it);
@@ -441,7 +440,7 @@ void Router::route_net(const std::string& net)
         Masks li_only = masks;
         std::fill(li_only.wire[kMet1].cells.begin(), li_only.wire[kMet1].cells.end(), 0);
         std::fill(li_only.via.cells.begin(), li_only.via.cells.end(), 0);
-        if (!search(net, li_only, groups[0], rest, path) && !search(net, masks, groups[0], rest, path))
+        if (!search(li_only, groups[0], rest, path) && !search(masks, groups[0], rest, path))
             throw RouteError(net);
         for (const Shape& s : shapes_of(net, path))
             routed_[net].push_back(s);

@@ -147,6 +147,9 @@ TEST_CASE("a via stands exactly at the clearance beside a rail and not one step 
     const auto shapes = added(before, open);
     const Rect rail{0, -rail_top, um(2.88), rail_top};
     CHECK(nearest(shapes, Layer::met1, rail) == t.rule("m1.2"));
+    for (const Shape& s : shapes)
+        if (s.layer == Layer::met1 && s.rect.width() == t.rule("m1.1"))
+            CHECK((s.rect.x1 + s.rect.x2) / 2 % t.met1_pitch == t.met1_offset);
 
     Layout tight = case_at(at_rule - t.grid);
     CHECK_THROWS_AS(route(tight, t), RouteError);

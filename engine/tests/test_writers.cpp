@@ -47,19 +47,19 @@ Built build_case(const std::string& name)
 
 TEST_CASE("the .mag of a small case matches its expected file")
 {
-    const Built built = build_case("fold_2");
-    CHECK(built.mag == read(root() + "/tests/cases/expected/case__fold_2.mag"));
+    const Built built = build_case("probe_buf");
+    CHECK(built.mag == read(root() + "/tests/cases/expected/case__probe_buf.mag"));
 }
 
 TEST_CASE("the LEF of a small case matches its expected file")
 {
-    const Built built = build_case("fold_2");
-    CHECK(built.lef == read(root() + "/tests/cases/expected/case__fold_2.lef"));
+    const Built built = build_case("probe_buf");
+    CHECK(built.lef == read(root() + "/tests/cases/expected/case__probe_buf.lef"));
 }
 
 TEST_CASE("the .mag carries the template's mask hints and a fixed timestamp")
 {
-    const std::string mag = build_case("fold_2").mag;
+    const std::string mag = build_case("probe_buf").mag;
     const Template& t = row_template();
     CHECK(mag.find("timestamp " + std::to_string(kMagicTimestamp) + "\n") != std::string::npos);
     CHECK(mag.find("magscale 1 2\n") != std::string::npos);
@@ -99,4 +99,14 @@ TEST_CASE("the CDL of inv_1 follows its schematic table")
         ++devices;
     }
     CHECK(devices == static_cast<int>(cell.devices.size()));
+}
+
+TEST_CASE("a probe net is labelled on li1 in the top cell and is no port")
+{
+    const std::string mag = build_case("probe_buf").mag;
+    const std::regex probe(R"(flabel locali s -?\d+ -?\d+ -?\d+ -?\d+ 0 FreeSans 200 0 0 0 mid\n)");
+    std::smatch m;
+    REQUIRE(std::regex_search(mag, m, probe));
+    const std::string after = m.suffix().str();
+    CHECK(after.rfind("port ", 0) != 0);
 }

@@ -1,10 +1,10 @@
-# case__fold_2 written by agave from tests/cases/fold_2.toml
+# agave__inv_2 written by agave from cells/inv_2.toml
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
-MACRO case__fold_2
+MACRO agave__inv_2
   CLASS CORE ;
-  FOREIGN case__fold_2 ;
+  FOREIGN agave__inv_2 ;
   ORIGIN 0.000 0.000 ;
   SIZE 2.400 BY 4.070 ;
   SYMMETRY X Y ;
@@ -79,5 +79,5 @@ MACRO case__fold_2
         RECT 1.895 2.305 2.065 3.900 ;
         RECT 0.000 3.900 2.400 4.240 ;
   END
-END case__fold_2
+END agave__inv_2
 END LIBRARY

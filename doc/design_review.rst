@@ -1,0 +1,88 @@
+Design review findings
+======================
+
+This table keeps the findings of the design review of the AGAVE plan, R1 to
+R11 and R4b, and the cases of a second reading of the plan, C1 and C2, with
+the fix, or the reason for none, and the test or run that covers each. A
+finding whose part is not built yet names the part and stays on the pending
+list, ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and status
+   * - R1
+     - With only metal labelled, the nwell and the substrate of inv_1 extract as unnamed nodes and LVS fails on the ports VPB and VNB.
+     - high
+     - The engine labels VPB on the nwell and VNB on a pwell shape over the nmos band of every logic cell.
+     - Sign-off ``lvs`` passes on inv_1 (2 devices, 6 ports), tap_1 and fill_1. Closed for the built cells.
+   * - R2
+     - Under the clkbuf_4 Wp = Wn layout fault a bench reaches only nets labelled in the top cell, so the stage rows find no vector and the fault is not caught.
+     - high
+     - Cell sources list ``probes``, and the writer labels each on li1 in the top cell without making it a port.
+     - The writer test on ``tests/cases/probe_buf.toml`` checks the label. The fault itself waits for clkbuf_4 and stays pending.
+   * - R3
+     - Mapping picks one flip-flop and may drop a constant, so dfxtp_lp_1, dfxtp_1 or tiehilo_1 may be missing from the block and ``routed`` fails.
+     - high
+     - The block RTL is to instantiate such cells by name with dont_touch, and dfxtp_lp_1 is to be dont_use for mapping.
+     - The PWM block is not built. Pending.
+   * - R4
+     - A one-site tap between two logic cells leaves hvntm and n diffusion too close to the p+ tie.
+     - high
+     - ``agave__tap_1`` is two sites wide (``tap.sites``).
+     - Sign-off ``abutment`` passes on inv_1, tap_1 and fill_1. The routed block's ``drc`` is pending.
+   * - R4b
+     - With hvntm down to the VGND edge a tap in the flipped row meets the band at a corner (hvntm.1), and short hvi leaves notches at row ends (hvi.2a).
+     - high
+     - The ties sit at the rails, the hvntm band starts at the same line in every cell, tap and fill included, and the hvi band reaches past the row edges, all from the template.
+     - Sign-off ``abutment`` and ``drc`` pass on inv_1, tap_1 and fill_1.
+   * - R5
+     - The nfet and pfet thresholds differ, so sizing for equal transition times leaves tpLH and tpHL far apart.
+     - medium
+     - Cells are to be sized where the delays balance at the balance bench's ramp and load.
+     - The P/N sweep and the balance bench are not built, and inv_1 keeps provisional widths. Pending.
+   * - R6
+     - A single-finger limit on Wn + Wp lets devices overflow their own band.
+     - medium
+     - The template states each band, the engine checks the lines against diff/tap.9, diff/tap.17 and the implant rules, and refuses a finger wider than its band.
+     - Unit tests of the band limit and of the template lines, each at the limit and one grid step past it. Sign-off ``drc`` passes on every built cell.
+   * - R7
+     - Inner met1 between tracks blocks two of the nine free tracks.
+     - medium
+     - The router runs met1 only on template tracks, keeps the track nearest each pin free, and reports the tracks a cell uses.
+     - The router's via test checks that its met1 lies on a track. No built cell uses met1. The block's routing is pending.
+   * - R8
+     - The PWM edges come from one register, so the distortion is the CLK-to-Q rise minus fall plus the driver, and Liberty errors can hide the whole limit.
+     - high
+     - Balance rows for dfxtp_1 at both corners, balanced output drivers, and a distortion bench that OpenSTA must match within 20 ps.
+     - dfxtp_1, the distortion bench and the block are not built. Pending.
+   * - R9
+     - Obstacles bloated by half a wire let a via's met1 pad stand under m1.2 from a rail.
+     - high
+     - Clearance is taken per node: half the wire for a wire node, half the met1 pad for a via node, and mcon.2 between cuts.
+     - Router unit tests place a wire and a via exactly at the clearance beside a rail and refuse them one grid step inside, and fail with ``tests/faults/router_clearance.patch`` applied. Sign-off ``drc`` passes on the built cells, and the same patch is a ``[[fault]]`` that must fail it, through inv_2, whose gate net is routed at the clearance. inv_1 routes the same with the patch.
+   * - R10
+     - A cell that fails to route leaves no netlist, and one session over all netlists then writes no Liberty for the others either.
+     - medium
+     - ``agave layout`` builds cells one at a time, and a failing cell prints a status line and leaves no views while the others are built.
+     - The command test ``test_one_unroutable_cell_leaves_the_others_built``. Characterisation, which must do the same, is not built. Pending.
+   * - R11
+     - The CI shares left no reserve, and 7 x 7 constraint tables need too many bisections.
+     - medium
+     - Shares leave 15 minutes in reserve, CI prints each stage's time, and constraint tables are to be 3 x 3.
+     - ``.ci/run`` prints each stage's time. Characterisation is not built. Pending.
+   * - C1
+     - The distortion bench prints rise minus fall arrival, a signed number, and the locked row has only a maximum, so an output that falls 250 ps late passes. The OpenSTA figure has the same sign problem.
+     - high
+     - The bench is to print ``|rise - fall|`` as ``dcd.distortion_ps`` and keep the signed values for the 20 ps comparison with OpenSTA, and OpenSTA is to be gated on the absolute value for each output.
+     - Read from the plan, not simulated, since neither the bench nor the block exists. The rule stands in the pending rows of both. Not built yet.
+   * - C2
+     - A balance bench that holds A1 and A2 of aoi21_1 low measures B1 with both A pmos conducting, and misses the slower rise with one of them off.
+     - medium
+     - The bench is to switch each input in every side-input state that lets it move the output and report the worst, and Liberty is to carry the same states.
+     - ``make study-aoi21`` on a schematic aoi21 with equal 1.68 um pmos at tt 3.3 V 25 C, loaded by four B1 pins, gave a B1-to-Y tpLH of 357 ps at A1A2 = 00, 447 ps at 10 and 416 ps at 01, so the rise is 25% longer at 10. aoi21_1 and the bench are not built. Pending.

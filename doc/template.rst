@@ -1,0 +1,197 @@
+Row template
+============
+
+The row template fixes the frame that every AGAVE cell is drawn in: the row
+and site, the routing tracks, the rails, the well line, the device bands, and
+the marker and implant lines. Its values live in ``spec/template.toml`` and
+nowhere else. The layout engine reads them, checks every line against the
+rules it is derived from, and refuses to build from a template that breaks
+one. This page names the keys and gives the reason for each line.
+
+Lengths are in um on the kit's 5 nm grid. A value off that grid is an error.
+
+Row and site
+------------
+
+Cells are placed in rows of height ``row.height`` on the site
+``row.site``, which is ``row.site_width`` wide, of class CORE and symmetric in
+Y. Every cell is a whole number of sites wide and has symmetry X Y, so rows
+may be flipped to share rails. ``agave template`` writes the site into
+``lef/agave_site.lef``.
+
+Tracks
+------
+
+Signal pins are vertical li1 stripes centred on the lines
+``tracks.li1_offset + k * tracks.li1_pitch``, where ``k`` is the pin's track
+in the cell source. met1 tracks run in both directions at
+``tracks.met1_pitch`` from ``tracks.met1_offset``. Nine of the eleven
+horizontal met1 tracks of a row are clear of the rails. ``agave template``
+writes ``spec/tracks.info`` from these keys for the block flow.
+
+Inner met1 runs only on these tracks. For each pin, the met1 track nearest
+its centre is kept free over the pin for the block's router, and the status
+line of ``agave layout`` gives the number of met1 tracks that a cell uses.
+
+Rails
+-----
+
+VGND runs along the bottom edge and VPWR along the top edge, each centred on
+the edge. Each rail is a met1 strip ``rails.met1_width`` wide over a li1
+strip ``rails.li1_width`` wide, joined by mcons every ``rails.mcon_pitch``
+from ``rails.mcon_offset``. The li1 rail is wider than in the kit's hd cells
+so that it covers the tap contacts, which sit off the edge with the ties.
+
+Well
+----
+
+The nwell runs from the line ``well.line`` to ``well.top`` above the row and
+``well.overhang`` past both side edges, so that the wells of flipped rows
+merge under the shared VPWR rail. The line must stay at ``well.line_floor``
+or above, which keeps 2.0 um between the wells of rows that share a VGND
+rail (nwell.8). VPB is labelled on the nwell.
+
+Logic cells carry a pwell shape from ``markers.pwell_bottom`` to
+``markers.pwell_top`` over the nmos band, on which VNB is labelled.
+
+Device bands
+------------
+
+Each band limits its own devices. An nmos finger lies in the band from
+``bands.nmos_bottom`` to ``bands.nmos_top`` and a pmos finger in the band from
+``bands.pmos_bottom`` to ``bands.pmos_top``. A device wider than its band is
+folded into fingers, one column each. Gates have ``l`` of at least poly.13
+and fingers ``w`` of at least diff/tap.2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - held by
+   * - ``nmos_bottom``
+     - ``markers.hvntm_bottom`` plus hvntm.3, and diff/tap.15b to the p+ tap of the flipped row
+   * - ``nmos_top``
+     - diff/tap.9 below ``well.line``
+   * - ``pmos_bottom``
+     - diff/tap.17 above ``well.line``
+   * - ``pmos_top``
+     - psd.5a under ``markers.psdm_top``, and diff/tap.3 from the n+ tap that a tap cell in the flipped row puts over the VPWR rail
+
+nmos fingers sit on the bottom of their band and pmos fingers on its top,
+next to their rails. The nmos band runs up to the diff/tap.9 line rather
+than stopping 0.06 um short of it as on the probe layout of the kit notes,
+and the hvntm and nsdm lines follow it up.
+
+Diffusion keeps ``bands.side_margin`` from the side edges, so that the
+hvntm that Magic grows around n diffusion stays inside the cell. Where two
+columns share a diffusion net, the diffusion is shared. It is contacted once
+if the net reaches anything else, and left without a contact if it only
+joins the two devices. Elsewhere the diffusion is broken, with diff/tap.15a
+between the pieces.
+
+Gate contacts and pins
+----------------------
+
+Every gate has a poly contact centred on ``bands.gate_contact``, between the
+bands, clear of n diffusion by licon.14 and of p diffusion by licon.9. A li1
+pad covers it with li.5 at both ends.
+
+A pin stripe spans ``bands.pin_bottom`` to ``bands.pin_top`` unless the cell
+source gives its own ``bottom`` and ``top``. The placer refuses a stripe that
+comes closer than li.3 to li1 of another net.
+
+Markers and implants
+--------------------
+
+Magic grows hvi, hvntm, nsdm and psdm from the device layers when it writes
+GDS, and the grown shapes stop short of the cell edges. Every cell therefore
+carries full-width bands of each on fixed lines, written as the Magic
+properties ``MASKHINTS_HVI``, ``MASKHINTS_HVNTM``, ``MASKHINTS_NSDM`` and
+``MASKHINTS_PSDM``, so that abutted cells meet on straight edges in every
+flip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - keys
+     - cells
+     - reason
+   * - hvi
+     - ``markers.hvi_bottom`` to ``markers.hvi_top``, ``markers.hvi_overhang`` past the sides
+     - all
+     - Magic grows the hvi of a small p+ tap to 0.84 um, past the row edge, and a shorter band leaves a notch at the end of a row (hvi.2a)
+   * - hvntm
+     - ``markers.hvntm_bottom`` to ``markers.hvntm_top``
+     - all, tap and fill included
+     - the band starts where the p+ tap's hvntm block ends, so that it neither meets the flipped row's band at a corner (hvntm.1) nor stands under 0.7 um from it (hvntm.2), and ends hvntm.3 above the nmos band
+   * - nsdm
+     - ``markers.nsdm_bottom`` to ``markers.nsdm_top``
+     - logic and fill
+     - nsd.5a around the nmos band
+   * - psdm
+     - ``markers.psdm_bottom`` to ``markers.psdm_top``
+     - logic and fill
+     - psd.5a around the pmos band. Its top is where the tap's nsdm starts in the flipped row above, so the two implants meet without overlap, and it keeps psdm.1 to the psdm of the flipped row
+   * - psdm (tap)
+     - ``markers.tap_psdm_bottom`` to ``markers.tap_psdm_top``
+     - tap
+     - psd.5a around the p+ tie
+   * - nsdm (tap)
+     - ``markers.tap_nsdm_bottom`` to ``markers.tap_nsdm_top``
+     - tap
+     - nsd.5a around the n+ tie
+
+Tap
+---
+
+``agave__tap_1`` is ``tap.sites`` sites wide and has ports VGND and VPWR
+only. Its p+ tie straddles the VGND edge from ``tap.ptap_bottom`` to
+``tap.ptap_top`` and its n+ tie straddles the VPWR edge from
+``tap.ntap_bottom`` to ``tap.ntap_top``, each ``tap.inset`` inside the side
+edges. Their contacts sit under the li1 rails, halfway between the rail
+mcons, which share the li1 plane. Logic cells have no ties, and sign-off
+places each between taps.
+
+Routing grid and clearance
+--------------------------
+
+The router works on a grid of step ``router.grid`` over the whole cell, on
+li1 and met1, with mcon as the via. Before a net is expanded, every shape of
+another net is bloated by the spacing rule plus half of what the node would
+place, rounded up to whole grid steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - half of what it places
+     - spacing
+   * - li1 wire
+     - half of li.1
+     - li.3
+   * - met1 wire
+     - half of m1.1
+     - m1.2
+   * - via, met1 side
+     - half of the long side of the met1 pad, which is mcon.1 plus m1.5 on each end
+     - m1.2
+   * - via, cut
+     - half of mcon.1
+     - mcon.2 to other mcons
+   * - via, li1 side
+     - half of li.1
+     - li.3
+
+Nodes closer to a side edge than half the spacing plus half the shape are
+closed, so that an abutting cell finds the other half. A wire ends on a pad
+only where its whole width lies on the pad, because a wire that half
+overlaps a pad leaves a neck under li.1. Failing nets rip up the last routed
+net that blocks them, at most ``router.retries`` times in a cell.
+
+Rules
+-----
+
+The ``[rules]`` table gives each rule value under the kit's own name, as the
+Magic and KLayout decks of sky130A print it, so that a change of rule is a
+change of data.

@@ -1,0 +1,86 @@
+# case__probe_buf written by agave from tests/cases/probe_buf.toml
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO case__probe_buf
+  CLASS CORE ;
+  FOREIGN case__probe_buf ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.880 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE agave_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 1.200 0.805 1.305 ;
+        RECT 0.635 1.305 0.860 1.635 ;
+        RECT 0.635 1.635 0.805 1.900 ;
+    END
+  END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.880 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.365 2.880 1.345 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.500 3.070 4.470 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 2.880 4.310 ;
+    END
+  END VPWR
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.410 0.660 2.580 0.820 ;
+        RECT 2.410 0.820 2.725 0.990 ;
+        RECT 2.555 0.990 2.725 2.305 ;
+        RECT 2.410 2.305 2.725 2.475 ;
+        RECT 2.410 2.475 2.580 3.655 ;
+    END
+  END X
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.170 2.880 0.170 ;
+        RECT 0.300 0.170 0.470 0.990 ;
+        RECT 1.630 0.170 1.800 0.990 ;
+        RECT 1.080 0.660 1.250 0.820 ;
+        RECT 1.080 0.820 1.460 0.990 ;
+        RECT 1.290 0.990 1.460 1.160 ;
+        RECT 1.290 1.160 2.190 1.330 ;
+        RECT 1.290 1.330 1.460 2.305 ;
+        RECT 2.020 1.330 2.190 1.635 ;
+        RECT 0.300 2.305 0.470 3.900 ;
+        RECT 1.080 2.305 1.460 2.475 ;
+        RECT 1.630 2.305 1.800 3.900 ;
+        RECT 1.080 2.475 1.250 3.655 ;
+        RECT 0.000 3.900 2.880 4.240 ;
+  END
+END case__probe_buf
+END LIBRARY
