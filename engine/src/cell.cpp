@@ -85,6 +85,19 @@ std::vector<std::string> string_list(const toml::table& doc, const char* key, co
     return out;
 }
 
+template <typename Value>
+Value one_of(const std::string& text, const std::string& key,
+             std::initializer_list<std::pair<const char*, Value>> choices, const std::string& where)
+{
+    std::string names;
+    for (const auto& [name, value] : choices) {
+        if (text == name)
+            return value;
+        names += names.empty() ? name : std::string(", ") + name;
+    }
+    fail(where, key + " " + text + " is not one of " + names);
+}
+
 Finger read_finger(const toml::table& column, const char* row, const std::string& where)
 {
     const toml::table* inner = column[row].as_table();
@@ -106,15 +119,8 @@ Cell load_cell(const std::string& path, const Template& t)
     Cell cell;
     cell.source = path;
     cell.name = in.text("name");
-    const std::string kind = in.text("kind");
-    if (kind == "logic")
-        cell.kind = CellKind::logic;
-    else if (kind == "tap")
-        cell.kind = CellKind::tap;
-    else if (kind == "fill")
-        cell.kind = CellKind::fill;
-    else
-        fail(path, "kind " + kind + " is not logic, tap or fill");
+    cell.kind = one_of<CellKind>(in.text("kind"), "kind",
+                                 {{"logic", CellKind::logic}, {"tap", CellKind::tap}, {"fill", CellKind::fill}}, path);
     cell.sites = in.count("sites");
     if (cell.sites < 1)
         fail(path, "sites must be at least 1");
@@ -135,13 +141,8 @@ Cell load_cell(const std::string& path, const Template& t)
             pin.refuse_unknown({"name", "direction", "track", "function", "bottom", "top"});
             Pin p;
             p.name = pin.text("name");
-            const std::string direction = pin.text("direction");
-            if (direction == "input")
-                p.direction = Direction::input;
-            else if (direction == "output")
-                p.direction = Direction::output;
-            else
-                fail(where, "direction " + direction + " is not input or output");
+            p.direction = one_of<Direction>(pin.text("direction"), "direction",
+                                            {{"input", Direction::input}, {"output", Direction::output}}, where);
             p.track = pin.count("track");
             if (p.track < 0 || p.track >= cell.sites)
                 fail(where, "track " + std::to_string(p.track) + " is outside the cell's " +

@@ -38,6 +38,20 @@ Coord nearest(const std::vector<Shape>& shapes, Layer layer, const Rect& other)
     return least;
 }
 
+// b is shorter, routes first and takes the only li1 gap that a needs
+Layout contested_gap()
+{
+    Layout layout = bare(um(2.88));
+    layout.shapes.push_back({Layer::li1, pad_at(um(1.44), um(1.5)), "a"});
+    layout.shapes.push_back({Layer::li1, pad_at(um(1.44), um(2.5)), "a"});
+    layout.shapes.push_back({Layer::li1, pad_at(um(0.96), um(2.0)), "b"});
+    layout.shapes.push_back({Layer::li1, pad_at(um(1.92), um(2.0)), "b"});
+    for (const Rect& r : {Rect{0, um(1.9), um(0.6), um(2.1)}, Rect{um(2.32), um(1.9), um(2.88), um(2.1)}})
+        layout.shapes.push_back({Layer::li1, r, "c"});
+    layout.shapes.push_back({Layer::met1, {0, um(1.3), um(2.88), um(2.7)}, "c"});
+    return layout;
+}
+
 }  // namespace
 
 TEST_CASE("clearance rounds up to whole grid steps")
@@ -157,15 +171,7 @@ TEST_CASE("a via stands exactly at the clearance beside a rail and not one step 
 
 TEST_CASE("nets route shortest first and rip up the net that blocks a later one")
 {
-    // b is shorter, routes first and takes the only li1 gap that a needs
-    Layout layout = bare(um(2.88));
-    layout.shapes.push_back({Layer::li1, pad_at(um(1.44), um(1.5)), "a"});
-    layout.shapes.push_back({Layer::li1, pad_at(um(1.44), um(2.5)), "a"});
-    layout.shapes.push_back({Layer::li1, pad_at(um(0.96), um(2.0)), "b"});
-    layout.shapes.push_back({Layer::li1, pad_at(um(1.92), um(2.0)), "b"});
-    for (const Rect& r : {Rect{0, um(1.9), um(0.6), um(2.1)}, Rect{um(2.32), um(1.9), um(2.88), um(2.1)}})
-        layout.shapes.push_back({Layer::li1, r, "c"});
-    layout.shapes.push_back({Layer::met1, {0, um(1.3), um(2.88), um(2.7)}, "c"});
+    Layout layout = contested_gap();
     const RouteReport report = route(layout, row_template());
     CHECK(report.rip_ups == 1);
 }
@@ -174,13 +180,6 @@ TEST_CASE("rip-up stops after the template's count of retries")
 {
     Template t = row_template();
     t.retries = 0;
-    Layout layout = bare(um(2.88));
-    layout.shapes.push_back({Layer::li1, pad_at(um(1.44), um(1.5)), "a"});
-    layout.shapes.push_back({Layer::li1, pad_at(um(1.44), um(2.5)), "a"});
-    layout.shapes.push_back({Layer::li1, pad_at(um(0.96), um(2.0)), "b"});
-    layout.shapes.push_back({Layer::li1, pad_at(um(1.92), um(2.0)), "b"});
-    for (const Rect& r : {Rect{0, um(1.9), um(0.6), um(2.1)}, Rect{um(2.32), um(1.9), um(2.88), um(2.1)}})
-        layout.shapes.push_back({Layer::li1, r, "c"});
-    layout.shapes.push_back({Layer::met1, {0, um(1.3), um(2.88), um(2.7)}, "c"});
+    Layout layout = contested_gap();
     CHECK_THROWS_AS(route(layout, t), RouteError);
 }
