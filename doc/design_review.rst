@@ -85,4 +85,4 @@ list, ``signoff/pending``.
      - A balance bench that holds A1 and A2 of aoi21_1 low measures B1 with both A pmos conducting, and misses the slower rise with one of them off.
      - medium
      - The bench is to switch each input in every side-input state that lets it move the output and report the worst, and Liberty is to carry the same states.
-     - ``make study-aoi21`` on a schematic aoi21 with equal 1.68 um pmos at tt 3.3 V 25 C, loaded by four B1 pins, gave a B1-to-Y tpLH of 357 ps at A1A2 = 00, 447 ps at 10 and 416 ps at 01, so the rise is 25% longer at 10, against 33% for a pull-up of 2R over 1.5R by hand. The fall, which B1 drives through its own nmos, moved by under 5%. aoi21_1 and the bench are not built. Pending.
+     - ``make study-aoi21`` on a schematic aoi21 with equal 1.68 um pmos at tt 3.3 V 25 C, loaded by four B1 pins, gave a B1-to-Y tpLH of 357 ps at A1A2 = 00, 447 ps at 10 and 416 ps at 01, so the rise is 25% longer at 10, against the 33% that an RC estimate of a 2R over a 1.5R pull-up gives. The fall, which B1 drives through its own nmos, moved by under 5%. aoi21_1 and the bench are not built. Pending.
