@@ -134,6 +134,10 @@ void check_template(const Template& t)
             "gate contact line closer to the nmos band than licon.14");
     require(t.gate_contact + contact_half + t.rule("licon.9") <= t.pmos_bottom, t,
             "gate contact line closer to the pmos band than licon.9");
+    require(t.gate_contact - contact_half - t.rule("licon.8") - t.nmos_top >= t.rule("poly.4"), t,
+            "gate contact poly closer to the nmos band than poly.4");
+    require(t.pmos_bottom - t.gate_contact - contact_half - t.rule("licon.8") >= t.rule("poly.4"), t,
+            "gate contact poly closer to the pmos band than poly.4");
     require(t.ptap_top + t.rule("hvntm.3") <= t.hvntm_bottom, t,
             "p+ tap blocks the hvntm band (its block grows hvntm.3)");
     require(t.well_top - t.ntap_top >= t.rule("diff/tap.19"), t, "nwell overlap of the n+ tap under diff/tap.19");

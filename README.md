@@ -7,8 +7,8 @@ the project's C++17 layout engine and judged by the machine's `signoff`
 command. Balanced rise and fall delays are the first design rule, because
 duty-cycle distortion is the defect that the library exists to prevent.
 
-This release holds the row template, the layout engine and the first four
-cells. The rest of the plan stands on the pending list, `signoff/pending`.
+This release holds the row template, the layout engine, the inverters inv_1
+and inv_2, the tap and the fill cells. The rest of the plan stands on the pending list, `signoff/pending`.
 
 ## Commands
 
@@ -103,9 +103,12 @@ fill cells have VGND and VPWR only.
 
 ## Cells
 
+Sizes are those that `agave layout` reports; `signoff run` gives the same
+areas as its `area_um2` figures.
+
 | cell | function | sites | size (um) | status |
 |---|---|---|---|---|
 | `agave__inv_1` | Y = !A | 3 | 1.44 x 4.07 | widths provisional until the P/N sweep |
 | `agave__inv_2` | Y = !A | 5 | 2.40 x 4.07 | two fingers, widths provisional until the P/N sweep |
 | `agave__tap_1` | well and substrate ties | 2 | 0.96 x 4.07 | |
-| `agave__fill_1` | none | 1 | 0.48 x 4.07 | |
+| `agave__fill_1`, `_2`, `_4`, `_8` | none | 1, 2, 4, 8 | 0.48, 0.96, 1.92, 3.84 x 4.07 | |
