@@ -1,4 +1,5 @@
-# A two-stage buffer whose inner net is probed, for the writer's probe labels.
+# A two-stage buffer with a probed inner net. `make expected` writes its views
+# into tests/cases/expected, which the writer tests compare byte for byte.
 name = "case__probe_buf"
 kind = "logic"
 sites = 6
