@@ -111,6 +111,8 @@ struct Placer {
     {
         if (std::find(cell.nets.begin(), cell.nets.end(), net) == cell.nets.end())
             return true;
+        if (std::find(cell.probes.begin(), cell.probes.end(), net) != cell.probes.end())
+            return true;
         for (const Column& c : cell.columns)
             if (c.gate == net)
                 return true;

@@ -489,8 +489,7 @@ RouteReport Router::run()
             route_net(net);
             pending.erase(pending.begin());
             order_.push_back(net);
-            if (components(net).size() > 0)
-                ++report.nets;
+            ++report.nets;
         } catch (const RouteError&) {
             routed_.erase(net);
             const std::string victim = retries > 0 ? blocker(net) : "";
@@ -504,12 +503,15 @@ RouteReport Router::run()
         }
     }
 
+    // a cell uses a horizontal track where a met1 wire or pad is centred on it
     std::set<Coord> tracks;
     for (const auto& [net, shapes] : routed_)
         for (const Shape& s : shapes) {
             layout_.shapes.push_back(s);
-            if (s.layer == Layer::met1)
-                tracks.insert((s.rect.y1 + s.rect.y2) / 2);
+            const Coord centre = (s.rect.y1 + s.rect.y2) / 2;
+            const bool across = s.rect.width() > s.rect.height();
+            if (s.layer == Layer::met1 && across && (centre - t_.met1_offset) % t_.met1_pitch == 0)
+                tracks.insert(centre);
         }
     report.met1_tracks = static_cast<int>(tracks.size());
     layout_.routed_nets = order_;
