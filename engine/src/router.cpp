@@ -126,6 +126,7 @@ private:
     std::vector<Shape> shapes_of(const std::string& net, const std::vector<Vertex>& path) const;
     void route_net(const std::string& net);
     std::string blocker(const std::string& net) const;
+    void close_notches(Layer layer, Coord spacing);
 
     Coord x_of(size_t i) const { return static_cast<Coord>(i) * grid_; }
     Coord y_of(size_t j) const { return static_cast<Coord>(j) * grid_; }
@@ -515,7 +516,37 @@ RouteReport Router::run()
         }
     report.met1_tracks = static_cast<int>(tracks.size());
     layout_.routed_nets = order_;
+    close_notches(Layer::li1, t_.rule("li.3"));
+    close_notches(Layer::met1, t_.rule("m1.2"));
     return report;
+}
+
+// Two wires of one net that pass closer than the spacing rule, such as a via
+// pad under a wire that turns just above it, leave a notch that the decks
+// count as a spacing fault. Closing each net's shapes by the spacing fills it.
+void Router::close_notches(Layer layer, Coord spacing)
+{
+    using namespace boost::polygon::operators;
+    std::set<std::string> nets;
+    for (const Shape& s : layout_.shapes)
+        if (s.layer == layer && !s.net.empty())
+            nets.insert(s.net);
+
+    // on a doubled grid, a bloat of spacing - 1 joins exactly the gaps under
+    // the spacing, and the fill keeps the original, even coordinates
+    const Coord reach = spacing - 1;
+    for (const std::string& net : nets) {
+        std::vector<Rect> doubled;
+        for (const Rect& r : layout_.rects(layer, net))
+            doubled.push_back({2 * r.x1, 2 * r.y1, 2 * r.x2, 2 * r.y2});
+        const PolygonSet own = to_set(doubled);
+        PolygonSet closed = own;
+        closed.bloat(reach, reach, reach, reach);
+        closed.shrink(reach, reach, reach, reach);
+        closed -= own;
+        for (const Rect& r : to_rects(closed))
+            layout_.shapes.push_back({layer, {r.x1 / 2, r.y1 / 2, r.x2 / 2, r.y2 / 2}, net});
+    }
 }
 
 }  // namespace

@@ -110,3 +110,9 @@ TEST_CASE("a probe net is labelled on li1 in the top cell and is no port")
     const std::string after = m.suffix().str();
     CHECK(after.rfind("port ", 0) != 0);
 }
+
+TEST_CASE("a probed node between series devices is contacted so that it can carry its label")
+{
+    const std::string mag = build_case("probe_stack").mag;
+    CHECK(mag.find(" 0 FreeSans 200 0 0 0 n1\n") != std::string::npos);
+}
