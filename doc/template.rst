@@ -189,6 +189,11 @@ only where its whole width lies on the pad, because a wire that half
 overlaps a pad leaves a neck under li.1. Failing nets rip up the last routed
 net that blocks them, at most ``router.retries`` times in a cell.
 
+After routing, the li1 and the met1 of each net are closed by their spacing
+rule. This fills a notch between two pieces of one net that pass closer than
+the rule, such as a via pad under a wire that turns just above it, which the
+decks count as a spacing fault. A gap of exactly the rule is left open.
+
 Rules
 -----
 
