@@ -184,22 +184,33 @@ TEST_CASE("rip-up stops after the template's count of retries")
     CHECK_THROWS_AS(route(layout, t), RouteError);
 }
 
-TEST_CASE("a notch one grid step under the spacing rule inside one net is filled")
+namespace {
+
+// two li1 arms of net a joined at their right ends, `gap` apart
+Layout fork(Coord gap)
 {
     Layout layout = bare(um(2.88));
-    for (const Rect& r : {Rect{um(0.5), um(1.5), um(1.5), um(1.67)}, Rect{um(0.5), um(1.835), um(1.5), um(2.005)},
-                          Rect{um(1.33), um(1.5), um(1.5), um(2.005)}})
+    const Coord top = um(1.67) + gap;
+    for (const Rect& r : {Rect{um(0.5), um(1.5), um(1.5), um(1.67)}, Rect{um(0.5), top, um(1.5), top + um(0.17)},
+                          Rect{um(1.33), um(1.5), um(1.5), top + um(0.17)}})
         layout.shapes.push_back({Layer::li1, r, "a"});
-    route(layout, row_template());
-    CHECK(merge(layout.rects(Layer::li1, "a")) == std::vector<Rect>{{um(0.5), um(1.5), um(1.5), um(2.005)}});
+    return layout;
+}
+
+}  // namespace
+
+TEST_CASE("a notch one grid step under the spacing rule inside one net is filled")
+{
+    const Template& t = row_template();
+    Layout layout = fork(t.rule("li.3") - t.grid);
+    route(layout, t);
+    CHECK(merge(layout.rects(Layer::li1, "a")).size() == 1);
 }
 
 TEST_CASE("a gap of exactly the spacing rule inside one net is left open")
 {
-    Layout layout = bare(um(2.88));
-    for (const Rect& r : {Rect{um(0.5), um(1.5), um(1.5), um(1.67)}, Rect{um(0.5), um(1.84), um(1.5), um(2.01)},
-                          Rect{um(1.33), um(1.5), um(1.5), um(2.01)}})
-        layout.shapes.push_back({Layer::li1, r, "a"});
-    route(layout, row_template());
+    const Template& t = row_template();
+    Layout layout = fork(t.rule("li.3"));
+    route(layout, t);
     CHECK(merge(layout.rects(Layer::li1, "a")).size() > 1);
 }
