@@ -62,4 +62,5 @@ study-aoi21:
 	mkdir -p build/studies
 	printf '* aoi21 side-input states\n.lib "%s/sky130A/libs.tech/combined/sky130.lib.spice" tt\n.include %s\n' \
 	  "$(PDK_ROOT)" "$(CURDIR)/studies/aoi21_side_states.sp" > build/studies/aoi21_side_states.sp
-	cd build/studies && ngspice -b aoi21_side_states.sp 2>&1 | grep '^state'
+	cd build/studies && ngspice -b aoi21_side_states.sp > aoi21_side_states.out 2>&1
+	grep '^state' build/studies/aoi21_side_states.out

@@ -121,6 +121,22 @@ TEST_CASE("template lines are held to their rules")
     t = row_template();
     t.pmos_top = 2 * t.row_height - t.ntap_top - t.rule("diff/tap.3") + t.grid;
     CHECK_THROWS_WITH(check_template(t), ContainsSubstring("diff/tap.3"));
+
+    // poly.4 is checked on its own by moving the rule past the contact line
+    t = row_template();
+    const Coord poly_gap = t.gate_contact - t.rule("licon.1") / 2 - t.rule("licon.8") - t.nmos_top;
+    t.rules["poly.4"] = poly_gap;
+    CHECK_NOTHROW(check_template(t));
+    t.rules["poly.4"] = poly_gap + t.grid;
+    CHECK_THROWS_WITH(check_template(t), ContainsSubstring("poly.4"));
+}
+
+TEST_CASE("an unknown kind or direction is refused")
+{
+    CHECK_THAT(load_text(replaced(inverter(), "kind = \"logic\"", "kind = \"logik\"")),
+               ContainsSubstring("kind logik is not one of logic, tap, fill"));
+    CHECK_THAT(load_text(replaced(inverter(), "direction = \"input\"", "direction = \"in\"")),
+               ContainsSubstring("direction in is not one of input, output"));
 }
 
 TEST_CASE("a missing template fails")
