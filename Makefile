@@ -3,9 +3,11 @@ JOBS ?= $(shell nproc)
 AGAVE := build/bin/agave
 TEMPLATE := spec/template.toml
 CELLS := $(sort $(wildcard cells/*.toml))
-ENGINE_SOURCES := $(wildcard engine/CMakeLists.txt engine/src/*.cpp engine/include/agave/*.hpp engine/tests/*)
+ENGINE_SOURCES := $(wildcard engine/CMakeLists.txt engine/src/*.cpp engine/include/agave/*.hpp)
 
 .PHONY: all engine cells views expected test ctest pytest signoff bench-engine study-aoi21 clean
+
+STAMP := build/cells.stamp
 
 all: cells
 
@@ -16,11 +18,18 @@ $(AGAVE): $(ENGINE_SOURCES)
 	cmake --build build/engine -j $(JOBS) --target agave
 	touch $@
 
-# views of every cell; a cell that fails leaves a status line and no views
-cells: $(AGAVE)
-	$(AGAVE) template --template $(TEMPLATE) --lef build/lef/agave_site.lef --tracks build/tracks.info
-	$(AGAVE) cdl --template $(TEMPLATE) --out build/cdl $(CELLS)
-	$(AGAVE) layout --template $(TEMPLATE) --mag build/mag --lef build/lef $(CELLS)
+cells: $(STAMP)
+
+# All three commands run even when one fails, so that every view in build/
+# is either new or absent, and the stamp is written only when all pass.
+$(STAMP): $(AGAVE) $(TEMPLATE) $(CELLS)
+	@rm -f $@
+	@status=0; \
+	$(AGAVE) template --template $(TEMPLATE) --lef build/lef/agave_site.lef --tracks build/tracks.info || status=1; \
+	$(AGAVE) cdl --template $(TEMPLATE) --out build/cdl $(CELLS) || status=1; \
+	$(AGAVE) layout --template $(TEMPLATE) --mag build/mag --lef build/lef $(CELLS) || status=1; \
+	if [ $$status -ne 0 ]; then exit 1; fi
+	touch $@
 
 # copies the built views over the committed ones, which signoff's rebuilt compares
 views: cells
@@ -30,20 +39,21 @@ views: cells
 
 expected: $(AGAVE)
 	$(AGAVE) layout --template $(TEMPLATE) --mag tests/cases/expected --lef tests/cases/expected tests/cases/probe_buf.toml
+	$(AGAVE) cdl --template $(TEMPLATE) --out tests/cases/expected tests/cases/probe_stack.toml tests/cases/inv_fingers.toml
 
 test:
 	scripts/stage ctest $(MAKE) --no-print-directory ctest
 	scripts/stage pytest $(MAKE) --no-print-directory pytest
 	scripts/stage signoff $(MAKE) --no-print-directory signoff
 
-ctest: cells
+ctest: $(STAMP)
 	cmake --build build/engine -j $(JOBS) --target engine_tests
 	ctest --test-dir build/engine --output-on-failure
 
-pytest: cells
+pytest: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: $(STAMP)
 	signoff run signoff/agave.toml
 
 bench-engine: $(AGAVE)

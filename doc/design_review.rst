@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 This table keeps the findings of the design review of the AGAVE plan, R1 to
-R11 and R4b, and the cases of a second reading of the plan, C1 and C2, with
-the fix, or the reason for none, and the test or run that covers each. A
+R11 and R4b, the cases of a second reading of the plan, C1 and C2, and the
+findings E1 to E5 of the review of the engine-growth change, with the fix,
+or the reason for none, and the test or run that covers each. A
 finding whose part is not built yet names the part and stays on the pending
 list, ``signoff/pending``.
 
@@ -50,7 +51,7 @@ list, ``signoff/pending``.
      - A single-finger limit on Wn + Wp lets devices overflow their own band.
      - medium
      - The template states each band, the engine checks the lines against diff/tap.9, diff/tap.17 and the implant rules, and refuses a finger wider than its band.
-     - Unit tests of the band limit and of the template lines, each at the limit and one grid step past it. Sign-off ``drc`` passes on every built cell.
+     - The unit test ``every template limit passes at the limit and fails one grid step past it`` sets each of the 41 comparisons of ``check_template`` exactly at its limit, which must pass, and one grid step past it, which must fail with its own message. The four sizes that divisions and loops need (row height, site width, grid and met1 pitch) are tested at zero only. The cell reader's band limit, diff/tap.2 and poly.13 are tested the same way in ``device sizes pass at their rules and fail one grid step past them``. Sign-off ``drc`` passes on every built cell.
    * - R7
      - Inner met1 between tracks blocks two of the nine free tracks.
      - medium
@@ -70,7 +71,7 @@ list, ``signoff/pending``.
      - A cell that fails to route leaves no netlist, and one session over all netlists then writes no Liberty for the others either.
      - medium
      - ``agave layout`` builds cells one at a time, and a failing cell prints a status line and leaves no views while the others are built.
-     - The command test ``test_one_unroutable_cell_leaves_the_others_built``. Characterisation, which must do the same, is not built. Pending.
+     - The command test ``test_one_unroutable_cell_leaves_the_others_built`` lays out ``tests/cases/unroutable.toml``, an inverter that places but whose output cannot be routed, beside tap_1 and fill_1, and finds the two built and no views of the inverter. Characterisation, which must do the same, is not built. Pending.
    * - R11
      - The CI shares left no reserve, and 7 x 7 constraint tables need too many bisections.
      - medium
@@ -86,3 +87,28 @@ list, ``signoff/pending``.
      - medium
      - The bench is to switch each input in every side-input state that lets it move the output and report the worst, and Liberty is to carry the same states.
      - ``make study-aoi21`` on a schematic aoi21 with equal 1.68 um pmos at tt 3.3 V 25 C, loaded by four B1 pins, gave a B1-to-Y tpLH of 357 ps at A1A2 = 00, 447 ps at 10 and 416 ps at 01, so the rise is 25% longer at 10, against the 33% that an RC estimate of a 2R over a 1.5R pull-up gives. The fall, which B1 drives through its own nmos, moved by under 5%. aoi21_1 and the bench are not built. Pending.
+   * - E1
+     - A split column cannot stack its two gate contacts in the gap between the bands, and side by side they widen the column pitch.
+     - high
+     - Each gate of a split column is to be contacted inside its own band, and a split is to be refused past a finger sum of 2.10 um.
+     - Split columns are not built. Pending as ``plan:engine:split_columns``, to be covered by a unit test at a finger sum of 2.10 um and one grid step past it.
+   * - E2
+     - A search that routes every move, with ``cells`` a phony target that each stage of CI lays out again, costs a large share of CI.
+     - high
+     - ``cells`` is now the stamped file target ``build/cells.stamp``, which depends on the engine, the template and the cell sources. The search by estimate is to follow.
+     - The command test ``test_make_lays_out_the_cells_after_agave_cdl_fails`` runs ``make cells`` on a copy. The search is pending as ``plan:engine:column_search``.
+   * - E3
+     - A pmos contact stack centred in its finger brings its li1 within 0.155 um of the VPWR rail's li1 for about one width in eight.
+     - medium
+     - The placer centres each stack in the window that keeps its cuts licon.5c inside the finger and its li1 li.3 clear of the rail li1, and drops cuts that do not fit.
+     - ``pmos contact stacks keep li.3 to the VPWR rail at every finger width`` sweeps Wp from 0.42 to 1.90 um in 5 nm steps, in one and two fingers, and measures the gap of every li1 shape to both rails. The nmos row is swept the same way. Against the placer before the fix the pmos sweeps failed at 0.630 to 0.660, 0.970 to 1.000, 1.310 to 1.340 and 1.650 to 1.680 um. Sign-off ``drc`` passes on inv_1 and inv_2, whose stacks moved 0.01 um down.
+   * - E4
+     - The block flow looks the tie cell up in the Liberty, but tiehilo_1 was planned after the block.
+     - medium
+     - tiehilo_1 is to be built with the block.
+     - Not built. Pending as ``plan:cell:agave__tiehilo_1`` and ``plan:block:pwm``.
+   * - E5
+     - Pin stripes cross every gate pad, so a pin needs li.1 plus li.3 to every other net's gate pad, and most tracks of a long chain are not legal.
+     - medium
+     - Pin candidates are to keep that distance within the stripe's height, and the search is to reject a placement that leaves a pin no track.
+     - Pin tracks still come from the cell source, and the placer refuses a stripe closer than li.3 to another net. The search is pending as ``plan:engine:pin_tracks``.

@@ -8,7 +8,10 @@ nowhere else. The layout engine reads them, checks every line against the
 rules it is derived from, and refuses to build from a template that breaks
 one. This page names the keys and gives the reason for each line.
 
-Lengths are in um on the kit's 5 nm grid. A value off that grid is an error.
+Lengths are in um on the kit's 5 nm grid. A value off that grid, a value that
+is not a finite number or one more than 100 um from the origin is an error,
+and so is a key that the engine does not read. ``tap.sites`` lies from 1 to 8
+and ``router.retries`` from 0 to 100.
 
 Row and site
 ------------
@@ -47,9 +50,10 @@ Well
 
 The nwell runs from the line ``well.line`` to ``well.top`` above the row and
 ``well.overhang`` past both side edges, so that the wells of flipped rows
-merge under the shared VPWR rail. The line must stay at ``well.line_floor``
-or above, which keeps 2.0 um between the wells of rows that share a VGND
-rail (nwell.8). VPB is labelled on the nwell.
+merge under the shared VPWR rail. Twice the line must be at least nwell.8,
+which keeps the wells of rows that share a VGND rail apart. The overhang
+and ``tap.inset`` together give the n+ tie its diff/tap.19 of nwell at the
+end of a row. VPB is labelled on the nwell.
 
 Logic cells carry a pwell shape from ``markers.pwell_bottom`` to
 ``markers.pwell_top`` over the nmos band, on which VNB is labelled.
@@ -82,12 +86,20 @@ next to their rails. The nmos band runs up to the diff/tap.9 line rather
 than stopping 0.06 um short of it as on the probe layout of the kit notes,
 and the hvntm and nsdm lines follow it up.
 
-Diffusion keeps ``bands.side_margin`` from the side edges, so that the
-hvntm that Magic grows around n diffusion stays inside the cell. Where two
+Diffusion keeps ``bands.side_margin``, at least hvntm.3, from the side
+edges, so that the hvntm that Magic grows around n diffusion stays inside
+the cell. Where two
 columns share a diffusion net, the diffusion is shared. It is contacted once
 if the net reaches anything else, and left without a contact if it only
 joins the two devices. Elsewhere the diffusion is broken, with diff/tap.15a
 between the pieces.
+
+A diffusion contact is a stack of licon.1 cuts at licon.2 spacing, covered
+by li1 that runs li.5 past the end cuts. The stack is centred in a window
+that keeps its cuts licon.5c inside the finger and its li1 li.3 clear of the
+rail li1, and holds as many cuts as that window fits. Centred in the finger
+alone, a pmos stack's li1 would come within li.3 of the VPWR rail at some
+widths. A finger whose window holds no cut is refused.
 
 Gate contacts and pins
 ----------------------
@@ -194,9 +206,37 @@ rule. This fills a notch between two pieces of one net that pass closer than
 the rule, such as a via pad under a wire that turns just above it, which the
 decks count as a spacing fault. A gap of exactly the rule is left open.
 
+Couplings
+---------
+
+Abutment and flipping rely on the following, which the engine checks
+before it builds anything.
+
+.. list-table::
+   :header-rows: 1
+
+   * - value
+     - must be
+   * - ``tracks.li1_pitch`` and ``rails.mcon_pitch``
+     - ``row.site_width``
+   * - ``tracks.li1_offset`` and ``rails.mcon_offset``
+     - half of ``row.site_width``
+   * - ``row.height``
+     - a whole number of ``tracks.met1_pitch``
+   * - ``tracks.met1_offset``
+     - half of ``tracks.met1_pitch``
+   * - ``router.grid``
+     - a divisor of ``tracks.li1_offset`` and ``tracks.met1_offset``
+   * - ``rails.met1_width`` and ``rails.li1_width``
+     - at least m1.1 and li.1
+
+Every band of the markers, the pin span and the ties runs from a bottom
+below its top, and the pin span lies inside the row.
+
 Rules
 -----
 
 The ``[rules]`` table gives each rule value under the kit's own name, as the
 Magic and KLayout decks of sky130A print it, so that a change of rule is a
-change of data.
+change of data. It holds exactly the rules that the engine reads, each a
+positive length, and a missing or unknown rule name is an error.

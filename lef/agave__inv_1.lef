@@ -58,16 +58,16 @@ MACRO agave__inv_1
       LAYER li1 ;
         RECT 1.025 0.660 1.195 0.820 ;
         RECT 1.025 0.820 1.285 0.990 ;
-        RECT 1.115 0.990 1.285 2.305 ;
-        RECT 1.025 2.305 1.285 2.475 ;
-        RECT 1.025 2.475 1.195 3.655 ;
+        RECT 1.115 0.990 1.285 2.295 ;
+        RECT 1.025 2.295 1.285 2.465 ;
+        RECT 1.025 2.465 1.195 3.645 ;
     END
   END Y
   OBS
       LAYER li1 ;
         RECT 0.000 -0.170 1.440 0.170 ;
         RECT 0.245 0.170 0.415 0.990 ;
-        RECT 0.245 2.305 0.415 3.900 ;
+        RECT 0.245 2.295 0.415 3.900 ;
         RECT 0.000 3.900 1.440 4.240 ;
   END
 END agave__inv_1

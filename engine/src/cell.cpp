@@ -5,6 +5,8 @@
 #include <set>
 #include <stdexcept>
 
+#include "agave/function.hpp"
+#include "agave/supplies.hpp"
 #include "agave/toml_read.hpp"
 
 namespace agave {
@@ -15,8 +17,8 @@ const char* const kPmosModel = "sky130_fd_pr__pfet_g5v0d10v5";
 std::vector<std::string> Cell::supplies() const
 {
     if (kind == CellKind::logic)
-        return {"VGND", "VNB", "VPB", "VPWR"};
-    return {"VGND", "VPWR"};
+        return {kGround, kSubstrate, kWell, kPower};
+    return {kGround, kPower};
 }
 
 std::vector<std::string> Cell::ports() const
@@ -51,227 +53,340 @@ const Pin* Cell::pin(const std::string& wanted) const
 
 namespace {
 
-[[noreturn]] void fail(const std::string& where, const std::string& what)
-{
-    throw std::runtime_error(where + ": " + what);
-}
-
-const toml::array* array_of_tables(const toml::table& doc, const char* key, const std::string& where)
-{
-    const toml::node* node = doc.get(key);
-    if (!node)
-        return nullptr;
-    const toml::array* items = node->as_array();
-    if (!items || !items->is_array_of_tables())
-        fail(where, std::string(key) + " must be an array of tables");
-    return items;
-}
-
-std::vector<std::string> string_list(const toml::table& doc, const char* key, const std::string& where)
-{
-    std::vector<std::string> out;
-    const toml::node* node = doc.get(key);
-    if (!node)
-        return out;
-    const toml::array* items = node->as_array();
-    if (!items)
-        fail(where, std::string(key) + " must be a list of names");
-    for (const toml::node& item : *items) {
-        auto text = item.value_exact<std::string>();
-        if (!text)
-            fail(where, std::string(key) + " must be a list of names");
-        out.push_back(*text);
-    }
-    return out;
-}
-
 template <typename Value>
-Value one_of(const std::string& text, const std::string& key,
-             std::initializer_list<std::pair<const char*, Value>> choices, const std::string& where)
+Value one_of(const Reader& in, const std::string& key,
+             std::initializer_list<std::pair<const char*, Value>> choices)
 {
+    const std::string text = in.text(key);
     std::string names;
     for (const auto& [name, value] : choices) {
         if (text == name)
             return value;
         names += names.empty() ? name : std::string(", ") + name;
     }
-    fail(where, key + " " + text + " is not one of " + names);
+    in.fail(key, text + " is not one of " + names);
 }
 
-Finger read_finger(const toml::table& column, const char* row, const std::string& where)
-{
-    const toml::table* inner = column[row].as_table();
-    if (!inner)
-        fail(where, std::string(row) + " must be a table");
-    Reader in(*inner, where + " " + row);
-    in.refuse_unknown({"device", "left", "right"});
-    return {in.text("device"), in.text("left"), in.text("right")};
-}
+class CellReader {
+public:
+    CellReader(const std::string& path, const Template& t) : path_(path), t_(t), doc_(parse_toml_file(path)), in_(doc_, path)
+    {
+        cell_.source = path;
+    }
 
-}  // namespace
+    Cell run()
+    {
+        header();
+        pins();
+        inner_nets();
+        devices();
+        columns();
+        fingers();
+        design();
+        return cell_;
+    }
 
-Cell load_cell(const std::string& path, const Template& t)
-{
-    toml::table doc = parse_toml_file(path);
-    Reader in(doc, path);
-    in.refuse_unknown({"name", "kind", "sites", "nets", "probes", "pin", "device", "column"});
+private:
+    const toml::array* tables(const char* key) const
+    {
+        const toml::node* node = doc_.get(key);
+        if (!node)
+            return nullptr;
+        const toml::array* items = node->as_array();
+        if (!items || !items->is_array_of_tables())
+            in_.fail(key, "must be an array of tables");
+        return items;
+    }
 
-    Cell cell;
-    cell.source = path;
-    cell.name = in.text("name");
-    cell.kind = one_of<CellKind>(in.text("kind"), "kind",
-                                 {{"logic", CellKind::logic}, {"tap", CellKind::tap}, {"fill", CellKind::fill}}, path);
-    cell.sites = in.count("sites");
-    if (cell.sites < 1)
-        fail(path, "sites must be at least 1");
-    if (cell.kind == CellKind::tap && cell.sites != t.tap_sites)
-        fail(path, "a tap takes " + std::to_string(t.tap_sites) + " sites in this template");
-    cell.nets = string_list(doc, "nets", path);
-    cell.probes = string_list(doc, "probes", path);
+    std::vector<std::string> names(const char* key) const
+    {
+        std::vector<std::string> out;
+        if (!in_.has(key))
+            return out;
+        const toml::array* items = doc_.get(key)->as_array();
+        if (!items)
+            in_.fail(key, "must be a list of names");
+        for (const toml::node& item : *items) {
+            auto text = item.value_exact<std::string>();
+            if (!text)
+                in_.fail(key, "must be a list of names");
+            if (!is_identifier(*text))
+                in_.fail(key, "holds \"" + *text + "\", which is not a name of letters, digits and underscores");
+            out.push_back(*text);
+        }
+        return out;
+    }
 
-    std::set<std::string> known;
-    for (const std::string& s : cell.supplies())
-        known.insert(s);
+    void add_net(const Reader& in, const std::string& key, const std::string& net)
+    {
+        if (!nets_.insert(net).second)
+            in.fail(key, "names net " + net + " twice");
+    }
 
-    if (const toml::array* pins = array_of_tables(doc, "pin", path)) {
+    void check_net(const Reader& in, const std::string& key, const std::string& net) const
+    {
+        if (!nets_.count(net))
+            in.fail(key, "names unknown net " + net);
+    }
+
+    // name, kind and width
+    void header()
+    {
+        in_.refuse_unknown({"name", "kind", "sites", "nets", "probes", "pin", "device", "column"});
+        cell_.name = in_.name("name");
+        cell_.kind = one_of<CellKind>(in_, "kind",
+                                      {{"logic", CellKind::logic}, {"tap", CellKind::tap}, {"fill", CellKind::fill}});
+        cell_.sites = static_cast<int>(in_.count("sites", 1, kMostSites));
+        if (cell_.kind == CellKind::tap && cell_.sites != t_.tap_sites)
+            in_.fail("sites", "must be " + std::to_string(t_.tap_sites) + " for a tap in this template");
+        for (const std::string& s : cell_.supplies())
+            nets_.insert(s);
+    }
+
+    void pins()
+    {
+        const toml::array* items = tables("pin");
+        if (!items)
+            return;
         int index = 0;
-        for (const toml::node& node : *pins) {
-            const std::string where = path + ": pin " + std::to_string(++index);
-            Reader pin(*node.as_table(), where);
-            pin.refuse_unknown({"name", "direction", "track", "function", "bottom", "top"});
+        for (const toml::node& node : *items) {
+            Reader in(*node.as_table(), path_, "pin " + std::to_string(++index));
+            in.refuse_unknown({"name", "direction", "track", "function", "bottom", "top"});
             Pin p;
-            p.name = pin.text("name");
-            p.direction = one_of<Direction>(pin.text("direction"), "direction",
-                                            {{"input", Direction::input}, {"output", Direction::output}}, where);
-            p.track = pin.count("track");
-            if (p.track < 0 || p.track >= cell.sites)
-                fail(where, "track " + std::to_string(p.track) + " is outside the cell's " +
-                                std::to_string(cell.sites) + " sites");
+            p.name = in.name("name");
+            p.direction =
+                one_of<Direction>(in, "direction", {{"input", Direction::input}, {"output", Direction::output}});
+            p.track = static_cast<int>(in.count("track", 0, cell_.sites - 1));
             if (p.direction == Direction::output)
-                p.function = pin.text("function");
-            else if (pin.has("function"))
-                fail(where, "an input has no function");
-            p.bottom = pin.has("bottom") ? pin.length("bottom") : t.pin_bottom;
-            p.top = pin.has("top") ? pin.length("top") : t.pin_top;
+                p.function = in.text("function");
+            else if (in.has("function"))
+                in.fail("function", "is given for an input");
+            p.bottom = in.has("bottom") ? in.length("bottom", 0, t_.row_height) : t_.pin_bottom;
+            p.top = in.has("top") ? in.length("top", 0, t_.row_height) : t_.pin_top;
             if (p.bottom >= p.top)
-                fail(where, "bottom is not below top");
-            if (!known.insert(p.name).second)
-                fail(where, "net " + p.name + " is named twice");
-            cell.pins.push_back(p);
+                in.fail(in.has("top") ? "top" : "bottom", "leaves the pin stripe empty");
+            add_net(in, "name", p.name);
+            cell_.pins.push_back(p);
         }
     }
-    for (const std::string& n : cell.nets)
-        if (!known.insert(n).second)
-            fail(path, "net " + n + " is named twice");
-    for (const std::string& n : cell.probes)
-        if (std::find(cell.nets.begin(), cell.nets.end(), n) == cell.nets.end())
-            fail(path, "probe " + n + " is not an inner net");
 
-    auto check_net = [&](const std::string& where, const std::string& net) {
-        if (!known.count(net))
-            fail(where, "unknown net " + net);
-    };
+    void inner_nets()
+    {
+        cell_.nets = names("nets");
+        for (const std::string& n : cell_.nets)
+            add_net(in_, "nets", n);
+        cell_.probes = names("probes");
+        for (const std::string& n : cell_.probes)
+            if (std::find(cell_.nets.begin(), cell_.nets.end(), n) == cell_.nets.end())
+                in_.fail("probes", "names " + n + ", which is not an inner net");
+    }
 
-    if (const toml::array* devices = array_of_tables(doc, "device", path)) {
-        for (const toml::node& node : *devices) {
+    void devices()
+    {
+        const toml::array* items = tables("device");
+        if (!items)
+            return;
+        int index = 0;
+        for (const toml::node& node : *items) {
             const toml::table& row = *node.as_table();
-            const std::string where = path + ": device " + row["name"].value_or(std::string("?"));
-            Reader dev(row, where);
-            dev.refuse_unknown({"name", "model", "d", "g", "s", "b", "w", "l", "nf"});
+            ++index;
+            Reader in(row, path_, "device " + row["name"].value_or(std::to_string(index)));
+            in.refuse_unknown({"name", "model", "d", "g", "s", "b", "w", "l", "nf"});
             Device d;
-            d.name = dev.text("name");
-            d.model = dev.text("model");
+            d.name = in.name("name");
+            for (const Device& other : cell_.devices)
+                if (other.name == d.name)
+                    in.fail("name", "names device " + d.name + " twice");
+            d.model = in.text("model");
             if (d.model == kNmosModel)
                 d.polarity = Polarity::nmos;
             else if (d.model == kPmosModel)
                 d.polarity = Polarity::pmos;
             else
-                fail(where, "model " + d.model + " is not " + kNmosModel + " or " + kPmosModel);
-            d.drain = dev.text("d");
-            d.gate = dev.text("g");
-            d.source = dev.text("s");
-            d.body = dev.text("b");
-            for (const std::string& net : {d.drain, d.gate, d.source, d.body})
-                check_net(where, net);
-            const char* body = d.polarity == Polarity::nmos ? "VNB" : "VPB";
-            if (d.body != body)
-                fail(where, std::string("body must be ") + body);
-            d.w = dev.length("w");
-            d.l = dev.length("l");
-            d.nf = dev.count("nf");
-            if (d.nf < 1)
-                fail(where, "nf must be at least 1");
-            if (d.w % d.nf != 0)
-                fail(where, "w does not split into nf fingers on the grid");
-            if (d.l < t.rule("poly.13"))
-                fail(where, "l is under poly.13");
-            if (d.finger_width() < t.rule("diff/tap.2"))
-                fail(where, "finger width is under diff/tap.2");
-            const Coord band = d.polarity == Polarity::nmos ? t.nmos_band() : t.pmos_band();
-            if (d.finger_width() > band)
-                fail(where, "finger width " + format_um(d.finger_width()) + " um is wider than its band of " +
-                                format_um(band) + " um; fold it into more fingers");
-            for (const Device& other : cell.devices)
-                if (other.name == d.name)
-                    fail(where, "device named twice");
-            cell.devices.push_back(d);
+                in.fail("model", d.model + " is not " + kNmosModel + " or " + kPmosModel);
+            terminals(in, d);
+            size(in, d);
+            cell_.devices.push_back(d);
         }
     }
 
-    std::map<std::string, int> fingers;
-    if (const toml::array* columns = array_of_tables(doc, "column", path)) {
+    // bodies tie to VNB and VPB, and those nets to nothing else
+    void terminals(const Reader& in, Device& d) const
+    {
+        d.drain = in.name("d");
+        d.gate = in.name("g");
+        d.source = in.name("s");
+        d.body = in.name("b");
+        for (const char* key : {"d", "g", "s", "b"})
+            check_net(in, key, in.text(key));
+        const char* body = d.polarity == Polarity::nmos ? kSubstrate : kWell;
+        if (d.body != body)
+            in.fail("b", "is " + d.body + ", but the body of this device must be " + body);
+        for (const auto& [key, net] : {std::pair<const char*, std::string>{"d", d.drain}, {"g", d.gate}, {"s", d.source}})
+            if (net == kSubstrate || net == kWell)
+                in.fail(key, "is " + net + ", which only the bodies may join");
+    }
+
+    void size(const Reader& in, Device& d) const
+    {
+        d.nf = static_cast<int>(in.count("nf", 1, kMostFingers));
+        d.w = in.length("w", 1, kLengthLimit);
+        d.l = in.length("l", 1, kLengthLimit);
+        if (d.l < t_.rule("poly.13"))
+            in.fail("l", "= " + format_um(d.l) + " um is under poly.13");
+        if (d.w % d.nf != 0)
+            in.fail("w", "does not split into nf fingers on the 5 nm grid");
+        if (d.finger_width() < t_.rule("diff/tap.2"))
+            in.fail("w", "gives a finger of " + format_um(d.finger_width()) + " um, under diff/tap.2");
+        const Coord band = d.polarity == Polarity::nmos ? t_.nmos_band() : t_.pmos_band();
+        if (d.finger_width() > band)
+            in.fail("w", "gives a finger of " + format_um(d.finger_width()) + " um, wider than its band of " +
+                             format_um(band) + " um; fold it into more fingers");
+    }
+
+    void columns()
+    {
+        const toml::array* items = tables("column");
+        if (!items)
+            return;
         int index = 0;
-        for (const toml::node& node : *columns) {
+        for (const toml::node& node : *items) {
             const toml::table& row = *node.as_table();
-            const std::string where = path + ": column " + std::to_string(++index);
-            Reader col(row, where);
-            col.refuse_unknown({"gate", "nmos", "pmos"});
+            Reader in(row, path_, "column " + std::to_string(++index));
+            in.refuse_unknown({"gate", "nmos", "pmos"});
             Column c;
-            c.gate = col.text("gate");
-            check_net(where, c.gate);
-            if (row.contains("nmos"))
-                c.nmos = read_finger(row, "nmos", where);
-            if (row.contains("pmos"))
-                c.pmos = read_finger(row, "pmos", where);
-            if (!c.nmos && !c.pmos)
-                fail(where, "has neither an nmos nor a pmos finger");
-            for (const auto* finger : {&c.nmos, &c.pmos}) {
-                if (!*finger)
+            c.gate = in.name("gate");
+            check_net(in, "gate", c.gate);
+            for (const char* key : {"nmos", "pmos"}) {
+                if (!row.contains(key))
                     continue;
-                const Finger& f = **finger;
-                bool found = false;
-                for (const Device& d : cell.devices)
-                    found = found || d.name == f.device;
-                if (!found)
-                    fail(where, "unknown device " + f.device);
-                const Device& d = cell.device(f.device);
-                const bool want_nmos = finger == &c.nmos;
-                if ((d.polarity == Polarity::nmos) != want_nmos)
-                    fail(where, "device " + d.name + " is in the wrong row");
-                if (d.gate != c.gate)
-                    fail(where, "device " + d.name + " has gate " + d.gate + ", not " + c.gate);
-                check_net(where, f.left);
-                check_net(where, f.right);
-                const bool same = (f.left == d.drain && f.right == d.source) ||
-                                  (f.left == d.source && f.right == d.drain);
-                if (!same)
-                    fail(where, "device " + d.name + " joins " + d.drain + " and " + d.source + ", not " + f.left +
-                                    " and " + f.right);
-                ++fingers[d.name];
+                const toml::table* inner = row[key].as_table();
+                if (!inner)
+                    in.fail(key, "must be a table");
+                Reader finger_in(*inner, path_, "column " + std::to_string(index) + " " + key);
+                (std::string(key) == "nmos" ? c.nmos : c.pmos) = finger(finger_in, key, c.gate);
             }
-            cell.columns.push_back(c);
+            if (!c.nmos && !c.pmos)
+                in.fail("nmos", "and pmos are both missing");
+            cell_.columns.push_back(c);
         }
     }
-    for (const Device& d : cell.devices)
-        if (fingers[d.name] != d.nf)
-            fail(path, "device " + d.name + " has nf = " + std::to_string(d.nf) + " but " +
-                           std::to_string(fingers[d.name]) + " columns");
 
-    if (cell.kind == CellKind::logic && cell.devices.empty())
-        fail(path, "a logic cell needs devices");
-    if (cell.kind != CellKind::logic && (!cell.devices.empty() || !cell.pins.empty()))
-        fail(path, "a tap or fill cell has no devices or pins");
-    return cell;
+    Finger finger(const Reader& in, const std::string& row, const std::string& gate)
+    {
+        in.refuse_unknown({"device", "left", "right"});
+        Finger f{in.name("device"), in.name("left"), in.name("right")};
+        const auto found = std::find_if(cell_.devices.begin(), cell_.devices.end(),
+                                        [&](const Device& d) { return d.name == f.device; });
+        if (found == cell_.devices.end())
+            in.fail("device", "names unknown device " + f.device);
+        const Device& d = *found;
+        if ((d.polarity == Polarity::nmos) != (row == "nmos"))
+            in.fail("device", "names " + d.name + ", which belongs in the other row");
+        if (d.gate != gate)
+            in.fail("device", "names " + d.name + ", whose gate is " + d.gate + ", not " + gate);
+        check_net(in, "left", f.left);
+        check_net(in, "right", f.right);
+        const bool same =
+            (f.left == d.drain && f.right == d.source) || (f.left == d.source && f.right == d.drain);
+        if (!same)
+            in.fail("left", "and right join " + f.left + " and " + f.right + ", but " + d.name + " joins " + d.drain +
+                                " and " + d.source);
+        ++fingers_[d.name];
+        return f;
+    }
+
+    void fingers() const
+    {
+        for (const Device& d : cell_.devices) {
+            const auto found = fingers_.find(d.name);
+            const int columns = found == fingers_.end() ? 0 : found->second;
+            if (columns != d.nf)
+                in_.fail("column", "holds " + std::to_string(columns) + " fingers of device " + d.name +
+                                       ", which has nf = " + std::to_string(d.nf));
+        }
+    }
+
+    // wrong designs that would still build
+    void design() const
+    {
+        if (cell_.kind != CellKind::logic) {
+            for (const char* key : {"pin", "device", "column", "nets", "probes"})
+                if (in_.has(key))
+                    in_.fail(key, "is given for a tap or fill cell, which has none");
+            return;
+        }
+        if (cell_.devices.empty())
+            in_.fail("device", "is missing; a logic cell needs devices");
+
+        std::vector<std::string> inputs;
+        bool output = false;
+        for (const Pin& p : cell_.pins) {
+            if (p.direction == Direction::input)
+                inputs.push_back(p.name);
+            else
+                output = true;
+        }
+        if (!output)
+            in_.fail("pin", "has no output; a logic cell needs one");
+
+        // outputs first, since an undriven output is the deeper fault
+        for (const Direction direction : {Direction::output, Direction::input}) {
+            int index = 0;
+            for (const Pin& p : cell_.pins) {
+                ++index;
+                if (p.direction != direction)
+                    continue;
+                const bool output = direction == Direction::output;
+                const Reader in = pin_reader(index);
+                if (!joins_device(p.name, output))
+                    in.fail("name", p.name + (output ? " is driven by no device" : " joins no device"));
+                if (output)
+                    check_function(in, p, inputs);
+            }
+        }
+        for (const std::string& n : cell_.nets)
+            if (!joins_device(n, false))
+                in_.fail("nets", "names " + n + ", which joins no device");
+    }
+
+    Reader pin_reader(int index) const
+    {
+        const toml::table* row = doc_["pin"].as_array()->get(index - 1)->as_table();
+        return Reader(*row, path_, "pin " + std::to_string(index));
+    }
+
+    void check_function(const Reader& in, const Pin& p, const std::vector<std::string>& inputs) const
+    {
+        try {
+            parse_function(p.function, inputs);
+        } catch (const std::exception& error) {
+            in.fail("function", error.what());
+        }
+    }
+
+    bool joins_device(const std::string& net, bool diffusion_only) const
+    {
+        for (const Device& d : cell_.devices)
+            if (d.drain == net || d.source == net || (!diffusion_only && d.gate == net))
+                return true;
+        return false;
+    }
+
+    const std::string& path_;
+    const Template& t_;
+    toml::table doc_;
+    Reader in_;
+    Cell cell_;
+    std::set<std::string> nets_;
+    std::map<std::string, int> fingers_;
+};
+
+}  // namespace
+
+Cell load_cell(const std::string& path, const Template& t)
+{
+    return CellReader(path, t).run();
 }
 
 }  // namespace agave

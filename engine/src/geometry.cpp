@@ -11,6 +11,9 @@ namespace gtl = boost::polygon;
 
 Coord to_dbu(double um, const std::string& what)
 {
+    if (!std::isfinite(um) || std::fabs(um) > kLengthLimit * kUmPerDbu)
+        throw std::runtime_error(what + " = " + std::to_string(um) + " um is not a finite length within " +
+                                 format_um(kLengthLimit) + " um");
     const double units = um / kUmPerDbu;
     const double rounded = std::round(units);
     if (std::fabs(units - rounded) > 1e-6)

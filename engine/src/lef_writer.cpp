@@ -1,5 +1,7 @@
+#include <algorithm>
 #include <set>
 
+#include "agave/supplies.hpp"
 #include "agave/writers.hpp"
 
 namespace agave {
@@ -16,7 +18,9 @@ void rects(std::ostream& out, const char* layer, const std::vector<Rect>& list)
             << format_um(r.y2) << " ;\n";
 }
 
-void header(std::ostream& out, const std::string& what, const std::string& source)
+}  // namespace
+
+void write_lef_header(std::ostream& out, const std::string& what, const std::string& source)
 {
     out << "# " << what << " written by agave from " << source << "\n";
     out << "VERSION 5.7 ;\n";
@@ -24,11 +28,9 @@ void header(std::ostream& out, const std::string& what, const std::string& sourc
     out << "DIVIDERCHAR \"/\" ;\n";
 }
 
-}  // namespace
-
 void write_lef(std::ostream& out, const Layout& layout, const Cell& cell, const Template& t)
 {
-    header(out, cell.name, cell.source);
+    write_lef_header(out, cell.name, cell.source);
     out << "MACRO " << cell.name << "\n";
     out << "  CLASS " << (cell.kind == CellKind::tap ? "CORE WELLTAP" : cell.kind == CellKind::fill ? "CORE SPACER" : "CORE")
         << " ;\n";
@@ -50,16 +52,16 @@ void write_lef(std::ostream& out, const Layout& layout, const Cell& cell, const 
             rects(out, "li1", layout.rects(Layer::li1, port));
             rects(out, "met1", layout.rects(Layer::met1, port));
         } else {
-            const bool ground = port == "VGND" || port == "VNB";
             out << "    DIRECTION INOUT ;\n";
-            out << "    USE " << (ground ? "GROUND" : "POWER") << " ;\n";
-            if (port == "VGND" || port == "VPWR")
+            out << "    USE " << (is_ground(port) ? "GROUND" : "POWER") << " ;\n";
+            if (is_rail(port))
                 out << "    SHAPE ABUTMENT ;\n";
             out << "    PORT\n";
-            if (port == "VGND" || port == "VPWR") {
-                const Coord y = port == "VGND" ? 0 : layout.height;
-                rects(out, "met1", {{0, y - t.rail_met1_width / 2, layout.width, y + t.rail_met1_width / 2}});
-            } else if (port == "VNB") {
+            if (is_rail(port)) {
+                for (const Rail& rail : rails(t))
+                    if (rail.net == port)
+                        rects(out, "met1", {rail_met1(t, rail, layout.width)});
+            } else if (port == kSubstrate) {
                 rects(out, "pwell", layout.rects(Layer::pwell));
             } else {
                 rects(out, "nwell", layout.rects(Layer::nwell));
@@ -69,6 +71,9 @@ void write_lef(std::ostream& out, const Layout& layout, const Cell& cell, const 
         out << "  END " << port << "\n";
     }
 
+    std::vector<Rect> rail_rects;
+    for (const Rail& rail : rails(t))
+        rail_rects.push_back(rail_met1(t, rail, layout.width));
     std::vector<Rect> li;
     std::vector<Rect> met1;
     for (const Shape& s : layout.shapes) {
@@ -76,12 +81,9 @@ void write_lef(std::ostream& out, const Layout& layout, const Cell& cell, const 
             continue;
         if (s.layer == Layer::li1)
             li.push_back(s.rect);
-        if (s.layer == Layer::met1) {
-            const bool rail = s.rect.x1 == 0 && s.rect.x2 == layout.width &&
-                              s.rect.height() == t.rail_met1_width && (s.net == "VGND" || s.net == "VPWR");
-            if (!rail)
-                met1.push_back(s.rect);
-        }
+        const bool rail = is_rail(s.net) && std::find(rail_rects.begin(), rail_rects.end(), s.rect) != rail_rects.end();
+        if (s.layer == Layer::met1 && !rail)
+            met1.push_back(s.rect);
     }
     if (!li.empty() || !met1.empty()) {
         out << "  OBS\n";
@@ -91,46 +93,6 @@ void write_lef(std::ostream& out, const Layout& layout, const Cell& cell, const 
     }
     out << "END " << cell.name << "\n";
     out << "END LIBRARY\n";
-}
-
-void write_site_lef(std::ostream& out, const Template& t, const std::string& source)
-{
-    header(out, t.site, source);
-    out << "SITE " << t.site << "\n";
-    out << "  CLASS " << t.site_class << " ;\n";
-    out << "  SYMMETRY " << t.site_symmetry << " ;\n";
-    out << "  SIZE " << format_um(t.site_width) << " BY " << format_um(t.row_height) << " ;\n";
-    out << "END " << t.site << "\n";
-    out << "END LIBRARY\n";
-}
-
-void write_tracks(std::ostream& out, const Template& t, const std::string& source)
-{
-    out << "# routing tracks written by agave from " << source << "\n";
-    out << "li1 X " << format_um(t.li1_offset) << " " << format_um(t.li1_pitch) << "\n";
-    out << "li1 Y " << format_um(t.met1_offset) << " " << format_um(t.met1_pitch) << "\n";
-    out << "met1 X " << format_um(t.met1_offset) << " " << format_um(t.met1_pitch) << "\n";
-    out << "met1 Y " << format_um(t.met1_offset) << " " << format_um(t.met1_pitch) << "\n";
-}
-
-void write_cdl(std::ostream& out, const Cell& cell)
-{
-    out << "* " << cell.name << " written by agave cdl from " << cell.source << "\n";
-    const std::vector<std::string> ports = cell.ports();
-    out << ".SUBCKT " << cell.name;
-    for (const std::string& p : ports)
-        out << " " << p;
-    out << "\n";
-    out << "*.PININFO";
-    for (const std::string& p : ports) {
-        const Pin* pin = cell.pin(p);
-        out << " " << p << ":" << (pin && pin->direction == Direction::output ? "O" : "I");
-    }
-    out << "\n";
-    for (const Device& d : cell.devices)
-        out << "X" << d.name << " " << d.drain << " " << d.gate << " " << d.source << " " << d.body << " " << d.model
-            << " w=" << format_um(d.w) << " l=" << format_um(d.l) << "\n";
-    out << ".ENDS " << cell.name << "\n";
 }
 
 }  // namespace agave

@@ -2,6 +2,7 @@
 #include <map>
 #include <stdexcept>
 
+#include "agave/supplies.hpp"
 #include "agave/writers.hpp"
 
 namespace agave {
@@ -70,14 +71,8 @@ const char* layer_name(Layer layer)
 
 std::string port_kind(const std::string& name, const Cell& cell)
 {
-    if (name == "VGND")
-        return "ground bidirectional abutment";
-    if (name == "VPWR")
-        return "power bidirectional abutment";
-    if (name == "VNB")
-        return "ground bidirectional";
-    if (name == "VPB")
-        return "power bidirectional";
+    if (is_supply(name))
+        return std::string(is_ground(name) ? "ground" : "power") + " bidirectional" + (is_rail(name) ? " abutment" : "");
     const Pin* pin = cell.pin(name);
     if (!pin)
         throw std::logic_error("label " + name + " names no port");

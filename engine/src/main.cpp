@@ -4,14 +4,15 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <map>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
 
-#include "agave/cell.hpp"
-#include "agave/layout.hpp"
-#include "agave/router.hpp"
+#include "agave/build.hpp"
 #include "agave/template.hpp"
+#include "agave/toml_read.hpp"
 #include "agave/writers.hpp"
 
 namespace fs = std::filesystem;
@@ -20,9 +21,14 @@ using namespace agave;
 namespace {
 
 const char* const kUsage =
-    "usage: agave cdl --out DIR CELL.toml ...\n"
-    "       agave layout --template FILE --mag DIR --lef DIR CELL.toml ...\n"
-    "       agave template --template FILE --lef FILE --tracks FILE\n";
+    "usage: agave cdl [--template FILE] --out DIR CELL.toml ...\n"
+    "       agave layout [--template FILE] [--time] --mag DIR --lef DIR CELL.toml ...\n"
+    "       agave template [--template FILE] --lef FILE --tracks FILE\n";
+
+class UsageError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
 
 struct Options {
     std::string template_path = "spec/template.toml";
@@ -41,7 +47,7 @@ Options parse(int argc, char** argv)
         const std::string arg = argv[i];
         auto value = [&]() -> std::string {
             if (i + 1 >= argc)
-                throw std::runtime_error(arg + " needs a value");
+                throw UsageError(arg + " needs a value");
             return argv[++i];
         };
         if (arg == "--template")
@@ -57,100 +63,281 @@ Options parse(int argc, char** argv)
         else if (arg == "--time")
             o.timing = true;
         else if (!arg.empty() && arg[0] == '-')
-            throw std::runtime_error("unknown option " + arg);
+            throw UsageError("unknown option " + arg);
         else
             o.cells.push_back(arg);
     }
     return o;
 }
 
-void save(const fs::path& path, const std::string& text)
+struct View {
+    fs::path path;
+    std::string text;
+};
+
+bool same_file(const fs::path& a, const fs::path& b)
 {
-    if (path.has_parent_path())
-        fs::create_directories(path.parent_path());
-    const fs::path partial = path.string() + ".partial";
-    {
-        std::ofstream file(partial, std::ios::binary);
-        file << text;
-        if (!file)
-            throw std::runtime_error("cannot write " + path.string());
+    std::error_code error;
+    const fs::path x = fs::weakly_canonical(a, error);
+    const fs::path y = fs::weakly_canonical(b, error);
+    return error ? a.lexically_normal() == b.lexically_normal() : x == y;
+}
+
+// The first line of every view names its source, which finds the views of a
+// source whose cell name could not be read.
+std::string recorded_source(const fs::path& view)
+{
+    std::ifstream file(view);
+    std::string line;
+    std::getline(file, line);
+    const std::string marker = " from ";
+    const auto at = line.rfind(marker);
+    if (line.find(" written by agave") == std::string::npos || at == std::string::npos)
+        return "";
+    return line.substr(at + marker.size());
+}
+
+// A cell's views are written side by side as .partial files and renamed into
+// place together, so a failure leaves none of them new and none half written.
+void save_together(const std::vector<View>& views)
+{
+    std::vector<fs::path> partials;
+    std::vector<fs::path> placed;
+    auto undo = [&]() {
+        std::error_code ignored;
+        for (const fs::path& p : partials)
+            fs::remove(p, ignored);
+        for (const fs::path& p : placed)
+            fs::remove(p, ignored);
+    };
+    try {
+        for (const View& v : views) {
+            if (fs::exists(v.path) && !fs::is_regular_file(v.path))
+                throw std::runtime_error(v.path.string() + " exists and is not a file");
+            const fs::path partial = v.path.string() + ".partial";
+            partials.push_back(partial);
+            std::ofstream file(partial, std::ios::binary);
+            file << v.text;
+            file.close();
+            if (!file)
+                throw std::runtime_error("cannot write " + partial.string());
+        }
+        for (size_t k = 0; k < views.size(); ++k) {
+            fs::rename(partials[k], views[k].path);
+            placed.push_back(views[k].path);
+        }
+    } catch (const std::exception& error) {
+        undo();
+        throw std::runtime_error(error.what());
     }
-    fs::rename(partial, path);
+}
+
+class Run {
+public:
+    explicit Run(std::vector<std::pair<fs::path, std::string>> folders) : folders_(std::move(folders)) {}
+
+    // makes the output folders, and names one that cannot be made
+    std::string prepare() const
+    {
+        for (const auto& [folder, extension] : folders_) {
+            std::error_code error;
+            fs::create_directories(folder, error);
+            if (!fs::is_directory(folder))
+                return folder.string() + " is not a folder that views can be written to";
+        }
+        return "";
+    }
+
+    bool claim(const std::string& name, const std::string& source, std::string& reason)
+    {
+        const auto [it, added] = built_.emplace(name, source);
+        if (!added)
+            reason = "cell " + name + " is built twice in this run, first from " + it->second;
+        return added;
+    }
+
+    void save(const std::string& name, const std::vector<std::string>& texts)
+    {
+        std::vector<View> views;
+        for (size_t k = 0; k < folders_.size(); ++k)
+            views.push_back({folders_[k].first / (name + folders_[k].second), texts[k]});
+        save_together(views);
+        for (const View& v : views)
+            written_.insert(v.path);
+    }
+
+    // Removes the older views of a failed source, by its cell name where it was
+    // read and by the source that each view records, and never a view written
+    // in this run. Returns what could not be removed.
+    std::string clear(const std::string& name, const std::string& source) const
+    {
+        std::set<std::string> names;
+        if (!name.empty())
+            names.insert(name);
+        for (const auto& [folder, extension] : folders_) {
+            std::error_code error;
+            for (const auto& entry : fs::directory_iterator(folder, error)) {
+                const fs::path& p = entry.path();
+                if (p.extension() == extension && entry.is_regular_file() &&
+                    same_file(recorded_source(p), source))
+                    names.insert(p.stem().string());
+            }
+        }
+        std::string left;
+        for (const std::string& n : names)
+            for (const auto& [folder, extension] : folders_) {
+                const fs::path view = folder / (n + extension);
+                if (written_.count(view) || !fs::exists(view))
+                    continue;
+                std::error_code error;
+                if (!fs::is_regular_file(view) || !fs::remove(view, error))
+                    left += "; " + view.string() + " could not be removed";
+            }
+        return left;
+    }
+
+private:
+    std::vector<std::pair<fs::path, std::string>> folders_;
+    std::map<std::string, std::string> built_;
+    std::set<fs::path> written_;
+};
+
+// The name of a source that fails its checks is still read where the file
+// parses, so that its older views can be found.
+std::string source_name(const std::string& path)
+{
+    try {
+        const toml::table doc = parse_toml_file(path);
+        const std::string name = doc["name"].value_or(std::string());
+        return is_identifier(name) ? name : "";
+    } catch (const std::exception&) {
+        return "";
+    }
+}
+
+// a source given twice is built once
+std::vector<std::string> distinct(const std::vector<std::string>& cells, std::vector<std::string>& repeated)
+{
+    std::vector<std::string> out;
+    for (const std::string& c : cells) {
+        bool seen = false;
+        for (const std::string& o : out)
+            seen = seen || same_file(o, c);
+        (seen ? repeated : out).push_back(c);
+    }
+    return out;
+}
+
+int run_cells(const Options& o, Run& run, bool layout)
+{
+    std::vector<std::string> repeated;
+    const std::vector<std::string> sources = distinct(o.cells, repeated);
+
+    int failed = 0;
+    auto report_failure = [&](const std::string& label, const std::string& reason) {
+        std::cout << label << ": failed: " << reason << "\n";
+        ++failed;
+    };
+    for (const std::string& path : repeated)
+        report_failure(path, "given more than once; built from its first place only");
+
+    // nothing is built without its folders and template
+    Template t;
+    std::string problem = run.prepare();
+    if (problem.empty()) {
+        try {
+            t = load_template(o.template_path);
+        } catch (const std::exception& error) {
+            problem = error.what();
+        }
+    }
+    if (!problem.empty()) {
+        for (const std::string& path : sources)
+            report_failure(path, problem + run.clear(source_name(path), path));
+        return 1;
+    }
+
+    for (const std::string& path : sources) {
+        std::string name;
+        const auto start = std::chrono::steady_clock::now();
+        try {
+            std::vector<std::string> texts;
+            std::string status;
+            if (layout) {
+                BuiltCell built = build_cell(path, t);
+                name = built.cell.name;
+                texts = {built.mag, built.lef};
+                status = "ok, " + format_um(built.layout.width) + " x " + format_um(built.layout.height) + " um, " +
+                         std::to_string(built.report.nets) + " nets, " + std::to_string(built.report.rip_ups) +
+                         " rip-ups, " + std::to_string(built.report.met1_tracks) + " met1 tracks";
+            } else {
+                const Cell cell = load_cell(path, t);
+                name = cell.name;
+                texts = {cdl_text(cell)};
+                status = "cdl written";
+            }
+            std::string reason;
+            if (!run.claim(name, path, reason)) {
+                report_failure(path, reason);
+                continue;
+            }
+            run.save(name, texts);
+            if (o.timing) {
+                const std::chrono::duration<double, std::milli> spent = std::chrono::steady_clock::now() - start;
+                char text[32];
+                std::snprintf(text, sizeof text, ", %.1f ms", spent.count());
+                status += text;
+            }
+            std::cout << name << ": " << status << "\n";
+        } catch (const std::exception& error) {
+            name = source_name(path);
+            report_failure(name.empty() ? path : name, error.what() + run.clear(name, path));
+        }
+    }
+    return failed ? 1 : 0;
 }
 
 int run_cdl(const Options& o)
 {
     if (o.out.empty() || o.cells.empty())
-        throw std::runtime_error("cdl needs --out and cell files");
-    const Template t = load_template(o.template_path);
-    int failed = 0;
-    for (const std::string& path : o.cells) {
-        try {
-            const Cell cell = load_cell(path, t);
-            std::ostringstream text;
-            write_cdl(text, cell);
-            save(fs::path(o.out) / (cell.name + ".cdl"), text.str());
-            std::cout << cell.name << ": cdl written\n";
-        } catch (const std::exception& error) {
-            std::cout << path << ": failed: " << error.what() << "\n";
-            ++failed;
-        }
-    }
-    return failed ? 1 : 0;
+        throw UsageError("cdl needs --out and cell files");
+    Run run({{o.out, ".cdl"}});
+    return run_cells(o, run, false);
 }
 
 int run_layout(const Options& o)
 {
     if (o.mag.empty() || o.lef.empty() || o.cells.empty())
-        throw std::runtime_error("layout needs --mag, --lef and cell files");
-    const Template t = load_template(o.template_path);
-    int failed = 0;
-    for (const std::string& path : o.cells) {
-        std::string name = fs::path(path).stem().string();
-        const auto start = std::chrono::steady_clock::now();
-        try {
-            const Cell cell = load_cell(path, t);
-            name = cell.name;
-            Layout layout = place(cell, t);
-            const RouteReport report = route(layout, t);
-            label_probes(layout, cell);
-            std::ostringstream mag;
-            std::ostringstream lef;
-            write_mag(mag, layout, cell);
-            write_lef(lef, layout, cell, t);
-            save(fs::path(o.mag) / (cell.name + ".mag"), mag.str());
-            save(fs::path(o.lef) / (cell.name + ".lef"), lef.str());
-            std::cout << cell.name << ": ok, " << format_um(layout.width) << " x " << format_um(layout.height)
-                      << " um, " << report.nets << " nets, " << report.rip_ups << " rip-ups, " << report.met1_tracks
-                      << " met1 tracks";
-            if (o.timing) {
-                const std::chrono::duration<double, std::milli> spent = std::chrono::steady_clock::now() - start;
-                std::printf(", %.1f ms", spent.count());
-                std::fflush(stdout);
-            }
-            std::cout << "\n";
-        } catch (const std::exception& error) {
-            // a failed cell leaves no views behind, not even old ones
-            fs::remove(fs::path(o.mag) / (name + ".mag"));
-            fs::remove(fs::path(o.lef) / (name + ".lef"));
-            std::cout << name << ": failed: " << error.what() << "\n";
-            ++failed;
-        }
-    }
-    return failed ? 1 : 0;
+        throw UsageError("layout needs --mag, --lef and cell files");
+    Run run({{o.mag, ".mag"}, {o.lef, ".lef"}});
+    return run_cells(o, run, true);
 }
 
 int run_template(const Options& o)
 {
     if (o.lef.empty() || o.tracks.empty())
-        throw std::runtime_error("template needs --lef and --tracks");
-    const Template t = load_template(o.template_path);
-    std::ostringstream lef;
-    std::ostringstream tracks;
-    write_site_lef(lef, t, o.template_path);
-    write_tracks(tracks, t, o.template_path);
-    save(o.lef, lef.str());
-    save(o.tracks, tracks.str());
+        throw UsageError("template needs --lef and --tracks");
+    try {
+        const Template t = load_template(o.template_path);
+        std::ostringstream lef;
+        std::ostringstream tracks;
+        write_site_lef(lef, t, o.template_path);
+        write_tracks(tracks, t, o.template_path);
+        for (const fs::path& p : {fs::path(o.lef), fs::path(o.tracks)})
+            if (p.has_parent_path())
+                fs::create_directories(p.parent_path());
+        save_together({{o.lef, lef.str()}, {o.tracks, tracks.str()}});
+    } catch (const std::exception& error) {
+        std::string left;
+        for (const fs::path& p : {fs::path(o.lef), fs::path(o.tracks)}) {
+            std::error_code ignored;
+            if (fs::is_regular_file(p) && recorded_source(p) != "" && !fs::remove(p, ignored))
+                left += "; " + p.string() + " could not be removed";
+        }
+        std::cout << "template: failed: " << error.what() << left << "\n";
+        return 1;
+    }
+    std::cout << "template: site and tracks written\n";
     return 0;
 }
 
@@ -172,6 +359,9 @@ int main(int argc, char** argv)
         if (command == "template")
             return run_template(options);
         std::cerr << "agave: unknown command " << command << "\n" << kUsage;
+        return 2;
+    } catch (const UsageError& error) {
+        std::cerr << "agave: " << error.what() << "\n" << kUsage;
         return 2;
     } catch (const std::exception& error) {
         std::cerr << "agave: " << error.what() << "\n";

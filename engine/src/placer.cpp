@@ -1,9 +1,14 @@
-#include "agave/layout.hpp"
+#include "agave/placer.hpp"
 
 #include <algorithm>
 #include <map>
-#include <set>
+#include <optional>
 #include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "agave/supplies.hpp"
 
 namespace agave {
 
@@ -32,30 +37,59 @@ bool is_conductor(Layer layer)
 
 namespace {
 
+constexpr Polarity kRows[] = {Polarity::nmos, Polarity::pmos};
+
+const std::optional<Finger>& finger_in(const Column& column, Polarity row)
+{
+    return row == Polarity::nmos ? column.nmos : column.pmos;
+}
+
+// nmos fingers sit on the bottom of their band and pmos fingers on its top
+std::pair<Coord, Coord> finger_span(const Template& t, Polarity row, Coord width)
+{
+    if (row == Polarity::nmos)
+        return {t.nmos_bottom, t.nmos_bottom + width};
+    return {t.pmos_top - width, t.pmos_top};
+}
+
 struct Placer {
     const Cell& cell;
     const Template& t;
     Layout out;
 
+    // gate length and gate centre of each column, left to right
+    std::vector<Coord> length;
+    std::vector<Coord> x;
+
+    // junctions of each diffusion net, a shared diffusion counted once
+    std::map<std::string, int> junctions;
+
+    Placer(const Cell& cell, const Template& t) : cell(cell), t(t)
+    {
+        out.cell = cell.name;
+        out.source = cell.source;
+        out.site = t.site;
+        out.width = cell.sites * t.site_width;
+        out.height = t.row_height;
+    }
+
     void fail(const std::string& what) const { throw std::runtime_error(cell.name + ": " + what); }
 
     void add(Layer layer, const Rect& r, const std::string& net = "") { out.shapes.push_back({layer, r, net}); }
 
+    int columns() const { return static_cast<int>(cell.columns.size()); }
+
     void rails()
     {
-        const Coord w = out.width;
-        for (const auto& [net, y] : {std::pair<std::string, Coord>{"VGND", 0}, {"VPWR", out.height}}) {
-            add(Layer::met1, {0, y - t.rail_met1_width / 2, w, y + t.rail_met1_width / 2}, net);
-            add(Layer::li1, {0, y - t.rail_li1_width / 2, w, y + t.rail_li1_width / 2}, net);
-            const Coord half = t.rule("mcon.1") / 2;
-            Rect first;
-            for (Coord x = t.rail_mcon_offset; x + half <= w; x += t.rail_mcon_pitch) {
-                Rect cut = centred(x, y, t.rule("mcon.1"), t.rule("mcon.1"));
-                if (first.empty())
-                    first = cut;
-                add(Layer::mcon, cut, net);
-            }
-            out.labels.push_back({Layer::met1, first, net, LabelKind::port});
+        for (const Rail& rail : agave::rails(t)) {
+            add(Layer::met1, rail_met1(t, rail, out.width), rail.net);
+            add(Layer::li1, rail_li1(t, rail, out.width), rail.net);
+            const std::vector<Rect> cuts = rail_mcons(t, rail, out.width);
+            for (const Rect& cut : cuts)
+                add(Layer::mcon, cut, rail.net);
+
+            // the template puts a rail mcon in every site
+            out.labels.push_back({Layer::met1, cuts.front(), rail.net, LabelKind::port});
         }
     }
 
@@ -78,9 +112,9 @@ struct Placer {
             add(Layer::pwell, pwell);
             const Coord label = t.rule("mcon.1");
             const Coord x = t.rail_mcon_offset;
-            out.labels.push_back({Layer::pwell, centred(x, (t.pwell_bottom + t.pwell_top) / 2, label, label), "VNB",
-                                  LabelKind::port});
-            out.labels.push_back({Layer::nwell, centred(x, out.height, label, label), "VPB", LabelKind::port});
+            out.labels.push_back({Layer::pwell, centred(x, (t.pwell_bottom + t.pwell_top) / 2, label, label),
+                                  kSubstrate, LabelKind::port});
+            out.labels.push_back({Layer::nwell, centred(x, out.height, label, label), kWell, LabelKind::port});
         }
     }
 
@@ -91,23 +125,44 @@ struct Placer {
         const Coord enclosure = t.rule("licon.7");
         const Rect ptap{t.tap_inset, t.ptap_bottom, w - t.tap_inset, t.ptap_top};
         const Rect ntap{t.tap_inset, t.ntap_bottom, w - t.tap_inset, t.ntap_top};
-        add(Layer::ptap, ptap, "VGND");
-        add(Layer::ntap, ntap, "VPWR");
+        add(Layer::ptap, ptap, kGround);
+        add(Layer::ntap, ntap, kPower);
 
         // contacts sit between the rail mcons, which share the li1 plane
         int placed = 0;
         for (Coord x = t.rail_mcon_offset + t.rail_mcon_pitch / 2; x + cut / 2 <= w; x += t.rail_mcon_pitch) {
             if (x - cut / 2 - enclosure < ptap.x1 || x + cut / 2 + enclosure > ptap.x2)
                 continue;
-            add(Layer::ptapc, centred(x, (ptap.y1 + ptap.y2) / 2, cut, cut), "VGND");
-            add(Layer::ntapc, centred(x, (ntap.y1 + ntap.y2) / 2, cut, cut), "VPWR");
+            add(Layer::ptapc, centred(x, (ptap.y1 + ptap.y2) / 2, cut, cut), kGround);
+            add(Layer::ntapc, centred(x, (ntap.y1 + ntap.y2) / 2, cut, cut), kPower);
             ++placed;
         }
         if (placed == 0)
             fail("no tap contact fits between the rail mcons");
     }
 
-    bool contacted(const std::string& net, int junctions) const
+    void devices()
+    {
+        gate_lengths();
+        count_junctions();
+        column_positions();
+        for (Polarity row : kRows)
+            fingers(row);
+        gates();
+    }
+
+    // whether column i shares its left diffusion with column i - 1
+    bool joined(int i, Polarity row) const
+    {
+        if (i <= 0 || i >= columns())
+            return false;
+        const auto& left = finger_in(cell.columns[i - 1], row);
+        const auto& right = finger_in(cell.columns[i], row);
+        return left && right && left->right == right->left;
+    }
+
+    // a diffusion net that only joins two devices goes without a contact
+    bool contacted(const std::string& net) const
     {
         if (std::find(cell.nets.begin(), cell.nets.end(), net) == cell.nets.end())
             return true;
@@ -116,132 +171,159 @@ struct Placer {
         for (const Column& c : cell.columns)
             if (c.gate == net)
                 return true;
-        return junctions > 1;
+        const auto found = junctions.find(net);
+        return found != junctions.end() && found->second > 1;
     }
 
-    void devices()
+    // diffusion past an unshared gate edge, for its contact or for poly.7
+    Coord diffusion_end() const
     {
-        const int n = static_cast<int>(cell.columns.size());
-        const Coord cut = t.rule("licon.1");
-        const Coord to_gate = t.rule("licon.11");
-        const Coord end = std::max(to_gate + cut + t.rule("licon.5a"), t.rule("poly.7"));
+        return std::max(t.rule("licon.11") + t.rule("licon.1") + t.rule("licon.5a"), t.rule("poly.7"));
+    }
 
-        std::vector<Coord> length(n);
-        for (int i = 0; i < n; ++i) {
-            const Column& c = cell.columns[i];
+    void gate_lengths()
+    {
+        for (int i = 0; i < columns(); ++i) {
             Coord l = 0;
-            for (const auto* f : {&c.nmos, &c.pmos}) {
-                if (!*f)
+            for (Polarity row : kRows) {
+                const auto& f = finger_in(cell.columns[i], row);
+                if (!f)
                     continue;
-                const Coord dl = cell.device((*f)->device).l;
+                const Coord dl = cell.device(f->device).l;
                 if (l && dl != l)
                     fail("column " + std::to_string(i + 1) + " has two gate lengths");
                 l = dl;
             }
-            length[i] = l;
+            length.push_back(l);
         }
+    }
 
-        // count the junctions of each diffusion net, shared ones once
-        std::map<std::string, int> junctions;
-        for (int row = 0; row < 2; ++row) {
-            for (int i = 0; i < n; ++i) {
-                const auto& f = row == 0 ? cell.columns[i].nmos : cell.columns[i].pmos;
+    void count_junctions()
+    {
+        for (Polarity row : kRows) {
+            for (int i = 0; i < columns(); ++i) {
+                const auto& f = finger_in(cell.columns[i], row);
                 if (!f)
                     continue;
-                const auto& prev = i > 0 ? (row == 0 ? cell.columns[i - 1].nmos : cell.columns[i - 1].pmos)
-                                         : std::optional<Finger>();
-                if (!(prev && prev->right == f->left))
+                if (!joined(i, row))
                     ++junctions[f->left];
                 ++junctions[f->right];
             }
         }
+    }
 
-        // gate pitch from the tighter of the two rows
+    // gate pitch from column i - 1 to column i, the larger need of the two rows
+    Coord column_pitch(int i) const
+    {
+        const Coord cut = t.rule("licon.1");
+        const Coord half = length[i - 1] / 2 + length[i] / 2;
         const Coord pad = cut + 2 * t.rule("licon.8a");
-        std::vector<Coord> x(n);
-        std::vector<bool> shared_n(n, false), shared_p(n, false);
-        x[0] = 0;
-        for (int i = 1; i < n; ++i) {
-            const Coord half = length[i - 1] / 2 + length[i] / 2;
-            Coord pitch = std::max(half + t.rule("poly.2"), pad + t.rule("poly.2"));
-            for (int row = 0; row < 2; ++row) {
-                const auto& a = row == 0 ? cell.columns[i - 1].nmos : cell.columns[i - 1].pmos;
-                const auto& b = row == 0 ? cell.columns[i].nmos : cell.columns[i].pmos;
-                if (!a || !b)
-                    continue;
-                if (a->right == b->left) {
-                    (row == 0 ? shared_n : shared_p)[i] = true;
-                    if (contacted(a->right, junctions[a->right]))
-                        pitch = std::max(pitch, half + 2 * to_gate + cut);
-                } else {
-                    pitch = std::max(pitch, half + 2 * end + t.rule("diff/tap.15a"));
-                }
-            }
-            x[i] = x[i - 1] + pitch;
+        Coord pitch = std::max(half, pad) + t.rule("poly.2");
+        for (Polarity row : kRows) {
+            const auto& f = finger_in(cell.columns[i], row);
+            if (!f || !finger_in(cell.columns[i - 1], row))
+                continue;
+            if (!joined(i, row))
+                pitch = std::max(pitch, half + 2 * diffusion_end() + t.rule("diff/tap.15a"));
+            else if (contacted(f->left))
+                pitch = std::max(pitch, half + 2 * t.rule("licon.11") + cut);
         }
-        const Coord left = t.side_margin + end + length[0] / 2;
+        return pitch;
+    }
+
+    // columns at their pitches, centred in the cell
+    void column_positions()
+    {
+        const int n = columns();
+        x.assign(n, 0);
+        for (int i = 1; i < n; ++i)
+            x[i] = x[i - 1] + column_pitch(i);
+
+        const Coord end = diffusion_end();
         const Coord span = x[n - 1] + length[0] / 2 + length[n - 1] / 2 + 2 * end + 2 * t.side_margin;
         if (span > out.width)
             fail("columns need " + format_um(span) + " um but " + std::to_string(cell.sites) + " sites give " +
                  format_um(out.width) + " um");
-        const Coord shift = left + (out.width - span) / 2;
+        const Coord shift = t.side_margin + end + length[0] / 2 + (out.width - span) / 2;
         for (Coord& v : x)
             v += shift;
+    }
 
-        // fingers, contacts and pads, row by row
-        for (int row = 0; row < 2; ++row) {
-            const bool nmos = row == 0;
-            const Layer diff = nmos ? Layer::ndiff : Layer::pdiff;
-            const Layer contact = nmos ? Layer::ndiffc : Layer::pdiffc;
-            const auto& shared = nmos ? shared_n : shared_p;
-            auto span_of = [&](Coord w) {
-                return nmos ? std::pair<Coord, Coord>{t.nmos_bottom, t.nmos_bottom + w}
-                            : std::pair<Coord, Coord>{t.pmos_top - w, t.pmos_top};
-            };
-            for (int i = 0; i < n; ++i) {
-                const auto& f = nmos ? cell.columns[i].nmos : cell.columns[i].pmos;
-                if (!f)
-                    continue;
-                const Device& d = cell.device(f->device);
-                const auto [y1, y2] = span_of(d.finger_width());
-                const bool joined_left = shared[i];
-                const bool joined_right = i + 1 < n && shared[i + 1];
-                const Coord x1 = joined_left ? (x[i - 1] + x[i]) / 2 : x[i] - length[i] / 2 - end;
-                const Coord x2 = joined_right ? (x[i] + x[i + 1]) / 2 : x[i] + length[i] / 2 + end;
-                add(diff, {x1, y1, x2, y2}, "");
+    // diffusion of each finger with its contact stacks
+    void fingers(Polarity row)
+    {
+        const Layer diffusion = row == Polarity::nmos ? Layer::ndiff : Layer::pdiff;
+        const Coord end = diffusion_end();
+        const Coord to_cut = t.rule("licon.11") + t.rule("licon.1") / 2;
+        for (int i = 0; i < columns(); ++i) {
+            const auto& f = finger_in(cell.columns[i], row);
+            if (!f)
+                continue;
+            const Device& d = cell.device(f->device);
+            const auto [y1, y2] = finger_span(t, row, d.finger_width());
+            const bool joined_left = joined(i, row);
+            const bool joined_right = joined(i + 1, row);
+            const Coord x1 = joined_left ? (x[i - 1] + x[i]) / 2 : x[i] - length[i] / 2 - end;
+            const Coord x2 = joined_right ? (x[i] + x[i + 1]) / 2 : x[i] + length[i] / 2 + end;
+            add(diffusion, {x1, y1, x2, y2});
 
-                auto contact_stack = [&](Coord cx, const std::string& net, Coord top_w) {
-                    const auto [sy1, sy2] = span_of(top_w);
-                    const Coord pitch = cut + t.rule("licon.2");
-                    const Coord room = sy2 - sy1 - 2 * t.rule("licon.5c");
-                    const int cuts = std::max(1, static_cast<int>((room + t.rule("licon.2")) / pitch));
-                    const Coord stack = cuts * cut + (cuts - 1) * t.rule("licon.2");
-                    const Coord base = sy1 + (sy2 - sy1 - stack) / 2;
-                    for (int k = 0; k < cuts; ++k)
-                        add(contact, {cx - cut / 2, base + k * pitch, cx + cut / 2, base + k * pitch + cut}, net);
-                    add(Layer::li1,
-                        {cx - t.rule("li.1") / 2, base - t.rule("li.5"), cx + t.rule("li.1") / 2,
-                         base + stack + t.rule("li.5")},
-                        net);
-                };
-
-                if (!joined_left)
-                    contact_stack(x[i] - length[i] / 2 - to_gate - cut / 2, f->left, d.finger_width());
-                if (joined_right) {
-                    const auto& g = nmos ? cell.columns[i + 1].nmos : cell.columns[i + 1].pmos;
-                    if (contacted(f->right, junctions[f->right]))
-                        contact_stack((x[i] + x[i + 1]) / 2, f->right,
-                                      std::min(d.finger_width(), cell.device(g->device).finger_width()));
-                } else {
-                    contact_stack(x[i] + length[i] / 2 + to_gate + cut / 2, f->right, d.finger_width());
-                }
+            if (!joined_left)
+                contact_stack(row, x[i] - length[i] / 2 - to_cut, f->left, d);
+            if (!joined_right) {
+                contact_stack(row, x[i] + length[i] / 2 + to_cut, f->right, d);
+            } else if (contacted(f->right)) {
+                // the narrower finger bounds a shared stack
+                const Device& next = cell.device(finger_in(cell.columns[i + 1], row)->device);
+                contact_stack(row, (x[i] + x[i + 1]) / 2, f->right,
+                              next.finger_width() < d.finger_width() ? next : d);
             }
         }
+    }
 
-        // gates with their contacts in the gap between the bands
-        for (int i = 0; i < n; ++i) {
+    // Centre the cuts in the window that keeps them licon.5c inside the
+    // finger and keeps their li1, which runs li.5 past the end cuts, li.3
+    // from the rail li1. Centred in the finger alone, a pmos stack's li1 comes
+    // within li.3 of VPWR at some widths.
+    void contact_stack(Polarity row, Coord cx, const std::string& net, const Device& device)
+    {
+        const Coord cut = t.rule("licon.1");
+        const Coord space = t.rule("licon.2");
+        const Coord end = t.rule("li.5");
+        const auto [y1, y2] = finger_span(t, row, device.finger_width());
+        Coord bottom = y1 + t.rule("licon.5c");
+        Coord top = y2 - t.rule("licon.5c");
+        for (const Rail& rail : agave::rails(t)) {
+            const Rect li1 = rail_li1(t, rail, out.width);
+            const bool above = 2 * rail.y > y1 + y2;
+            if (above)
+                top = std::min(top, li1.y1 - t.rule("li.3") - end);
+            else
+                bottom = std::max(bottom, li1.y2 + t.rule("li.3") + end);
+        }
+        const Coord room = top - bottom;
+        if (room < cut)
+            fail("device " + device.name + " has no room for a diffusion contact: its " +
+                 format_um(device.finger_width()) + " um finger leaves " + format_um(room) +
+                 " um inside licon.5c and clear of the rail li1, under licon.1 of " + format_um(cut) + " um");
+
+        const int cuts = (room + space) / (cut + space);
+        const Coord stack = cuts * cut + (cuts - 1) * space;
+        const Coord base = bottom + (room - stack) / 2;
+        const Layer contact = row == Polarity::nmos ? Layer::ndiffc : Layer::pdiffc;
+        for (int k = 0; k < cuts; ++k) {
+            const Coord y = base + k * (cut + space);
+            add(contact, {cx - cut / 2, y, cx + cut / 2, y + cut}, net);
+        }
+        add(Layer::li1, {cx - t.rule("li.1") / 2, base - end, cx + t.rule("li.1") / 2, base + stack + end}, net);
+    }
+
+    // gates with their contacts in the gap between the bands
+    void gates()
+    {
+        const Coord cut = t.rule("licon.1");
+        const Coord gc = t.gate_contact;
+        for (int i = 0; i < columns(); ++i) {
             const Column& c = cell.columns[i];
-            const Coord gc = t.gate_contact;
             Coord y1 = gc - cut / 2 - t.rule("licon.8");
             Coord y2 = gc + cut / 2 + t.rule("licon.8");
             if (c.nmos)
@@ -289,12 +371,7 @@ struct Placer {
 
 Layout place(const Cell& cell, const Template& t)
 {
-    Placer p{cell, t, {}};
-    p.out.cell = cell.name;
-    p.out.source = cell.source;
-    p.out.site = t.site;
-    p.out.width = cell.sites * t.site_width;
-    p.out.height = t.row_height;
+    Placer p(cell, t);
     p.rails();
     p.wells_and_markers();
     if (cell.kind == CellKind::tap)

@@ -1,5 +1,6 @@
 #include "agave/template.hpp"
 
+#include <algorithm>
 #include <stdexcept>
 
 #include <toml++/toml.hpp>
@@ -7,6 +8,18 @@
 #include "agave/toml_read.hpp"
 
 namespace agave {
+
+const std::vector<std::string>& rule_names()
+{
+    static const std::vector<std::string> names = {
+        "poly.13",   "diff/tap.2", "diff/tap.3", "diff/tap.15a", "diff/tap.9", "diff/tap.17", "diff/tap.19",
+        "diff/tap.15b", "poly.2",   "poly.4",     "poly.7",       "poly.8",     "licon.1",     "licon.2",
+        "licon.5a",  "licon.5c",   "licon.7",    "licon.8",      "licon.8a",   "licon.9",     "licon.11",
+        "licon.14",  "li.1",       "li.3",       "li.5",         "mcon.1",     "mcon.2",      "m1.1",
+        "m1.2",      "m1.4",       "m1.5",       "hvntm.3",      "psd.5a",     "nsd.5a",      "psdm.1",
+        "nwell.8"};
+    return names;
+}
 
 Coord Template::rule(const std::string& name) const
 {
@@ -16,6 +29,29 @@ Coord Template::rule(const std::string& name) const
     return found->second;
 }
 
+namespace {
+
+void read_rules(const toml::table& doc, const Reader& in, Template& t)
+{
+    const toml::table* table = doc["rules"].as_table();
+    if (!table)
+        in.fail("rules", "is missing");
+    const auto& known = rule_names();
+    for (const auto& [key, node] : *table) {
+        const std::string name(key.str());
+        const std::string where = "rules.\"" + name + "\"";
+        if (std::find(known.begin(), known.end(), name) == known.end())
+            in.fail(where, "is not a rule that the engine reads");
+        Reader inner(*table, t.source, "rules");
+        t.rules[name] = inner.length(name, 1, kLengthLimit);
+    }
+    for (const std::string& name : known)
+        if (!t.rules.count(name))
+            in.fail("rules.\"" + name + "\"", "is missing");
+}
+
+}  // namespace
+
 Template load_template(const std::string& path)
 {
     toml::table doc = parse_toml_file(path);
@@ -23,11 +59,28 @@ Template load_template(const std::string& path)
     Template t;
     t.source = path;
 
+    in.refuse_unknown({"row", "tracks", "rails", "well", "bands", "markers", "tap", "router", "rules"});
+    in.refuse_unknown("row", {"height", "site", "site_width", "class", "symmetry"});
+    in.refuse_unknown("tracks", {"li1_pitch", "li1_offset", "met1_pitch", "met1_offset"});
+    in.refuse_unknown("rails", {"met1_width", "li1_width", "mcon_pitch", "mcon_offset"});
+    in.refuse_unknown("well", {"line", "top", "overhang"});
+    in.refuse_unknown("bands", {"nmos_bottom", "nmos_top", "pmos_bottom", "pmos_top", "gate_contact", "side_margin",
+                                "pin_bottom", "pin_top"});
+    in.refuse_unknown("markers", {"hvi_overhang", "hvi_bottom", "hvi_top", "hvntm_bottom", "hvntm_top", "nsdm_bottom",
+                                  "nsdm_top", "psdm_bottom", "psdm_top", "tap_psdm_bottom", "tap_psdm_top",
+                                  "tap_nsdm_bottom", "tap_nsdm_top", "pwell_bottom", "pwell_top"});
+    in.refuse_unknown("tap", {"sites", "inset", "ptap_bottom", "ptap_top", "ntap_bottom", "ntap_top"});
+    in.refuse_unknown("router", {"grid", "retries"});
+
     t.row_height = in.length("row.height");
-    t.site = in.text("row.site");
+    t.site = in.name("row.site");
     t.site_width = in.length("row.site_width");
     t.site_class = in.text("row.class");
+    if (t.site_class != "CORE")
+        in.fail("row.class", "\"" + t.site_class + "\" is not CORE");
     t.site_symmetry = in.text("row.symmetry");
+    if (t.site_symmetry != "Y")
+        in.fail("row.symmetry", "\"" + t.site_symmetry + "\" is not Y, which flipped rows need");
 
     t.li1_pitch = in.length("tracks.li1_pitch");
     t.li1_offset = in.length("tracks.li1_offset");
@@ -42,7 +95,6 @@ Template load_template(const std::string& path)
     t.well_line = in.length("well.line");
     t.well_top = in.length("well.top");
     t.well_overhang = in.length("well.overhang");
-    t.well_line_floor = in.length("well.line_floor");
 
     t.nmos_bottom = in.length("bands.nmos_bottom");
     t.nmos_top = in.length("bands.nmos_top");
@@ -69,7 +121,7 @@ Template load_template(const std::string& path)
     t.pwell_bottom = in.length("markers.pwell_bottom");
     t.pwell_top = in.length("markers.pwell_top");
 
-    t.tap_sites = in.count("tap.sites");
+    t.tap_sites = static_cast<int>(in.count("tap.sites", 1, 8));
     t.tap_inset = in.length("tap.inset");
     t.ptap_bottom = in.length("tap.ptap_bottom");
     t.ptap_top = in.length("tap.ptap_top");
@@ -77,15 +129,9 @@ Template load_template(const std::string& path)
     t.ntap_top = in.length("tap.ntap_top");
 
     t.grid = in.length("router.grid");
-    t.retries = in.count("router.retries");
+    t.retries = static_cast<int>(in.count("router.retries", 0, 100));
 
-    const toml::table* rules = doc["rules"].as_table();
-    if (!rules)
-        throw std::runtime_error(path + ": missing table [rules]");
-    for (const auto& [key, node] : *rules)
-        t.rules[std::string(key.str())] = in.length("rules", std::string(key.str()));
-
-    in.refuse_unknown({"row", "tracks", "rails", "well", "bands", "markers", "tap", "router", "rules"});
+    read_rules(doc, in, t);
     check_template(t);
     return t;
 }
@@ -98,50 +144,96 @@ void require(bool ok, const Template& t, const std::string& what)
         throw std::runtime_error(t.source + ": " + what);
 }
 
+void require_band(Coord bottom, Coord top, const Template& t, const std::string& band)
+{
+    require(bottom < top, t, band + "_bottom is not below " + band + "_top");
+}
+
 }  // namespace
 
 void check_template(const Template& t)
 {
-    require(t.row_height > 0 && t.site_width > 0, t, "row height and site width must be positive");
-    require(t.grid > 0, t, "router grid must be positive");
-    require(t.retries >= 0, t, "router retries must not be negative");
-    require(t.well_line >= t.well_line_floor, t, "well line below its floor (nwell.8)");
-    require(t.nmos_top + t.rule("diff/tap.9") <= t.well_line, t,
-            "nmos band top closer to the well line than diff/tap.9");
-    require(t.pmos_bottom - t.rule("diff/tap.17") >= t.well_line, t,
-            "pmos band bottom closer to the well line than diff/tap.17");
-    require(t.nmos_bottom - t.rule("hvntm.3") >= t.hvntm_bottom, t,
-            "nmos band bottom inside the hvntm enclosure (hvntm.3)");
-    require(t.nmos_top + t.rule("hvntm.3") <= t.hvntm_top, t,
-            "hvntm line under the nmos band top plus hvntm.3");
-    require(t.nmos_bottom - t.rule("nsd.5a") >= t.nsdm_bottom, t, "nsdm line above the nmos band less nsd.5a");
-    require(t.nmos_top + t.rule("nsd.5a") <= t.nsdm_top, t, "nsdm line under the nmos band plus nsd.5a");
-    require(t.pmos_bottom - t.rule("psd.5a") >= t.psdm_bottom, t, "psdm line above the pmos band less psd.5a");
-    require(t.pmos_top + t.rule("psd.5a") <= t.psdm_top, t, "psdm line under the pmos band plus psd.5a");
-    require(2 * (t.row_height - t.psdm_top) >= t.rule("psdm.1"), t,
-            "psdm of flipped rows closer than psdm.1 across the VPWR rail");
-    require(t.psdm_top <= 2 * t.row_height - t.tap_nsdm_top, t,
-            "psdm line overlaps the tap nsdm of the flipped row");
-    require(t.pmos_top + t.rule("diff/tap.3") <= 2 * t.row_height - t.ntap_top, t,
-            "pmos band closer than diff/tap.3 to the n+ tap of the flipped row");
-    require(t.nmos_bottom - t.rule("diff/tap.15b") >= -t.ptap_bottom, t,
-            "nmos band closer than diff/tap.15b to the p+ tap of the flipped row");
-    require(t.nmos_band() >= t.rule("diff/tap.2"), t, "nmos band narrower than diff/tap.2");
-    require(t.pmos_band() >= t.rule("diff/tap.2"), t, "pmos band narrower than diff/tap.2");
+    // sizes that later divisions and loops rely on
+    require(t.row_height > 0, t, "row.height must be positive");
+    require(t.site_width > 0, t, "row.site_width must be positive");
+    require(t.grid > 0, t, "router.grid must be positive");
+    require(t.met1_pitch > 0, t, "tracks.met1_pitch must be positive");
+    require(t.rail_met1_width >= t.rule("m1.1"), t, "rails.met1_width is under m1.1");
+    require(t.rail_li1_width >= t.rule("li.1"), t, "rails.li1_width is under li.1");
 
+    // couplings that abutment and flipping rely on
+    require(t.li1_pitch == t.site_width, t, "tracks.li1_pitch differs from row.site_width");
+    require(2 * t.li1_offset == t.site_width, t, "tracks.li1_offset is not half of row.site_width");
+    require(t.rail_mcon_pitch == t.site_width, t, "rails.mcon_pitch differs from row.site_width");
+    require(2 * t.rail_mcon_offset == t.site_width, t, "rails.mcon_offset is not half of row.site_width");
+    require(t.row_height % t.met1_pitch == 0, t, "row.height is not a whole number of tracks.met1_pitch");
+    require(2 * t.met1_offset == t.met1_pitch, t, "tracks.met1_offset is not half of tracks.met1_pitch");
+    require(t.li1_offset % t.grid == 0 && t.met1_offset % t.grid == 0, t,
+            "router.grid does not divide tracks.li1_offset and tracks.met1_offset");
+
+    // wells
+    require(2 * t.well_line >= t.rule("nwell.8"), t,
+            "well.line puts the nwells of rows that share a VGND rail closer than nwell.8");
+    require(t.well_top - t.ntap_top >= t.rule("diff/tap.19"), t,
+            "well.top overlaps the n+ tap by less than diff/tap.19");
+    require(t.well_overhang + t.tap_inset >= t.rule("diff/tap.19"), t,
+            "well.overhang and tap.inset leave less than diff/tap.19 of nwell beside the n+ tap");
+
+    // device bands
+    require(t.nmos_top + t.rule("diff/tap.9") <= t.well_line, t,
+            "bands.nmos_top is closer to the well line than diff/tap.9");
+    require(t.pmos_bottom - t.rule("diff/tap.17") >= t.well_line, t,
+            "bands.pmos_bottom is closer to the well line than diff/tap.17");
+    require(t.nmos_band() >= t.rule("diff/tap.2"), t, "the nmos band is narrower than diff/tap.2");
+    require(t.pmos_band() >= t.rule("diff/tap.2"), t, "the pmos band is narrower than diff/tap.2");
+    require(t.nmos_bottom - t.rule("hvntm.3") >= t.hvntm_bottom, t,
+            "bands.nmos_bottom is inside the hvntm enclosure (hvntm.3)");
+    require(t.nmos_top + t.rule("hvntm.3") <= t.hvntm_top, t,
+            "markers.hvntm_top is under bands.nmos_top plus hvntm.3");
+    require(t.nmos_bottom - t.rule("nsd.5a") >= t.nsdm_bottom, t,
+            "markers.nsdm_bottom is above bands.nmos_bottom less nsd.5a");
+    require(t.nmos_top + t.rule("nsd.5a") <= t.nsdm_top, t, "markers.nsdm_top is under bands.nmos_top plus nsd.5a");
+    require(t.pmos_bottom - t.rule("psd.5a") >= t.psdm_bottom, t,
+            "markers.psdm_bottom is above bands.pmos_bottom less psd.5a");
+    require(t.pmos_top + t.rule("psd.5a") <= t.psdm_top, t, "markers.psdm_top is under bands.pmos_top plus psd.5a");
+    require(t.pmos_top + t.rule("diff/tap.3") <= 2 * t.row_height - t.ntap_top, t,
+            "bands.pmos_top is closer than diff/tap.3 to the n+ tap of the flipped row");
+    require(t.nmos_bottom - t.rule("diff/tap.15b") >= -t.ptap_bottom, t,
+            "bands.nmos_bottom is closer than diff/tap.15b to the p+ tap of the flipped row");
+    require(t.side_margin >= t.rule("hvntm.3"), t,
+            "bands.side_margin is under hvntm.3, so grown hvntm would cross the side edge");
+
+    // gate contacts
     const Coord contact_half = t.rule("licon.1") / 2;
     require(t.gate_contact - contact_half - t.rule("licon.14") >= t.nmos_top, t,
-            "gate contact line closer to the nmos band than licon.14");
+            "bands.gate_contact is closer to the nmos band than licon.14");
     require(t.gate_contact + contact_half + t.rule("licon.9") <= t.pmos_bottom, t,
-            "gate contact line closer to the pmos band than licon.9");
+            "bands.gate_contact is closer to the pmos band than licon.9");
     require(t.gate_contact - contact_half - t.rule("licon.8") - t.nmos_top >= t.rule("poly.4"), t,
-            "gate contact poly closer to the nmos band than poly.4");
+            "the gate contact poly is closer to the nmos band than poly.4");
     require(t.pmos_bottom - t.gate_contact - contact_half - t.rule("licon.8") >= t.rule("poly.4"), t,
-            "gate contact poly closer to the pmos band than poly.4");
+            "the gate contact poly is closer to the pmos band than poly.4");
+
+    // pins
+    require(t.pin_bottom < t.pin_top, t, "bands.pin_bottom is not below bands.pin_top");
+    require(t.pin_bottom >= 0 && t.pin_top <= t.row_height, t, "the pin span leaves the row");
+
+    // markers and implants
+    require_band(t.hvi_bottom, t.hvi_top, t, "markers.hvi");
+    require_band(t.tap_psdm_bottom, t.tap_psdm_top, t, "markers.tap_psdm");
+    require_band(t.tap_nsdm_bottom, t.tap_nsdm_top, t, "markers.tap_nsdm");
+    require_band(t.pwell_bottom, t.pwell_top, t, "markers.pwell");
+    require(t.hvi_overhang >= 0, t, "markers.hvi_overhang is negative");
+    require(2 * (t.row_height - t.psdm_top) >= t.rule("psdm.1"), t,
+            "markers.psdm_top puts the psdm of flipped rows closer than psdm.1 across the VPWR rail");
+    require(t.psdm_top <= 2 * t.row_height - t.tap_nsdm_top, t,
+            "markers.psdm_top overlaps the tap nsdm of the flipped row");
+
+    // ties of the tap
+    require_band(t.ptap_bottom, t.ptap_top, t, "tap.ptap");
+    require_band(t.ntap_bottom, t.ntap_top, t, "tap.ntap");
     require(t.ptap_top + t.rule("hvntm.3") <= t.hvntm_bottom, t,
-            "p+ tap blocks the hvntm band (its block grows hvntm.3)");
-    require(t.well_top - t.ntap_top >= t.rule("diff/tap.19"), t, "nwell overlap of the n+ tap under diff/tap.19");
-    require(t.pin_bottom < t.pin_top, t, "pin span is empty");
+            "tap.ptap_top blocks the hvntm band (its block grows hvntm.3)");
 }
 
 }  // namespace agave

@@ -1,30 +1,65 @@
 #include "agave/toml_read.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
+#include <fstream>
 #include <stdexcept>
 #include <vector>
 
 namespace agave {
 
+namespace {
+
+std::string source_line(const std::string& path, unsigned line)
+{
+    std::ifstream file(path);
+    std::string text;
+    for (unsigned n = 0; n < line && std::getline(file, text); ++n) {
+    }
+    const auto first = text.find_first_not_of(" \t");
+    return first == std::string::npos ? "" : text.substr(first);
+}
+
+}  // namespace
+
 toml::table parse_toml_file(const std::string& path)
 {
+    std::ifstream probe(path);
+    if (!probe)
+        throw std::runtime_error(path + ": cannot be read");
     try {
         return toml::parse_file(path);
     } catch (const toml::parse_error& error) {
-        const auto& where = error.source().begin;
-        throw std::runtime_error(path + ":" + std::to_string(where.line) + ": " + std::string(error.description()));
+        const unsigned line = error.source().begin.line;
+        const std::string text = source_line(path, line);
+        throw std::runtime_error(path + ":" + std::to_string(line) + ": " + (text.empty() ? "" : text + ": ") +
+                                 std::string(error.description()));
     }
 }
 
+bool is_identifier(const std::string& name)
+{
+    if (name.empty() || !std::isalpha(static_cast<unsigned char>(name[0])))
+        return false;
+    return std::all_of(name.begin(), name.end(),
+                       [](char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; });
+}
+
+// a key such as "diff/tap.2" is looked up whole before it is taken as a path
 toml::node_view<const toml::node> Reader::at(const std::string& key) const
 {
+    if (const toml::node* whole = table_.get(key))
+        return toml::node_view<const toml::node>(whole);
     return table_.at_path(key);
 }
 
 void Reader::fail(const std::string& key, const std::string& what) const
 {
-    throw std::runtime_error(where_ + ": " + key + " " + what);
+    std::string where = path_;
+    if (auto node = at(key); node && node.node()->source().begin.line > 0)
+        where += ":" + std::to_string(node.node()->source().begin.line);
+    throw std::runtime_error(where + ": " + (context_.empty() ? "" : context_ + ": ") + key + " " + what);
 }
 
 bool Reader::has(const std::string& key) const
@@ -37,46 +72,40 @@ double Reader::number(const std::string& key) const
     auto node = at(key);
     if (!node)
         fail(key, "is missing");
-    if (auto value = node.value_exact<double>())
-        return *value;
-    if (auto value = node.value_exact<int64_t>())
-        return static_cast<double>(*value);
-    fail(key, "is not a number");
+    double value = 0;
+    if (auto real = node.value_exact<double>())
+        value = *real;
+    else if (auto whole = node.value_exact<int64_t>())
+        value = static_cast<double>(*whole);
+    else
+        fail(key, "is not a number");
+    if (!std::isfinite(value))
+        fail(key, "is not a finite number");
+    return value;
 }
 
 Coord Reader::length(const std::string& key) const
 {
-    const double um = number(key);
-    try {
-        return to_dbu(um, key);
-    } catch (const std::exception& error) {
-        throw std::runtime_error(where_ + ": " + error.what());
-    }
+    return length(key, -kLengthLimit, kLengthLimit);
 }
 
-Coord Reader::length(const std::string& table, const std::string& key) const
+Coord Reader::length(const std::string& key, Coord least, Coord most) const
 {
-    const toml::table* inner = table_[table].as_table();
-    if (!inner)
-        fail(table, "is missing");
-    const toml::node* node = inner->get(key);
-    if (!node)
-        fail(table + "." + key, "is missing");
-    double um = 0;
-    if (auto value = node->value_exact<double>())
-        um = *value;
-    else if (auto value = node->value_exact<int64_t>())
-        um = static_cast<double>(*value);
-    else
-        fail(table + "." + key, "is not a number");
+    const double um = number(key);
+    if (std::fabs(um) > kLengthLimit * kUmPerDbu)
+        fail(key, "= " + std::to_string(um) + " um is outside " + format_um(least) + " to " + format_um(most) + " um");
+    Coord value = 0;
     try {
-        return to_dbu(um, table + "." + key);
-    } catch (const std::exception& error) {
-        throw std::runtime_error(where_ + ": " + error.what());
+        value = to_dbu(um, "");
+    } catch (const std::exception&) {
+        fail(key, "= " + std::to_string(um) + " um is off the 5 nm grid");
     }
+    if (value < least || value > most)
+        fail(key, "= " + format_um(value) + " um is outside " + format_um(least) + " to " + format_um(most) + " um");
+    return value;
 }
 
-int Reader::count(const std::string& key) const
+long Reader::count(const std::string& key, long least, long most) const
 {
     auto node = at(key);
     if (!node)
@@ -84,7 +113,10 @@ int Reader::count(const std::string& key) const
     auto value = node.value_exact<int64_t>();
     if (!value)
         fail(key, "is not a whole number");
-    return static_cast<int>(*value);
+    if (*value < least || *value > most)
+        fail(key, "= " + std::to_string(*value) + " is outside " + std::to_string(least) + " to " +
+                      std::to_string(most));
+    return static_cast<long>(*value);
 }
 
 std::string Reader::text(const std::string& key) const
@@ -98,18 +130,31 @@ std::string Reader::text(const std::string& key) const
     return *value;
 }
 
-std::string Reader::text_or(const std::string& key, const std::string& fallback) const
+std::string Reader::name(const std::string& key) const
 {
-    return has(key) ? text(key) : fallback;
+    std::string value = text(key);
+    if (!is_identifier(value))
+        fail(key, "\"" + value + "\" is not a name of letters, digits and underscores starting with a letter");
+    return value;
 }
 
 void Reader::refuse_unknown(std::initializer_list<const char*> known) const
 {
     std::vector<std::string> names(known.begin(), known.end());
-    for (const auto& [key, node] : table_) {
+    for (const auto& [key, node] : table_)
         if (std::find(names.begin(), names.end(), std::string(key.str())) == names.end())
             fail(std::string(key.str()), "is not a known key");
-    }
+}
+
+void Reader::refuse_unknown(const std::string& table, std::initializer_list<const char*> known) const
+{
+    const toml::table* inner = table_[table].as_table();
+    if (!inner)
+        fail(table, has(table) ? "is not a table" : "is missing");
+    std::vector<std::string> names(known.begin(), known.end());
+    for (const auto& [key, node] : *inner)
+        if (std::find(names.begin(), names.end(), std::string(key.str())) == names.end())
+            fail(table + "." + std::string(key.str()), "is not a known key");
 }
 
 }  // namespace agave

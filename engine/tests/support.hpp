@@ -3,6 +3,7 @@
 #include <string>
 
 #include "agave/layout.hpp"
+#include "agave/supplies.hpp"
 #include "agave/template.hpp"
 
 namespace agave::testing {
@@ -23,10 +24,10 @@ inline Layout bare(Coord width)
     layout.cell = "case";
     layout.width = width;
     layout.height = t.row_height;
-    for (const auto& [net, y] : {std::pair<const char*, Coord>{"VGND", 0}, {"VPWR", t.row_height}}) {
-        layout.shapes.push_back({Layer::met1, {0, y - t.rail_met1_width / 2, width, y + t.rail_met1_width / 2}, net});
-        layout.shapes.push_back({Layer::li1, {0, y - t.rail_li1_width / 2, width, y + t.rail_li1_width / 2}, net});
-        layout.shapes.push_back({Layer::mcon, centred(t.rail_mcon_offset, y, t.rule("mcon.1"), t.rule("mcon.1")), net});
+    for (const Rail& rail : rails(t)) {
+        layout.shapes.push_back({Layer::met1, rail_met1(t, rail, width), rail.net});
+        layout.shapes.push_back({Layer::li1, rail_li1(t, rail, width), rail.net});
+        layout.shapes.push_back({Layer::mcon, rail_mcons(t, rail, width).front(), rail.net});
     }
     return layout;
 }

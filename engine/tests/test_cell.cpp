@@ -31,7 +31,8 @@ std::string load_text(const std::string& text)
     return "";
 }
 
-std::string inverter() { return read(root() + "/cells/inv_1.toml"); }
+// a two-input stack with an inner net, the base of every edit below
+std::string stack() { return read(root() + "/tests/cases/probe_stack.toml"); }
 
 std::string replaced(std::string text, const std::string& from, const std::string& to)
 {
@@ -40,106 +41,226 @@ std::string replaced(std::string text, const std::string& from, const std::strin
     return text.replace(at, from.size(), to);
 }
 
+struct Edit {
+    const char* from;
+    const char* to;
+    const char* message;
+};
+
+void check_refused(const std::vector<Edit>& edits)
+{
+    for (const Edit& e : edits) {
+        INFO(std::string(e.from) + " -> " + e.to);
+        CHECK_THAT(load_text(replaced(stack(), e.from, e.to)), ContainsSubstring(e.message));
+    }
+}
+
+void check_accepted(const std::vector<std::pair<const char*, const char*>>& edits)
+{
+    for (const auto& [from, to] : edits) {
+        INFO(std::string(from) + " -> " + to);
+        CHECK(load_text(replaced(stack(), from, to)) == "");
+    }
+}
+
 }  // namespace
 
-TEST_CASE("the inverter source loads")
+TEST_CASE("the base case loads with its ports in kit order")
 {
-    const Cell cell = load_cell(root() + "/cells/inv_1.toml", row_template());
-    CHECK(cell.name == "agave__inv_1");
-    CHECK(cell.ports() == std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"});
-    CHECK(cell.devices.size() == 2);
+    const Cell cell = load_cell(root() + "/tests/cases/probe_stack.toml", row_template());
+    CHECK(cell.name == "case__probe_stack");
+    CHECK(cell.ports() == std::vector<std::string>{"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"});
+    CHECK(cell.devices.size() == 4);
 }
 
-TEST_CASE("a missing field names the file and the field")
+TEST_CASE("an error names the file, the line, the context and the key")
 {
-    const std::string error = load_text(replaced(inverter(), "l = 0.50\nnf = 1\n\n[[device]]", "nf = 1\n\n[[device]]"));
-    CHECK_THAT(error, ContainsSubstring("inv_1") || ContainsSubstring("agave_case"));
-    CHECK_THAT(error, ContainsSubstring("device MN0") && ContainsSubstring("l is missing"));
+    CHECK_THAT(load_text(replaced(stack(), "l = 0.50\nnf = 1\n\n[[device]]\nname = \"MNB\"",
+                                  "nf = 1\n\n[[device]]\nname = \"MNB\"")),
+               ContainsSubstring("agave_case.toml: device MNA: l is missing"));
+    CHECK_THAT(load_text(replaced(stack(), "w = 0.60", "w = \"0.60\"")),
+               ContainsSubstring("agave_case.toml:33: device MNA: w is not a number"));
 }
 
-TEST_CASE("a garbled number is refused")
+TEST_CASE("a garbled number names its line and key")
 {
-    CHECK_THAT(load_text(replaced(inverter(), "w = 0.55", "w = \"0.55\"")), ContainsSubstring("w is not a number"));
-    CHECK_THAT(load_text(replaced(inverter(), "w = 0.55", "w = 0.5.5")), ContainsSubstring("agave_case.toml:"));
-    CHECK_THAT(load_text(replaced(inverter(), "w = 0.55", "w = 0.552")), ContainsSubstring("off the 5 nm grid"));
+    CHECK_THAT(load_text(replaced(stack(), "w = 0.60", "w = 0.6.0")), ContainsSubstring("agave_case.toml:33: w = 0.6.0"));
+    CHECK_THAT(load_text(replaced(stack(), "w = 0.60", "w = 0.602")),
+               ContainsSubstring(":33: device MNA: w = 0.602000 um is off the 5 nm grid"));
+    CHECK_THAT(load_text(replaced(stack(), "sites = 5", "sites = 5x")), ContainsSubstring(":4: sites = 5x"));
 }
 
-TEST_CASE("an unknown net is refused")
+TEST_CASE("a value that is not finite or wraps an integer is refused before use")
 {
-    CHECK_THAT(load_text(replaced(inverter(), "d = \"Y\"\ng = \"A\"\ns = \"VGND\"", "d = \"Z\"\ng = \"A\"\ns = \"VGND\"")),
-               ContainsSubstring("unknown net Z"));
-    CHECK_THAT(load_text(replaced(inverter(), "left = \"VGND\"", "left = \"GND\"")), ContainsSubstring("unknown net GND"));
+    check_refused({
+        {"w = 0.60", "w = nan", "device MNA: w is not a finite number"},
+        {"l = 0.50", "l = inf", "device MNA: l is not a finite number"},
+        {"w = 0.60", "w = 1e9", "device MNA: w = 1000000000.000000 um is outside"},
+        {"sites = 5", "sites = 4294967299", "sites = 4294967299 is outside 1 to 64"},
+        {"sites = 5", "sites = 1e8", "sites is not a whole number"},
+        {"track = 3", "track = 4294967297", "pin 2: track = 4294967297 is outside 0 to 4"},
+        {"nf = 1", "nf = 4294967297", "device MNA: nf = 4294967297 is outside 1 to 16"},
+        {"top = 1.90", "top = nan", "pin 1: top is not a finite number"},
+    });
 }
 
-TEST_CASE("a finger wider than its band is refused and one at the band passes")
+TEST_CASE("counts pass at their limits and fail one past them")
 {
-    const Coord band = row_template().pmos_band();
-    const std::string at_band = "w = " + format_um(band);
-    const std::string past_band = "w = " + format_um(band + row_template().grid);
-    CHECK(load_text(replaced(inverter(), "w = 1.50", at_band)).empty());
-    CHECK_THAT(load_text(replaced(inverter(), "w = 1.50", past_band)), ContainsSubstring("wider than its band"));
+    check_accepted({{"sites = 5", "sites = 64"}, {"track = 3", "track = 4"}, {"track = 1", "track = 0"}});
+    check_refused({
+        {"sites = 5", "sites = 65", "sites = 65 is outside 1 to 64"},
+        {"track = 3", "track = 5", "pin 2: track = 5 is outside 0 to 4"},
+        {"track = 1", "track = -1", "pin 1: track = -1 is outside 0 to 4"},
+        {"nf = 1", "nf = 0", "nf = 0 is outside 1 to 16"},
+        {"nf = 1", "nf = 17", "nf = 17 is outside 1 to 16"},
+    });
+
+    // sixteen fingers pass the count and fail only on the columns they lack
+    const std::string sixteen = load_text(replaced(stack(), "w = 0.60\nl = 0.50\nnf = 1", "w = 6.72\nl = 0.50\nnf = 16"));
+    CHECK_THAT(sixteen, ContainsSubstring("holds 1 fingers of device MNA, which has nf = 16"));
+
+    const std::string fill = "name = \"case__fill\"\nkind = \"fill\"\nsites = ";
+    CHECK(load_text(fill + "1\n") == "");
+    CHECK_THAT(load_text(fill + "0\n"), ContainsSubstring("sites = 0 is outside 1 to 64"));
+    const std::string tap = "name = \"case__tap\"\nkind = \"tap\"\nsites = ";
+    CHECK(load_text(tap + std::to_string(row_template().tap_sites) + "\n") == "");
+    CHECK_THAT(load_text(tap + std::to_string(row_template().tap_sites + 1) + "\n"),
+               ContainsSubstring("sites must be 2 for a tap"));
 }
 
-TEST_CASE("a gate length under poly.13 is refused and one at it passes")
+TEST_CASE("device sizes pass at their rules and fail one grid step past them")
 {
-    CHECK(load_text(inverter()).empty());
-    CHECK_THAT(load_text(replaced(inverter(), "l = 0.50", "l = 0.495")), ContainsSubstring("poly.13"));
+    const Template& t = row_template();
+    const std::string nmos_band = "w = " + format_um(t.nmos_band());
+    const std::string past_nmos_band = "w = " + format_um(t.nmos_band() + t.grid);
+    const std::string pmos_band = "w = " + format_um(t.pmos_band());
+    const std::string past_pmos_band = "w = " + format_um(t.pmos_band() + t.grid);
+    check_accepted({{"w = 0.60", "w = 0.42"},
+                    {"w = 0.60", nmos_band.c_str()},
+                    {"w = 1.50", pmos_band.c_str()},
+                    {"l = 0.50", "l = 0.50"}});
+
+    // two fingers at diff/tap.2 pass the size checks and fail only on the missing column
+    CHECK_THAT(load_text(replaced(stack(), "w = 0.60\nl = 0.50\nnf = 1", "w = 0.84\nl = 0.50\nnf = 2")),
+               ContainsSubstring("holds 1 fingers of device MNA, which has nf = 2"));
+    check_refused({
+        {"w = 0.60", "w = 0.415", "device MNA: w gives a finger of 0.415 um, under diff/tap.2"},
+        {"w = 0.60", past_nmos_band.c_str(), "wider than its band of 0.610 um"},
+        {"w = 1.50", past_pmos_band.c_str(), "wider than its band of 1.900 um"},
+        {"l = 0.50", "l = 0.495", "device MNA: l = 0.495 um is under poly.13"},
+        {"w = 0.60\nl = 0.50\nnf = 1", "w = 0.83\nl = 0.50\nnf = 2", "gives a finger of 0.415 um, under diff/tap.2"},
+        {"w = 0.60\nl = 0.50\nnf = 1", "w = 0.845\nl = 0.50\nnf = 2", "w does not split into nf fingers"},
+    });
 }
 
-TEST_CASE("a column must match its device")
+TEST_CASE("a pin stripe stays inside the row and is not empty")
 {
-    CHECK_THAT(load_text(replaced(inverter(), "left = \"VPWR\", right = \"Y\"", "left = \"VPWR\", right = \"A\"")),
-               ContainsSubstring("joins"));
-    CHECK_THAT(load_text(replaced(inverter(), "w = 0.55\nl = 0.50\nnf = 1", "w = 1.10\nl = 0.50\nnf = 2")),
-               ContainsSubstring("columns"));
+    const std::string row_top = "top = " + format_um(row_template().row_height);
+    const std::string past_top = "top = " + format_um(row_template().row_height + row_template().grid);
+    check_accepted({{"top = 1.90", row_top.c_str()}, {"top = 1.90", "bottom = 0.00\ntop = 1.90"},
+                    {"top = 1.90", "bottom = 1.895\ntop = 1.90"}});
+    check_refused({
+        {"top = 1.90", past_top.c_str(), "pin 1: top = 4.075 um is outside 0.000 to 4.070 um"},
+        {"top = 1.90", "bottom = -0.005\ntop = 1.90", "pin 1: bottom = -0.005 um is outside"},
+        {"top = 1.90", "bottom = 1.90\ntop = 1.90", "pin 1: top leaves the pin stripe empty"},
+    });
 }
 
-TEST_CASE("template lines are held to their rules")
+TEST_CASE("names must be identifiers")
 {
-    Template t = row_template();
-    CHECK_NOTHROW(check_template(t));
-
-    t.nmos_top = t.well_line - t.rule("diff/tap.9") + t.grid;
-    CHECK_THROWS_WITH(check_template(t), ContainsSubstring("diff/tap.9"));
-
-    t = row_template();
-    t.pmos_bottom = t.well_line + t.rule("diff/tap.17") - t.grid;
-    CHECK_THROWS_WITH(check_template(t), ContainsSubstring("diff/tap.17"));
-
-    t = row_template();
-    t.well_line = t.well_line_floor;
-    t.nmos_top = t.well_line - t.rule("diff/tap.9");
-    t.pmos_bottom = t.well_line + t.rule("diff/tap.17");
-    t.gate_contact = (t.nmos_top + t.pmos_bottom) / 2;
-    t.hvntm_top = t.nmos_top + t.rule("hvntm.3");
-    t.nsdm_top = t.nmos_top + t.rule("nsd.5a");
-    t.psdm_bottom = t.pmos_bottom - t.rule("psd.5a");
-    CHECK_THROWS_WITH(check_template(t), ContainsSubstring("nmos band narrower"));
-    t.well_line = t.well_line_floor - t.grid;
-    CHECK_THROWS_WITH(check_template(t), ContainsSubstring("nwell.8"));
-
-    t = row_template();
-    t.pmos_top = 2 * t.row_height - t.ntap_top - t.rule("diff/tap.3") + t.grid;
-    CHECK_THROWS_WITH(check_template(t), ContainsSubstring("diff/tap.3"));
-
-    // poly.4 is checked on its own by moving the rule past the contact line
-    t = row_template();
-    const Coord poly_gap = t.gate_contact - t.rule("licon.1") / 2 - t.rule("licon.8") - t.nmos_top;
-    t.rules["poly.4"] = poly_gap;
-    CHECK_NOTHROW(check_template(t));
-    t.rules["poly.4"] = poly_gap + t.grid;
-    CHECK_THROWS_WITH(check_template(t), ContainsSubstring("poly.4"));
+    check_refused({
+        {"name = \"case__probe_stack\"", "name = \"../../escaped\"", "name \"../../escaped\" is not a name"},
+        {"name = \"case__probe_stack\"", "name = \"/tmp/escaped\"", "name \"/tmp/escaped\" is not a name"},
+        {"name = \"B\"", "name = \"A B\"", "pin 2: name \"A B\" is not a name"},
+        {"name = \"Y\"", "name = \"Y;\"", "pin 3: name \"Y;\" is not a name"},
+        {"name = \"MNA\"", "name = \"MN 0\"", "device MN 0: name \"MN 0\" is not a name"},
+        {"nets = [\"n1\"]", "nets = [\"n 1\"]", "nets holds \"n 1\", which is not a name"},
+        {"probes = [\"n1\"]", "probes = [\"../n1\"]", "probes holds \"../n1\""},
+        {"d = \"n1\"", "d = \"n1 \"", "device MNA: d \"n1 \" is not a name"},
+        {"name = \"case__probe_stack\"", "name = \"1cell\"", "name \"1cell\" is not a name"},
+        {"name = \"case__probe_stack\"", "name = \"\"", "name \"\" is not a name"},
+    });
 }
 
-TEST_CASE("an unknown kind or direction is refused")
+TEST_CASE("keys, kinds and tables are checked")
 {
-    CHECK_THAT(load_text(replaced(inverter(), "kind = \"logic\"", "kind = \"logik\"")),
-               ContainsSubstring("kind logik is not one of logic, tap, fill"));
-    CHECK_THAT(load_text(replaced(inverter(), "direction = \"input\"", "direction = \"in\"")),
-               ContainsSubstring("direction in is not one of input, output"));
+    check_refused({
+        {"kind = \"logic\"", "kind = \"logik\"", "kind logik is not one of logic, tap, fill"},
+        {"direction = \"input\"", "direction = \"in\"", "pin 1: direction in is not one of input, output"},
+        {"sites = 5", "sites = 5\nwidth = 2", "width is not a known key"},
+        {"track = 1", "track = 1\ncolour = 1", "pin 1: colour is not a known key"},
+        {"nf = 1", "nf = 1\nm = 2", "device MNA: m is not a known key"},
+        {"right = \"n1\" }", "right = \"n1\", flip = true }", "column 1 nmos: flip is not a known key"},
+        {"name = \"case__probe_stack\"", "", "name is missing"},
+        {"model = \"sky130_fd_pr__nfet_g5v0d10v5\"", "model = \"sky130_fd_pr__nfet_01v8\"",
+         "model sky130_fd_pr__nfet_01v8 is not"},
+        {"nets = [\"n1\"]", "nets = \"n1\"", "nets must be a list of names"},
+        {"nmos = { device = \"MNA\", left = \"VGND\", right = \"n1\" }", "nmos = \"MNA\"",
+         "column 1: nmos must be a table"},
+        {"track = 1\ntop = 1.90", "track = 1\ntop = 1.90\nfunction = \"A\"", "pin 1: function is given for an input"},
+        {"function = \"!(A&B)\"", "", "pin 3: function is missing"},
+    });
 }
 
-TEST_CASE("a missing template fails")
+TEST_CASE("nets and devices are named once and known where used")
 {
-    CHECK_THROWS(load_template(root() + "/spec/no_such_template.toml"));
+    check_refused({
+        {"nets = [\"n1\"]", "nets = [\"n1\", \"A\"]", "nets names net A twice"},
+        {"name = \"B\"", "name = \"A\"", "pin 2: name names net A twice"},
+        {"name = \"MNB\"", "name = \"MNA\"", "device MNA: name names device MNA twice"},
+        {"probes = [\"n1\"]", "probes = [\"Y\"]", "probes names Y, which is not an inner net"},
+        {"d = \"n1\"", "d = \"n2\"", "device MNA: d names unknown net n2"},
+        {"left = \"VGND\", right = \"n1\"", "left = \"GND\", right = \"n1\"", "column 1 nmos: left names unknown net GND"},
+        {"gate = \"A\"", "gate = \"C\"", "column 1: gate names unknown net C"},
+    });
+}
+
+TEST_CASE("a column must match its devices")
+{
+    check_refused({
+        {"nmos = { device = \"MNA\", left = \"VGND\", right = \"n1\" }\npmos = { device = \"MPA\", left = \"VPWR\", right = \"Y\" }",
+         "", "column 1: nmos and pmos are both missing"},
+        {"device = \"MNA\"", "device = \"MNX\"", "column 1 nmos: device names unknown device MNX"},
+        {"pmos = { device = \"MPA\"", "pmos = { device = \"MNA\"", "device names MNA, which belongs in the other row"},
+        {"gate = \"A\"", "gate = \"B\"", "device names MNA, whose gate is A, not B"},
+        {"left = \"VGND\", right = \"n1\"", "left = \"VGND\", right = \"Y\"",
+         "left and right join VGND and Y, but MNA joins n1 and VGND"},
+        {"w = 0.60\nl = 0.50\nnf = 1", "w = 1.20\nl = 0.50\nnf = 2", "holds 1 fingers of device MNA, which has nf = 2"},
+    });
+}
+
+TEST_CASE("bodies join VNB and VPB, and those nets join nothing else")
+{
+    check_refused({
+        {"b = \"VNB\"", "b = \"VPB\"", "device MNA: b is VPB, but the body of this device must be VNB"},
+        {"d = \"n1\"", "d = \"VNB\"", "device MNA: d is VNB, which only the bodies may join"},
+        {"g = \"A\"", "g = \"VPB\"", "device MNA: g is VPB, which only the bodies may join"},
+    });
+}
+
+TEST_CASE("a design that would build but cannot work is refused")
+{
+    check_refused({
+        {"function = \"!(A&B)\"", "function = \"(((B\"", "pin 3: function \"(((B\" has no ) for the ( at column 3"},
+        {"function = \"!(A&B)\"", "function = \"!(A&C)\"", "pin 3: function \"!(A&C)\" names C, which is not an input pin"},
+        {"direction = \"output\"\ntrack = 2\nfunction = \"!(A&B)\"", "direction = \"input\"\ntrack = 2",
+         "pin has no output; a logic cell needs one"},
+        {"nets = [\"n1\"]", "nets = [\"n1\", \"spare\"]", "nets names spare, which joins no device"},
+        {"[[pin]]\nname = \"Y\"", "[[pin]]\nname = \"C\"\ndirection = \"input\"\ntrack = 0\n\n[[pin]]\nname = \"Y\"",
+         "pin 3: name C joins no device"},
+    });
+
+    // an output that reaches only gates is driven by nothing
+    std::string gate_only = stack();
+    for (std::string::size_type at; (at = gate_only.find("g = \"A\"")) != std::string::npos;)
+        gate_only.replace(at, 7, "g = \"Q\"");
+    gate_only = replaced(gate_only, "gate = \"A\"", "gate = \"Q\"");
+    gate_only = replaced(gate_only, "[[pin]]\nname = \"Y\"",
+                         "[[pin]]\nname = \"Q\"\ndirection = \"output\"\ntrack = 0\nfunction = \"B\"\n\n[[pin]]\nname = \"Y\"");
+    CHECK_THAT(load_text(gate_only), ContainsSubstring("pin 3: name Q is driven by no device"));
+
+    const std::string fill = "name = \"case__fill\"\nkind = \"fill\"\nsites = 1\n";
+    CHECK_THAT(load_text(fill + "nets = [\"n1\"]\n"), ContainsSubstring("nets is given for a tap or fill cell"));
+    CHECK_THAT(load_text("name = \"case__empty\"\nkind = \"logic\"\nsites = 2\n"),
+               ContainsSubstring("device is missing; a logic cell needs devices"));
 }

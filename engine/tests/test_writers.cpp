@@ -5,7 +5,7 @@
 #include <regex>
 #include <sstream>
 
-#include "agave/router.hpp"
+#include "agave/build.hpp"
 #include "agave/writers.hpp"
 #include "support.hpp"
 
@@ -21,40 +21,35 @@ std::string read(const std::string& path)
     return {std::istreambuf_iterator<char>(file), std::istreambuf_iterator<char>()};
 }
 
-struct Built {
-    std::string mag;
-    std::string lef;
-};
-
 // The expected files are the engine's own output for the case, kept so that
 // any change of the writers shows up as a diff.
-Built build_case(const std::string& name)
+BuiltCell build_case(const std::string& name)
 {
-    const Template& t = row_template();
     std::filesystem::current_path(root());
-    const Cell cell = load_cell("tests/cases/" + name + ".toml", t);
-    Layout layout = place(cell, t);
-    route(layout, t);
-    label_probes(layout, cell);
-    std::ostringstream mag;
-    std::ostringstream lef;
-    write_mag(mag, layout, cell);
-    write_lef(lef, layout, cell, t);
-    return {mag.str(), lef.str()};
+    return build_cell("tests/cases/" + name + ".toml", row_template());
 }
 
 }  // namespace
 
 TEST_CASE("the .mag of a small case matches its expected file")
 {
-    const Built built = build_case("probe_buf");
+    const BuiltCell built = build_case("probe_buf");
     CHECK(built.mag == read(root() + "/tests/cases/expected/case__probe_buf.mag"));
 }
 
 TEST_CASE("the LEF of a small case matches its expected file")
 {
-    const Built built = build_case("probe_buf");
+    const BuiltCell built = build_case("probe_buf");
     CHECK(built.lef == read(root() + "/tests/cases/expected/case__probe_buf.lef"));
+}
+
+TEST_CASE("the CDL of a series stack and of a folded inverter match their expected files")
+{
+    std::filesystem::current_path(root());
+    for (const char* name : {"probe_stack", "inv_fingers"}) {
+        const Cell cell = load_cell(std::string("tests/cases/") + name + ".toml", row_template());
+        CHECK(cdl_text(cell) == read(root() + "/tests/cases/expected/" + cell.name + ".cdl"));
+    }
 }
 
 TEST_CASE("the .mag carries the template's mask hints and a fixed timestamp")
@@ -71,17 +66,18 @@ TEST_CASE("the .mag carries the template's mask hints and a fixed timestamp")
     CHECK(mag.find("flabel pwell") != std::string::npos);
 }
 
-TEST_CASE("the CDL of inv_1 follows its schematic table")
+TEST_CASE("the CDL writer follows the schematic table, with fingers as m")
 {
-    const Cell cell = load_cell(root() + "/cells/inv_1.toml", row_template());
-    const std::string cdl = read(root() + "/cdl/agave__inv_1.cdl");
+    std::filesystem::current_path(root());
+    const Cell cell = load_cell("tests/cases/inv_fingers.toml", row_template());
+    const std::string cdl = cdl_text(cell);
 
     std::string ports;
     for (const std::string& p : cell.ports())
         ports += " " + p;
-    CHECK(cdl.find(".SUBCKT agave__inv_1" + ports + "\n") != std::string::npos);
+    CHECK(cdl.find(".SUBCKT case__inv_fingers" + ports + "\n") != std::string::npos);
 
-    const std::regex line(R"(^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+)$)");
+    const std::regex line(R"(^X(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) m=(\d+) w=(\S+) l=(\S+)$)");
     int devices = 0;
     std::istringstream lines(cdl);
     for (std::string text; std::getline(lines, text);) {
@@ -94,11 +90,12 @@ TEST_CASE("the CDL of inv_1 follows its schematic table")
         CHECK(m[4] == d.source);
         CHECK(m[5] == d.body);
         CHECK(m[6] == d.model);
-        CHECK(to_dbu(std::stod(m[7]), "w") == d.w);
-        CHECK(to_dbu(std::stod(m[8]), "l") == d.l);
+        CHECK(std::stoi(m[7]) == d.nf);
+        CHECK(to_dbu(std::stod(m[8]), "w") * d.nf == d.w);
+        CHECK(to_dbu(std::stod(m[9]), "l") == d.l);
         ++devices;
     }
-    CHECK(devices == static_cast<int>(cell.devices.size()));
+    CHECK(devices == 2);
 }
 
 TEST_CASE("a probe net is labelled on li1 in the top cell and is no port")

@@ -70,6 +70,12 @@ struct Cell {
 extern const char* const kNmosModel;
 extern const char* const kPmosModel;
 
+// limits of a cell source, checked before any arithmetic
+constexpr long kMostSites = 64;
+constexpr long kMostFingers = 16;
+
+// Reads and checks a cell source. Throws naming the file, the line, the key
+// and the reason, and nothing is built from a source that fails.
 Cell load_cell(const std::string& path, const Template& t);
 
 }  // namespace agave

@@ -13,6 +13,10 @@ namespace agave {
 using Coord = int;
 constexpr double kUmPerDbu = 0.005;
 
+// every length read from a file lies within 100 um of the origin, which keeps
+// sums and products of coordinates well inside an int
+constexpr Coord kLengthLimit = 20000;
+
 Coord to_dbu(double um, const std::string& what);
 std::string format_um(Coord value);
 

@@ -58,9 +58,7 @@ struct Layout {
     std::vector<Rect> rects(Layer layer, const std::string& net) const;
 };
 
-// The router's own view of a layer: li1 and met1 carry wires, mcon joins them.
+// li1 and met1 carry wires and mcon joins them
 bool is_conductor(Layer layer);
-
-Layout place(const Cell& cell, const Template& t);
 
 }  // namespace agave

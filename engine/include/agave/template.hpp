@@ -2,6 +2,7 @@
 
 #include <map>
 #include <string>
+#include <vector>
 
 #include "agave/geometry.hpp"
 
@@ -29,7 +30,6 @@ struct Template {
     Coord well_line = 0;
     Coord well_top = 0;
     Coord well_overhang = 0;
-    Coord well_line_floor = 0;
 
     Coord nmos_bottom = 0;
     Coord nmos_top = 0;
@@ -76,9 +76,13 @@ struct Template {
     Coord pmos_band() const { return pmos_top - pmos_bottom; }
 };
 
+// the rule names that the engine reads, each of which the template must give
+const std::vector<std::string>& rule_names();
+
 Template load_template(const std::string& path);
 
-// the lines that the rules fix, checked against the rule values
+// the couplings that abutment and flipping rely on, and the lines that the
+// rules fix, checked against the rule values
 void check_template(const Template& t);
 
 }  // namespace agave

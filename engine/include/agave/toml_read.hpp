@@ -11,26 +11,38 @@ namespace agave {
 
 toml::table parse_toml_file(const std::string& path);
 
-// Reads dotted keys of one table and names the file and key in every error.
+// letters, digits and underscores, starting with a letter
+bool is_identifier(const std::string& name);
+
+// Reads dotted keys of one table. Every error names the file, the line where
+// the value stands, the context and the key.
 class Reader {
 public:
-    Reader(const toml::table& table, std::string where) : table_(table), where_(std::move(where)) {}
+    Reader(const toml::table& table, std::string path, std::string context = "")
+        : table_(table), path_(std::move(path)), context_(std::move(context))
+    {
+    }
 
     Coord length(const std::string& key) const;
-    Coord length(const std::string& table, const std::string& key) const;
-    double number(const std::string& key) const;
-    int count(const std::string& key) const;
+    Coord length(const std::string& key, Coord least, Coord most) const;
+    long count(const std::string& key, long least, long most) const;
     std::string text(const std::string& key) const;
-    std::string text_or(const std::string& key, const std::string& fallback) const;
+    std::string name(const std::string& key) const;
     bool has(const std::string& key) const;
+
+    // keys of the table itself, or of one of its inner tables
     void refuse_unknown(std::initializer_list<const char*> known) const;
+    void refuse_unknown(const std::string& table, std::initializer_list<const char*> known) const;
+
+    [[noreturn]] void fail(const std::string& key, const std::string& what) const;
 
 private:
     toml::node_view<const toml::node> at(const std::string& key) const;
-    [[noreturn]] void fail(const std::string& key, const std::string& what) const;
+    double number(const std::string& key) const;
 
     const toml::table& table_;
-    std::string where_;
+    std::string path_;
+    std::string context_;
 };
 
 }  // namespace agave

@@ -12,6 +12,7 @@ namespace agave {
 // Magic's timestamp is fixed so that a rebuilt layout is byte for byte the same.
 constexpr long kMagicTimestamp = 1700000000;
 
+void write_lef_header(std::ostream& out, const std::string& what, const std::string& source);
 void write_mag(std::ostream& out, const Layout& layout, const Cell& cell);
 void write_lef(std::ostream& out, const Layout& layout, const Cell& cell, const Template& t);
 void write_cdl(std::ostream& out, const Cell& cell);

@@ -60,9 +60,9 @@ MACRO case__probe_buf
       LAYER li1 ;
         RECT 2.410 0.660 2.580 0.820 ;
         RECT 2.410 0.820 2.725 0.990 ;
-        RECT 2.555 0.990 2.725 2.305 ;
-        RECT 2.410 2.305 2.725 2.475 ;
-        RECT 2.410 2.475 2.580 3.655 ;
+        RECT 2.555 0.990 2.725 2.295 ;
+        RECT 2.410 2.295 2.725 2.465 ;
+        RECT 2.410 2.465 2.580 3.645 ;
     END
   END X
   OBS
@@ -74,12 +74,12 @@ MACRO case__probe_buf
         RECT 1.080 0.820 1.460 0.990 ;
         RECT 1.290 0.990 1.460 1.160 ;
         RECT 1.290 1.160 2.190 1.330 ;
-        RECT 1.290 1.330 1.460 2.305 ;
+        RECT 1.290 1.330 1.460 2.295 ;
         RECT 2.020 1.330 2.190 1.635 ;
-        RECT 0.300 2.305 0.470 3.900 ;
-        RECT 1.080 2.305 1.460 2.475 ;
-        RECT 1.630 2.305 1.800 3.900 ;
-        RECT 1.080 2.475 1.250 3.655 ;
+        RECT 0.300 2.295 0.470 3.900 ;
+        RECT 1.080 2.295 1.460 2.465 ;
+        RECT 1.630 2.295 1.800 3.900 ;
+        RECT 1.080 2.465 1.250 3.645 ;
         RECT 0.000 3.900 2.880 4.240 ;
   END
 END case__probe_buf

@@ -30,80 +30,80 @@ rect 205 182 258 220
 rect 318 182 371 220
 rect 471 182 524 220
 << mvpdiff >>
-rect 52 446 105 477
-rect 205 446 258 477
-rect 318 446 371 477
-rect 471 446 524 477
-rect 52 477 60 511
-rect 94 477 105 511
-rect 205 477 216 511
-rect 250 477 258 511
-rect 318 477 326 511
-rect 360 477 371 511
-rect 471 477 482 511
-rect 516 477 524 511
-rect 52 511 105 545
-rect 205 511 258 545
-rect 318 511 371 545
-rect 471 511 524 545
-rect 52 545 60 579
-rect 94 545 105 579
-rect 205 545 216 579
-rect 250 545 258 579
-rect 318 545 326 579
-rect 360 545 371 579
-rect 471 545 482 579
-rect 516 545 524 579
-rect 52 579 105 613
-rect 205 579 258 613
-rect 318 579 371 613
-rect 471 579 524 613
-rect 52 613 60 647
-rect 94 613 105 647
-rect 205 613 216 647
-rect 250 613 258 647
-rect 318 613 326 647
-rect 360 613 371 647
-rect 471 613 482 647
-rect 516 613 524 647
-rect 52 647 105 681
-rect 205 647 258 681
-rect 318 647 371 681
-rect 471 647 524 681
-rect 52 681 60 715
-rect 94 681 105 715
-rect 205 681 216 715
-rect 250 681 258 715
-rect 318 681 326 715
-rect 360 681 371 715
-rect 471 681 482 715
-rect 516 681 524 715
-rect 52 715 105 746
-rect 205 715 258 746
-rect 318 715 371 746
-rect 471 715 524 746
+rect 52 446 105 475
+rect 205 446 258 475
+rect 318 446 371 475
+rect 471 446 524 475
+rect 52 475 60 509
+rect 94 475 105 509
+rect 205 475 216 509
+rect 250 475 258 509
+rect 318 475 326 509
+rect 360 475 371 509
+rect 471 475 482 509
+rect 516 475 524 509
+rect 52 509 105 543
+rect 205 509 258 543
+rect 318 509 371 543
+rect 471 509 524 543
+rect 52 543 60 577
+rect 94 543 105 577
+rect 205 543 216 577
+rect 250 543 258 577
+rect 318 543 326 577
+rect 360 543 371 577
+rect 471 543 482 577
+rect 516 543 524 577
+rect 52 577 105 611
+rect 205 577 258 611
+rect 318 577 371 611
+rect 471 577 524 611
+rect 52 611 60 645
+rect 94 611 105 645
+rect 205 611 216 645
+rect 250 611 258 645
+rect 318 611 326 645
+rect 360 611 371 645
+rect 471 611 482 645
+rect 516 611 524 645
+rect 52 645 105 679
+rect 205 645 258 679
+rect 318 645 371 679
+rect 471 645 524 679
+rect 52 679 60 713
+rect 94 679 105 713
+rect 205 679 216 713
+rect 250 679 258 713
+rect 318 679 326 713
+rect 360 679 371 713
+rect 471 679 482 713
+rect 516 679 524 713
+rect 52 713 105 746
+rect 205 713 258 746
+rect 318 713 371 746
+rect 471 713 524 746
 << mvndiffc >>
 rect 60 148 94 182
 rect 216 148 250 182
 rect 326 148 360 182
 rect 482 148 516 182
 << mvpdiffc >>
-rect 60 477 94 511
-rect 216 477 250 511
-rect 326 477 360 511
-rect 482 477 516 511
-rect 60 545 94 579
-rect 216 545 250 579
-rect 326 545 360 579
-rect 482 545 516 579
-rect 60 613 94 647
-rect 216 613 250 647
-rect 326 613 360 647
-rect 482 613 516 647
-rect 60 681 94 715
-rect 216 681 250 715
-rect 326 681 360 715
-rect 482 681 516 715
+rect 60 475 94 509
+rect 216 475 250 509
+rect 326 475 360 509
+rect 482 475 516 509
+rect 60 543 94 577
+rect 216 543 250 577
+rect 326 543 360 577
+rect 482 543 516 577
+rect 60 611 94 645
+rect 216 611 250 645
+rect 326 611 360 645
+rect 482 611 516 645
+rect 60 679 94 713
+rect 216 679 250 713
+rect 326 679 360 713
+rect 482 679 516 713
 << poly >>
 rect 105 84 205 110
 rect 371 84 471 110
@@ -141,38 +141,38 @@ rect 216 182 292 198
 rect 326 182 360 198
 rect 482 182 545 198
 rect 258 198 292 232
-rect 511 198 545 461
+rect 511 198 545 459
 rect 258 232 438 266
 rect 127 240 161 261
 rect 127 261 172 277
-rect 258 266 292 461
+rect 258 266 292 459
 rect 404 266 438 277
 rect 127 277 138 311
 rect 127 311 172 327
 rect 404 311 438 327
 rect 127 327 161 380
-rect 60 461 94 477
-rect 216 461 292 477
-rect 326 461 360 477
-rect 482 461 545 477
-rect 250 477 292 495
-rect 516 477 545 495
-rect 60 511 94 545
-rect 216 511 250 545
-rect 326 511 360 545
-rect 482 511 516 545
-rect 60 579 94 613
-rect 216 579 250 613
-rect 326 579 360 613
-rect 482 579 516 613
-rect 60 647 94 681
-rect 216 647 250 681
-rect 326 647 360 681
-rect 482 647 516 681
-rect 60 715 94 780
-rect 216 715 250 731
-rect 326 715 360 780
-rect 482 715 516 731
+rect 60 459 94 475
+rect 216 459 292 475
+rect 326 459 360 475
+rect 482 459 545 475
+rect 250 475 292 493
+rect 516 475 545 493
+rect 60 509 94 543
+rect 216 509 250 543
+rect 326 509 360 543
+rect 482 509 516 543
+rect 60 577 94 611
+rect 216 577 250 611
+rect 326 577 360 611
+rect 482 577 516 611
+rect 60 645 94 679
+rect 216 645 250 679
+rect 326 645 360 679
+rect 482 645 516 679
+rect 60 713 94 780
+rect 216 713 250 729
+rect 326 713 360 780
+rect 482 713 516 729
 rect 0 780 576 797
 rect 0 797 31 831
 rect 65 797 127 831

@@ -1,0 +1,33 @@
+#include "agave/build.hpp"
+
+#include <sstream>
+
+#include "agave/placer.hpp"
+#include "agave/writers.hpp"
+
+namespace agave {
+
+BuiltCell build_cell(const std::string& path, const Template& t)
+{
+    BuiltCell built{load_cell(path, t), {}, {}, {}, {}};
+    built.layout = place(built.cell, t);
+    built.report = route(built.layout, t);
+    label_probes(built.layout, built.cell);
+
+    std::ostringstream mag;
+    std::ostringstream lef;
+    write_mag(mag, built.layout, built.cell);
+    write_lef(lef, built.layout, built.cell, t);
+    built.mag = mag.str();
+    built.lef = lef.str();
+    return built;
+}
+
+std::string cdl_text(const Cell& cell)
+{
+    std::ostringstream cdl;
+    write_cdl(cdl, cell);
+    return cdl.str();
+}
+
+}  // namespace agave

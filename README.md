@@ -19,13 +19,14 @@ On a fresh machine, from the project's root, as root:
 | main job: engine, then every cell's views | `bash .ci/install && make` |
 | tests: engine unit tests, command tests and sign-off | `bash .ci/install && make test` |
 
-`make test` fails when any of its three stages fails. `.ci/run` is what CI
+`make test` fails when any of its three stages fails. The engine unit tests
+are in `engine/tests/` and the command tests in `tests/`. `.ci/run` is what CI
 runs: it prints the pending list, installs the packages and calls `make`
 and `make test`, printing the time of each stage.
 
 Other targets are `make views`, which copies the built CDL, LEF and track
 file over the committed ones, `make expected`, which rewrites the writer
-tests' expected files, `make bench-engine`, which times `agave layout` on
+tests' expected .mag, LEF and CDL files, `make bench-engine`, which times `agave layout` on
 inv_1, tap_1 and fill_1 five times, and `make study-aoi21`, the review study described in
 `doc/design_review.rst`.
 
@@ -72,10 +73,31 @@ row.
 | `agave template --lef FILE --tracks FILE` | the template | the site LEF and the track file |
 
 Every command takes `--template FILE`, which defaults to
-`spec/template.toml`. Cells are built one at a time. A cell that cannot be
-read, placed or routed prints `NAME: failed:` with the reason, leaves no
-views (an older view of it is removed), and the other cells are still built.
-The command then exits with status 1.
+`spec/template.toml`. Cells are built one at a time, and each prints one
+status line. A cell that cannot be read, placed or routed prints
+`NAME: failed:` with the reason, where NAME is the source's path if no cell
+name can be read from it, and the other cells are still built. Every error
+names the file, the line where one is known, the key and the reason.
+
+After any run each cell's views are either all new or absent. The views of a
+cell are written as `.partial` files and renamed into place together. A cell
+that fails has its older views removed, found by its name and by the source
+that the first line of each view records, so a source that does not parse
+loses its views too. A view written earlier in the same run is never removed.
+An output folder that cannot be made, or a view path that is not a file,
+fails the cells concerned with that reason. A source given twice is built
+once, and a second source of a cell already built in the run fails.
+
+| exit status | meaning |
+|---|---|
+| 0 | every cell was built |
+| 1 | at least one cell failed, or the template failed its checks |
+| 2 | the command line is wrong |
+
+`make` runs `agave template`, `agave cdl` and `agave layout` in turn, runs all
+three even when one fails, and writes the stamp `build/cells.stamp` only when
+all pass. The stamp depends on the engine, the template and the cell sources,
+so the library is laid out again only when one of them changes.
 
 The placer turns the ordered transistor columns of a cell into diffusion,
 poly, contacts and li1 pads inside the template's bands. The router joins the
@@ -88,18 +110,28 @@ the template's count of rip-ups fails the cell with the cell and net named.
 
 A cell source is a TOML file in `cells/`.
 
-| key | meaning |
-|---|---|
-| `name` | full cell name, such as `agave__inv_1` |
-| `kind` | `logic`, `tap` or `fill` |
-| `sites` | width in `agave_site` sites |
-| `nets`, `probes` | inner nets, and the inner nets that benches probe, which are labelled on li1 |
-| `[[pin]]` | `name`, `direction`, li1 `track` (0 is the first site), `function` of an output in Liberty syntax, and optional `bottom` and `top` of the pin stripe |
-| `[[device]]` | the schematic table: `name`, `model`, `d`, `g`, `s`, `b`, `w`, `l`, `nf` |
-| `[[column]]` | one poly gate, left to right: `gate` and, for each row, `nmos` or `pmos` as `{ device, left, right }` with the diffusion nets on either side |
+| key | meaning | range |
+|---|---|---|
+| `name` | full cell name, such as `agave__inv_1` | a name |
+| `kind` | `logic`, `tap` or `fill` | |
+| `sites` | width in `agave_site` sites | 1 to 64, and `tap.sites` of the template for a tap |
+| `nets`, `probes` | inner nets, and the inner nets that benches probe, which are labelled on li1 | names |
+| `[[pin]]` | `name`, `direction`, li1 `track` (0 is the first site), `function` of an output in Liberty syntax, and optional `bottom` and `top` of the pin stripe | track 0 to `sites` - 1, bottom and top inside the row |
+| `[[device]]` | the schematic table: `name`, `model`, `d`, `g`, `s`, `b`, `w`, `l`, `nf` | nf 1 to 16, finger width from diff/tap.2 to its band, l from poly.13 |
+| `[[column]]` | one poly gate, left to right: `gate` and, for each row, `nmos` or `pmos` as `{ device, left, right }` with the diffusion nets on either side | |
+
+A name is letters, digits and underscores, starting with a letter. Every
+length is a finite number of um on the 5 nm grid within 100 um, and every
+count a whole number, and each is checked against its range before it is
+used. Unknown keys are refused.
 
 Ports follow the kit's order: inputs, VGND, VNB, VPB, VPWR, outputs. Tap and
-fill cells have VGND and VPWR only.
+fill cells have VGND and VPWR only and nothing else. A logic cell must have
+devices and an output. Every input joins a device, every output and inner
+net joins a drain or source, VNB and VPB are the bodies of the nmos and the
+pmos and join nothing else, and each output's function names only input
+pins. The CDL gives a device of several fingers as the kit's CDL does, with
+the finger width as `w` and the count as `m`.
 
 ## Cells
 
