@@ -77,10 +77,11 @@ struct View {
 
 bool same_file(const fs::path& a, const fs::path& b)
 {
-    std::error_code error;
-    const fs::path x = fs::weakly_canonical(a, error);
-    const fs::path y = fs::weakly_canonical(b, error);
-    return error ? a.lexically_normal() == b.lexically_normal() : x == y;
+    std::error_code first;
+    std::error_code second;
+    const fs::path x = fs::weakly_canonical(a, first);
+    const fs::path y = fs::weakly_canonical(b, second);
+    return first || second ? a.lexically_normal() == b.lexically_normal() : x == y;
 }
 
 // The first line of every view names its source, which finds the views of a
@@ -187,10 +188,10 @@ public:
         for (const std::string& n : names)
             for (const auto& [folder, extension] : folders_) {
                 const fs::path view = folder / (n + extension);
-                if (written_.count(view) || !fs::exists(view))
-                    continue;
                 std::error_code error;
-                if (!fs::is_regular_file(view) || !fs::remove(view, error))
+                if (written_.count(view) || !fs::exists(view, error))
+                    continue;
+                if (!fs::is_regular_file(view, error) || !fs::remove(view, error))
                     left += "; " + view.string() + " could not be removed";
             }
         return left;
