@@ -95,7 +95,7 @@ list, ``signoff/pending``.
    * - E2
      - A search that routes every move, with ``cells`` a phony target that each stage of CI lays out again, costs a large share of CI.
      - high
-     - ``cells`` is now the stamped file target ``build/cells.stamp``, which depends on the engine, the template and the cell sources. The search by estimate is to follow.
+     - ``cells`` is now the stamped file target ``build/cells.stamp``, which depends on the engine, the template and the cell sources. The search by estimate and the reuse of the router's search buffers are to follow.
      - The command test ``test_make_lays_out_the_cells_after_agave_cdl_fails`` runs ``make cells`` on a copy. The search is pending as ``plan:engine:column_search``.
    * - E3
      - A pmos contact stack centred in its finger brings its li1 within 0.155 um of the VPWR rail's li1 for about one width in eight.
