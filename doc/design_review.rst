@@ -101,7 +101,7 @@ list, ``signoff/pending``.
      - A pmos contact stack centred in its finger brings its li1 within 0.155 um of the VPWR rail's li1 for about one width in eight.
      - medium
      - The placer centres each stack in the window that keeps its cuts licon.5c inside the finger and its li1 li.3 clear of the rail li1, and drops cuts that do not fit.
-     - ``pmos contact stacks keep li.3 to the VPWR rail at every finger width`` sweeps Wp from 0.42 to 1.90 um in 5 nm steps, in one and two fingers, and measures the gap of every li1 shape to both rails. The nmos row is swept the same way. Against the placer before the fix the pmos sweeps failed at 0.630 to 0.660, 0.970 to 1.000, 1.310 to 1.340 and 1.650 to 1.680 um. Sign-off ``drc`` passes on inv_1 and inv_2, whose stacks moved 0.01 um down.
+     - ``pmos contact stacks keep li.3 to the VPWR rail at every finger width`` sweeps Wp from 0.42 to 1.90 um in 5 nm steps, in one and two fingers, and measures the gap of every li1 shape to both rails. The nmos row is swept the same way. The same sweep compiled against the placer of commit de743b4 failed for the pmos at 0.630 to 0.660, 0.970 to 1.000, 1.310 to 1.340 and 1.650 to 1.680 um. Sign-off ``drc`` passes on inv_1 and inv_2, whose stacks moved 0.01 um down.
    * - E4
      - The block flow looks the tie cell up in the Liberty, but tiehilo_1 was planned after the block.
      - medium

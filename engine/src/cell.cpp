@@ -69,7 +69,8 @@ Value one_of(const Reader& in, const std::string& key,
 
 class CellReader {
 public:
-    CellReader(const std::string& path, const Template& t) : path_(path), t_(t), doc_(parse_toml_file(path)), in_(doc_, path)
+    CellReader(const std::string& path, const Template& t)
+        : path_(path), t_(t), doc_(parse_toml_file(path)), in_(doc_, path)
     {
         cell_.source = path;
     }
