@@ -24,7 +24,7 @@ cells: $(STAMP)
 # is either new or absent, and the stamp is written only when all pass.
 $(STAMP): $(AGAVE) $(TEMPLATE) $(CELLS)
 	@rm -f $@
-	@status=0; \
+	status=0; \
 	$(AGAVE) template --template $(TEMPLATE) --lef build/lef/agave_site.lef --tracks build/tracks.info || status=1; \
 	$(AGAVE) cdl --template $(TEMPLATE) --out build/cdl $(CELLS) || status=1; \
 	$(AGAVE) layout --template $(TEMPLATE) --mag build/mag --lef build/lef $(CELLS) || status=1; \
