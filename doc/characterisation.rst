@@ -20,13 +20,23 @@ output, and slews between 20% and 80%. The driver is a straight ramp from
 rail to rail, so a ramp of slew S takes S / 0.6 from 0 to the supply. The
 thresholds and the driver waveform are stated in the Liberty header.
 
-Each cell is simulated in one deck. For every arc it holds one copy of the
-cell per pair of slew and load, each with its own ramp, load capacitor and
-supply source, and the input rises in the first half of the run and falls in
-the second. The input-pin power and the leakage states share the deck, and
-leakage is read at the operating point that starts the transient.
-An output that has not come within 5% of its rail by the end of
-a half fails the cell.
+Each cell is loaded once, with a ramp source on every input, a load
+capacitor on every output and one supply source for VPWR and VPB. The lines
+of the kit's model section for the corner's process are copied into the deck
+with absolute paths. A deck that names the section with ``.lib`` takes
+several times longer to load, and ngspice 45 takes longer still for every
+further cell that it loads that way in one session.
+
+Every edge is a transient run of its own. The sources and load are changed
+with ``alter`` and the run starts from the operating point, which is the
+state that a cell in a design is in after a long quiet spell. The input ramp
+starts at 0.2 ns and the run ends ``settle_ns`` after the ramp. The time
+step is at most ``step_ps`` and at most the ramp over ``edge_points``. An
+output edge that holds fewer than ``edge_points`` time points between its
+slew thresholds is run again at a step of its slew over ``edge_points`` plus
+two, because crossings are read by linear interpolation between time points.
+An output that has not come within 5% of its rail by the end of its run
+fails the cell.
 
 Arcs
 ----
@@ -45,9 +55,9 @@ The figures are taken as follows.
 ========================= ===========================================================
 figure                    measurement
 ========================= ===========================================================
-internal power            energy drawn from the cell's supply over one half, less the
-                          leakage over that half and, for a rising output, less the
-                          load's C V\ :sup:`2`
+internal power            energy drawn from the cell's supply over one edge's run, less
+                          the leakage at the end of the run over its length and, for a
+                          rising output, less the load's C V\ :sup:`2`
 input-pin power           the same energy for an input that toggles in a side state
                           where no output moves, at the smallest load, per input slew
 leakage                   power drawn from the supply at the operating point, for each

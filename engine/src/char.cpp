@@ -89,6 +89,9 @@ Grid load_grid(const std::string& path)
     g.slew_upper = number(table["slew_upper_threshold"], path + ": slew_upper_threshold");
     g.settle_ns = number(table["settle_ns"], path + ": settle_ns");
     g.step_ps = number(table["step_ps"], path + ": step_ps");
+    g.edge_points = static_cast<int>(number(table["edge_points"], path + ": edge_points"));
+    if (g.edge_points < 2 || g.step_ps <= 0 || g.settle_ns <= 0)
+        throw std::runtime_error(path + ": edge_points must be at least 2, and step_ps and settle_ns positive");
     if (!(0 < g.slew_lower && g.slew_lower < g.delay_threshold && g.delay_threshold < g.slew_upper &&
           g.slew_upper < 1))
         throw std::runtime_error(path + ": thresholds must rise from slew_lower through delay to slew_upper, within 0 and 1");
@@ -367,6 +370,16 @@ double integrate(const std::vector<double>& time, const std::vector<double>& val
     return sum;
 }
 
+std::size_t edge_point_count(const std::vector<double>& time, const std::vector<double>& output, double vdd,
+                             const Grid& grid, bool rising, const std::string& where)
+{
+    const double lower = crossing(time, output, grid.slew_lower * vdd, rising, time.front(), time.back(), where);
+    const double upper = crossing(time, output, grid.slew_upper * vdd, rising, time.front(), time.back(), where);
+    const double from = std::min(lower, upper);
+    const double to = std::max(lower, upper);
+    return std::count_if(time.begin(), time.end(), [&](double t) { return t >= from && t <= to; });
+}
+
 void Trace::add(const std::string& name, std::vector<double> values)
 {
     vectors_[name] = std::move(values);
@@ -378,7 +391,9 @@ const std::vector<double>& Trace::get(const std::string& name, const std::string
     const auto found = vectors_.find(name);
     if (found == vectors_.end())
         throw CharError(where + ": ngspice gave no vector " + name);
-    if (time == vectors_.end() || found->second.size() != time->second.size() || found->second.size() < 2)
+    if (time == vectors_.end() && found->second.empty())
+        throw CharError(where + ": vector " + name + " is empty");
+    if (time != vectors_.end() && (found->second.size() != time->second.size() || found->second.size() < 2))
         throw CharError(where + ": vector " + name + " is garbled, its length is not that of time");
     for (double v : found->second)
         if (!std::isfinite(v))
@@ -445,18 +460,41 @@ public:
             session_.errors.push_back("ngspice refused: " + text);
     }
 
-    // Loads a deck and runs its analysis. Throws naming `where`.
-    Trace run(const fs::path& deck, const std::string& analysis, const std::vector<std::string>& vectors,
-              const std::string& where)
+    // The circuit stays loaded for every run until unload, so that the kit's
+    // models are read once per cell.
+    void load(const fs::path& deck, const std::string& where)
     {
+        unload();
         session_.errors.clear();
         command("source " + deck.string());
+        loaded_ = true;
         if (!session_.errors.empty())
             throw CharError(where + ": ngspice could not load " + deck.string() + ": " + session_.errors.front());
+    }
+
+    void unload()
+    {
+        if (!loaded_)
+            return;
+        command("destroy all");
+        command("remcirc");
+        loaded_ = false;
+    }
+
+    // Applies the changes to the loaded circuit, runs the analysis and reads
+    // the vectors. Throws naming `where`.
+    Trace run(const std::vector<std::string>& changes, const std::string& analysis,
+              const std::vector<std::string>& vectors, const std::string& where)
+    {
+        session_.errors.clear();
+        for (const std::string& change : changes)
+            command(change);
+        if (!session_.errors.empty())
+            throw CharError(where + ": ngspice refused a change of the circuit: " + session_.errors.front());
         command(analysis);
         if (!session_.errors.empty() || session_.exited) {
             const std::string reason = session_.errors.empty() ? "ngspice quit" : session_.errors.front();
-            command("remcirc");
+            command("destroy all");
             throw CharError(where + ": the simulation failed: " + reason);
         }
         Trace trace;
@@ -472,14 +510,18 @@ public:
             trace.add(name, std::vector<double>(info->v_realdata, info->v_realdata + info->v_length));
         }
         command("destroy all");
-        command("remcirc");
         return trace;
     }
 
-    ~Spice() { active = nullptr; }
+    ~Spice()
+    {
+        unload();
+        active = nullptr;
+    }
 
 private:
     Session session_;
+    bool loaded_ = false;
 };
 
 std::vector<std::string> subckt_ports(const fs::path& netlist, const std::string& cell)
@@ -512,9 +554,74 @@ std::vector<std::string> subckt_ports(const fs::path& netlist, const std::string
     return ports;
 }
 
-struct Deck {
-    std::ostringstream text;
-    std::vector<std::string> vectors;
+}  // namespace
+
+std::string model_section(const std::string& library, const std::string& process)
+{
+    std::ifstream file(library);
+    if (!file)
+        throw CharError("the kit's models " + library + " cannot be read");
+    const fs::path folder = fs::path(library).parent_path();
+    std::string text;
+    bool inside = false;
+    for (std::string line; std::getline(file, line);) {
+        std::istringstream words(line);
+        std::string first;
+        std::string name;
+        words >> first >> name;
+        const std::string keyword = [&] {
+            std::string k = first;
+            std::transform(k.begin(), k.end(), k.begin(), ::tolower);
+            return k;
+        }();
+        if (!inside) {
+            inside = keyword == ".lib" && name == process;
+            continue;
+        }
+        if (keyword == ".endl")
+            return text;
+        if (keyword == ".include" || keyword == ".inc") {
+            std::string path = name;
+            if (path.size() > 1 && (path.front() == '"' || path.front() == '\''))
+                path = path.substr(1, path.size() - 2);
+            if (fs::path(path).is_relative())
+                path = (folder / path).string();
+            text += ".include " + path + "\n";
+        } else {
+            text += line + "\n";
+        }
+    }
+    throw CharError(library + " has no " + (inside ? "end of the section " : "section ") + process);
+}
+
+namespace {
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(), ::tolower);
+    return text;
+}
+
+// seconds in the plain notation that ngspice's alter takes
+std::string seconds(double ns)
+{
+    return format(ns * 1e-9);
+}
+
+// One edge of one input, with the other inputs held and every output loaded.
+struct Stimulus {
+    std::string input;
+    bool rises = true;
+    std::map<std::string, bool> side;
+    double slew_ns = 0;
+    std::string output;
+    double load_ff = 0;
+};
+
+struct EdgeResult {
+    Edge edge;
+    double energy = 0;
+    double input_charge = 0;
 };
 
 class CellRun {
@@ -532,44 +639,24 @@ public:
         models_ = std::string(pdk) + "/sky130A/libs.tech/combined/sky130.lib.spice";
         if (!fs::is_regular_file(models_))
             throw CharError(cell.name + ": the kit's models " + models_ + " are missing");
-        vdd_ = format(corner.vdd);
     }
 
-    // Every arc, quiet input and leakage state of the cell is a group of
-    // copies in one deck, so that the kit's models are read once per cell.
+    // The cell is loaded once, and each edge is its own transient run that
+    // starts from the operating point, as a cell in a design sees it after a
+    // long quiet spell.
     CellModel run()
     {
+        load();
         CellModel model;
         model.cell = &cell_;
-        const std::vector<Sensitisation> arcs = sensitisations(cell_);
-        std::vector<std::pair<std::string, std::map<std::string, bool>>> quiet;
-        for (const Pin& pin : cell_.pins)
-            if (pin.direction == Direction::input)
-                for (const auto& side : quiet_states(cell_, pin.name))
-                    quiet.emplace_back(pin.name, side);
-        const auto states = side_states(input_names(cell_), "");
-
-        Deck deck;
-        deck.text << header("arcs, input power and leakage");
-        for (std::size_t n = 0; n < arcs.size(); ++n)
-            add_arc(deck, arcs[n], "a" + std::to_string(n));
-        for (std::size_t n = 0; n < quiet.size(); ++n)
-            add_quiet(deck, quiet[n].first, quiet[n].second, "q" + std::to_string(n));
-        for (std::size_t n = 0; n < states.size(); ++n) {
-            const std::string tag = "l" + std::to_string(n);
-            deck.text << "vdd_" << tag << " sup_" << tag << " 0 " << vdd_ << "\n"
-                      << instance("dut_" + tag, "", "", states[n], "sup_" + tag, "out_" + tag);
-            deck.vectors.push_back("vdd_" + tag + "#branch");
-        }
-        const Trace trace = simulate(deck, cell_.name + ".sp", tran(), cell_.name);
 
         std::map<std::string, std::vector<Arc>> by_pair;
         std::vector<std::string> order;
-        for (std::size_t n = 0; n < arcs.size(); ++n) {
-            const std::string key = arcs[n].input + " " + arcs[n].output;
+        for (const Sensitisation& s : sensitisations(cell_)) {
+            const std::string key = s.input + " " + s.output;
             if (!by_pair.count(key))
                 order.push_back(key);
-            by_pair[key].push_back(measure_arc(trace, arcs[n], "a" + std::to_string(n), model));
+            by_pair[key].push_back(measure_arc(s, model));
         }
         for (const std::string& key : order) {
             const std::vector<Arc>& group = by_pair[key];
@@ -577,79 +664,126 @@ public:
             if (group.size() > 1)
                 model.arcs.insert(model.arcs.end(), group.begin(), group.end());
         }
-        for (std::size_t n = 0; n < quiet.size(); ++n)
-            model.pin_power[quiet[n].first].push_back(
-                measure_quiet(trace, quiet[n].first, quiet[n].second, "q" + std::to_string(n)));
 
-        // the first point of the transient is the operating point
-        for (std::size_t n = 0; n < states.size(); ++n) {
-            const std::string when = condition(states[n]);
-            const auto& current = trace.get("vdd_l" + std::to_string(n) + "#branch", cell_.name + " leakage when " + when);
-            model.leakage.emplace_back(when, -current.front() * corner_.vdd * 1e9);
-        }
+        for (const std::string& input : input_names(cell_))
+            for (const auto& side : quiet_states(cell_, input))
+                model.pin_power[input].push_back(measure_quiet(input, side));
+
+        for (const auto& state : side_states(input_names(cell_), ""))
+            model.leakage.emplace_back(condition(state), measure_leakage(state));
         return model;
     }
 
 private:
-    std::string header(const std::string& title) const
+    void load()
     {
-        return "* " + cell_.name + " " + title + "\n.lib \"" + models_ + "\" " + corner_.process + "\n.include " +
-               fs::absolute(netlist_).string() + "\n.temp " + format(corner_.temp) + "\nvgnd vgnd 0 0\nvhigh vhigh 0 " +
-               vdd_ + "\n";
-    }
-
-    // the instance line, with the switching input on `input_net`
-    std::string instance(const std::string& name, const std::string& switching, const std::string& input_net,
-                         const std::map<std::string, bool>& side, const std::string& supply,
-                         const std::string& output_net) const
-    {
-        std::string line = "x" + name;
+        std::ostringstream deck;
+        deck << "* " << cell_.name << " with a source on every input and a load on every output\n"
+             << model_section(models_, corner_.process)
+             << ".include " << fs::absolute(netlist_).string() << "\n"
+             << ".temp " << format(corner_.temp) << "\n"
+             << "vdd sup 0 " << format(corner_.vdd) << "\n"
+             << "vgnd vgnd 0 0\n";
+        for (const Pin& pin : cell_.pins) {
+            if (pin.direction == Direction::input)
+                deck << "vin_" << lower(pin.name) << " in_" << lower(pin.name) << " 0 pwl(0 0 1 0)\n";
+            else if (pin.direction == Direction::output)
+                deck << "cload_" << lower(pin.name) << " out_" << lower(pin.name) << " 0 "
+                     << format(grid_.loads_ff.front()) << "f\n";
+        }
+        deck << "xdut";
         for (const std::string& port : ports_) {
-            std::string net;
-            if (port == switching)
-                net = input_net;
-            else if (side.count(port))
-                net = side.at(port) ? "vhigh" : "vgnd";
-            else if (port == "VGND" || port == "VNB")
-                net = "vgnd";
+            const Pin* pin = cell_.pin(port);
+            if (port == "VGND" || port == "VNB")
+                deck << " vgnd";
             else if (port == "VPWR" || port == "VPB")
-                net = supply;
-            else if (const Pin* pin = cell_.pin(port); pin && pin->direction == Direction::output)
-                net = output_net;
+                deck << " sup";
+            else if (pin && pin->direction == Direction::input)
+                deck << " in_" << lower(port);
+            else if (pin && pin->direction == Direction::output)
+                deck << " out_" << lower(port);
             else
                 throw CharError(cell_.name + ": port " + port + " of the netlist is not in the cell source");
-            line += " " + net;
         }
-        return line + " " + cell_.name + "\n";
+        deck << " " << cell_.name << "\n.end\n";
+        const fs::path path = folder_ / (cell_.name + ".sp");
+        std::ofstream(path) << deck.str();
+        spice_.load(path, cell_.name);
     }
 
-    double half_period() const { return 0.2 + grid_.ramp_ns(grid_.slews_ns.back()) + grid_.settle_ns; }
+    double vdd() const { return corner_.vdd; }
 
-    // a ramp up at 0.2 ns and back down after half a period
-    std::string ramp(const std::string& name, const std::string& node, double slew) const
+    std::string hold(const std::string& input, bool high) const
     {
-        const double r = grid_.ramp_ns(slew);
-        const double h = half_period();
-        return "v" + name + " " + node + " 0 pwl(0 0 0.2n 0 " + format(0.2 + r) + "n " + vdd_ + " " +
-               format(h + 0.2) + "n " + vdd_ + " " + format(h + 0.2 + r) + "n 0)\n";
+        const std::string level = format(high ? vdd() : 0);
+        return "alter @vin_" + lower(input) + "[pwl] = [ 0 " + level + " 1 " + level + " ]";
     }
 
-    // Only the measured vectors are saved, which keeps the session's memory
-    // small with hundreds of copies.
-    Trace simulate(Deck& deck, const std::string& file, const std::string& analysis, const std::string& where)
+    // a straight ramp that starts at 0.2 ns
+    std::string ramp(const std::string& input, bool rises, double slew_ns) const
     {
-        for (const std::string& name : deck.vectors)
-            deck.text << ".save " << name << "\n";
-        deck.text << ".end\n";
-        const fs::path path = folder_ / file;
-        std::ofstream(path) << deck.text.str();
-        ++runs_;
-        return spice_.run(path, analysis, deck.vectors, where);
+        const std::string from = format(rises ? 0 : vdd());
+        const std::string to = format(rises ? vdd() : 0);
+        return "alter @vin_" + lower(input) + "[pwl] = [ 0 " + from + " " + seconds(0.2) + " " + from + " " +
+               seconds(0.2 + grid_.ramp_ns(slew_ns)) + " " + to + " ]";
     }
 
-    std::string tran() const
+    std::vector<std::string> changes(const Stimulus& s) const
     {
-        return "tran " + format(grid_.step_ps) + "p " + format(2 * half_period()) + "n 0 " + format(grid_.step_ps) + "p";
+        std::vector<std::string> out;
+        for (const Pin& pin : cell_.pins) {
+            if (pin.direction == Direction::input)
+                out.push_back(pin.name == s.input ? ramp(pin.name, s.rises, s.slew_ns)
+                                                  : hold(pin.name, s.side.count(pin.name) && s.side.at(pin.name)));
+            else if (pin.direction == Direction::output)
+                out.push_back("alter cload_" + lower(pin.name) + " = " +
+                              format((pin.name == s.output ? s.load_ff : grid_.loads_ff.front()) * 1e-15));
+        }
+        return out;
+    }
+
+    double stop_ns(double slew_ns) const { return 0.2 + grid_.ramp_ns(slew_ns) + grid_.settle_ns; }
+
+    // One edge of one input with its output's delay, slew and energy. The
+    // run is repeated at a finer step where the output edge holds fewer
+    // than edge_points time points.
+    EdgeResult edge(const Stimulus& s, bool output_rises, const std::string& where)
+    {
+        const std::string in = "v(in_" + lower(s.input) + ")";
+        const std::string out = "v(out_" + lower(s.output) + ")";
+        const std::string drive = "vin_" + lower(s.input) + "#branch";
+        const double stop = stop_ns(s.slew_ns);
+        double step_ps = std::min(grid_.step_ps, grid_.ramp_ns(s.slew_ns) * 1e3 / grid_.edge_points);
+        for (int attempt = 0;; ++attempt) {
+            ++runs_;
+            const Trace trace =
+                spice_.run(changes(s), "tran " + format(step_ps / 10) + "p " + format(stop) + "n 0 " + format(step_ps) + "p",
+                           {in, out, "vdd#branch", drive}, where);
+            const auto& time = trace.get("time", where);
+            const auto& input = trace.get(in, where);
+            const auto& output = trace.get(out, where);
+            const auto& supply = trace.get("vdd#branch", where);
+            EdgeResult r;
+            r.edge = measure_edge(time, input, output, vdd(), grid_, s.rises, output_rises, 0, stop * 1e-9, where);
+            const double settled = output.back() - (output_rises ? vdd() : 0);
+            if (std::abs(settled) > 0.05 * vdd())
+                throw CharError(where + ": the output has not settled by " + format(stop) + " ns");
+            const std::size_t points = edge_point_count(time, output, vdd(), grid_, output_rises, where);
+            if (points < static_cast<std::size_t>(grid_.edge_points)) {
+                if (attempt > 0)
+                    throw CharError(where + ": the output edge holds " + std::to_string(points) +
+                                    " time points at a step of " + format(step_ps) + " ps");
+                step_ps = r.edge.transition * 1e12 / (grid_.edge_points + 2);
+                continue;
+            }
+            const double span = time.back() - time.front();
+            const double leak = -supply.back() * vdd() * span;
+            r.energy = -vdd() * integrate(time, supply, time.front(), time.back()) - leak;
+            if (output_rises)
+                r.energy -= s.load_ff * 1e-15 * vdd() * vdd();
+            r.input_charge = std::abs(integrate(time, trace.get(drive, where), time.front(), time.back()));
+            return r;
+        }
     }
 
     std::string arc_name(const Sensitisation& s) const
@@ -657,27 +791,8 @@ private:
         return cell_.name + " " + s.input + " to " + s.output + (s.side.empty() ? "" : " when " + s.when());
     }
 
-    void add_arc(Deck& deck, const Sensitisation& s, const std::string& group)
+    Arc measure_arc(const Sensitisation& s, CellModel& model)
     {
-        deck.text << "* " << arc_name(s) << "\n";
-        for (std::size_t i = 0; i < grid_.slews_ns.size(); ++i) {
-            for (std::size_t j = 0; j < grid_.loads_ff.size(); ++j) {
-                const std::string tag = group + "_" + std::to_string(i) + "_" + std::to_string(j);
-                deck.text << "vdd_" << tag << " sup_" << tag << " 0 " << vdd_ << "\n"
-                          << ramp("in_" + tag, "in_" + tag, grid_.slews_ns[i])
-                          << instance("dut_" + tag, s.input, "in_" + tag, s.side, "sup_" + tag, "out_" + tag)
-                          << "cload_" << tag << " out_" << tag << " 0 " << format(grid_.loads_ff[j]) << "f\n";
-                deck.vectors.push_back("v(in_" + tag + ")");
-                deck.vectors.push_back("v(out_" + tag + ")");
-                deck.vectors.push_back("vdd_" + tag + "#branch");
-                deck.vectors.push_back("vin_" + tag + "#branch");
-            }
-        }
-    }
-
-    Arc measure_arc(const Trace& trace, const Sensitisation& s, const std::string& group, CellModel& model)
-    {
-        const std::string where = arc_name(s);
         const std::size_t slews = grid_.slews_ns.size();
         const std::size_t loads = grid_.loads_ff.size();
         Arc a;
@@ -688,87 +803,79 @@ private:
         for (Table* t : {&a.cell_rise, &a.cell_fall, &a.rise_transition, &a.fall_transition, &a.rise_power,
                          &a.fall_power})
             t->values.assign(slews * loads, 0);
-        const double h = half_period() * 1e-9;
-        const std::vector<double>& time = trace.get("time", where);
         double rise_charge = 0;
         double fall_charge = 0;
         for (std::size_t i = 0; i < slews; ++i) {
             for (std::size_t j = 0; j < loads; ++j) {
-                const std::string tag = group + "_" + std::to_string(i) + "_" + std::to_string(j);
-                const std::string point = where + " at " + format(grid_.slews_ns[i]) + " ns and " +
-                                          format(grid_.loads_ff[j]) + " fF";
-                const auto& in = trace.get("v(in_" + tag + ")", point);
-                const auto& out = trace.get("v(out_" + tag + ")", point);
-                const auto& supply = trace.get("vdd_" + tag + "#branch", point);
-                const auto& drive = trace.get("vin_" + tag + "#branch", point);
                 const std::size_t k = i * loads + j;
-
-                // the input rises in the first half and falls in the second
-                for (int half = 0; half < 2; ++half) {
-                    const bool input_rises = half == 0;
+                for (const bool input_rises : {true, false}) {
                     const bool output_rises = input_rises == s.positive;
-                    const double from = half * h;
-                    const double to = from + h;
-                    const Edge e = measure_edge(time, in, out, corner_.vdd, grid_, input_rises, output_rises, from,
-                                                to, point + (input_rises ? " rising input" : " falling input"));
-                    const std::size_t last = std::lower_bound(time.begin(), time.end(), to) - time.begin() - 1;
-                    if (std::abs(out[last] - (output_rises ? corner_.vdd : 0)) > 0.05 * corner_.vdd)
-                        throw CharError(point + ": the output has not settled by " + format(to * 1e9) + " ns");
-                    const double leak = -supply[last] * corner_.vdd * (to - from);
-                    double energy = -corner_.vdd * integrate(time, supply, from, to) - leak;
-                    if (output_rises)
-                        energy -= grid_.loads_ff[j] * 1e-15 * corner_.vdd * corner_.vdd;
-                    const double charge = -integrate(time, drive, from, to);
-                    (output_rises ? a.cell_rise : a.cell_fall).values[k] = e.delay * 1e9;
-                    (output_rises ? a.rise_transition : a.fall_transition).values[k] = e.transition * 1e9;
-                    (output_rises ? a.rise_power : a.fall_power).values[k] = energy * 1e12;
+                    const std::string where = arc_name(s) + " at " + format(grid_.slews_ns[i]) + " ns and " +
+                                              format(grid_.loads_ff[j]) + " fF, " +
+                                              (input_rises ? "rising input" : "falling input");
+                    const Stimulus stimulus{s.input, input_rises, s.side, grid_.slews_ns[i], s.output, grid_.loads_ff[j]};
+                    const EdgeResult r = edge(stimulus, output_rises, where);
+                    (output_rises ? a.cell_rise : a.cell_fall).values[k] = r.edge.delay * 1e9;
+                    (output_rises ? a.rise_transition : a.fall_transition).values[k] = r.edge.transition * 1e9;
+                    (output_rises ? a.rise_power : a.fall_power).values[k] = r.energy * 1e12;
                     if (i == slews / 2 && j == loads / 2)
-                        (input_rises ? rise_charge : fall_charge) = std::abs(charge);
+                        (input_rises ? rise_charge : fall_charge) = r.input_charge;
                 }
             }
         }
         auto keep_most = [](std::map<std::string, double>& into, const std::string& pin, double value) {
             into[pin] = std::max(into.count(pin) ? into[pin] : 0.0, value);
         };
-        keep_most(model.rise_capacitance, s.input, rise_charge / corner_.vdd * 1e12);
-        keep_most(model.fall_capacitance, s.input, fall_charge / corner_.vdd * 1e12);
+        keep_most(model.rise_capacitance, s.input, rise_charge / vdd() * 1e12);
+        keep_most(model.fall_capacitance, s.input, fall_charge / vdd() * 1e12);
         return a;
     }
 
-    void add_quiet(Deck& deck, const std::string& input, const std::map<std::string, bool>& side,
-                   const std::string& group)
-    {
-        deck.text << "* " << cell_.name << " " << input << " with no output moving when " << condition(side) << "\n";
-        for (std::size_t i = 0; i < grid_.slews_ns.size(); ++i) {
-            const std::string tag = group + "_" + std::to_string(i);
-            deck.text << "vdd_" << tag << " sup_" << tag << " 0 " << vdd_ << "\n"
-                      << ramp("in_" + tag, "in_" + tag, grid_.slews_ns[i])
-                      << instance("dut_" + tag, input, "in_" + tag, side, "sup_" + tag, "out_" + tag)
-                      << "cload_" << tag << " out_" << tag << " 0 " << format(grid_.loads_ff.front()) << "f\n";
-            deck.vectors.push_back("vdd_" + tag + "#branch");
-        }
-    }
-
-    PinPower measure_quiet(const Trace& trace, const std::string& input, const std::map<std::string, bool>& side,
-                           const std::string& group)
+    // energy of an input edge that moves no output, per input slew
+    PinPower measure_quiet(const std::string& input, const std::map<std::string, bool>& side)
     {
         const std::string where = cell_.name + " " + input + " with no output moving when " + condition(side);
-        const std::vector<double>& time = trace.get("time", where);
-        const double h = half_period() * 1e-9;
+        const std::string output = first_output();
         PinPower power;
         power.when = condition(side);
-        for (std::size_t i = 0; i < grid_.slews_ns.size(); ++i) {
-            const auto& supply = trace.get("vdd_" + group + "_" + std::to_string(i) + "#branch", where);
-            for (int half = 0; half < 2; ++half) {
-                const double from = half * h;
-                const double to = from + h;
-                const std::size_t last = std::lower_bound(time.begin(), time.end(), to) - time.begin() - 1;
-                const double leak = -supply[last] * corner_.vdd * (to - from);
-                const double energy = -corner_.vdd * integrate(time, supply, from, to) - leak;
-                (half == 0 ? power.rise : power.fall).push_back(energy * 1e12);
+        for (const double slew : grid_.slews_ns) {
+            for (const bool rises : {true, false}) {
+                const Stimulus s{input, rises, side, slew, output, grid_.loads_ff.front()};
+                const double stop = stop_ns(slew);
+                const double step_ps = std::min(grid_.step_ps, grid_.ramp_ns(slew) * 1e3 / grid_.edge_points);
+                const std::string point = where + " at " + format(slew) + " ns, " + (rises ? "rising" : "falling");
+                ++runs_;
+                const Trace trace = spice_.run(
+                    changes(s), "tran " + format(step_ps / 10) + "p " + format(stop) + "n 0 " + format(step_ps) + "p",
+                    {"vdd#branch"}, point);
+                const auto& time = trace.get("time", point);
+                const auto& supply = trace.get("vdd#branch", point);
+                const double leak = -supply.back() * vdd() * (time.back() - time.front());
+                const double energy = -vdd() * integrate(time, supply, time.front(), time.back()) - leak;
+                (rises ? power.rise : power.fall).push_back(energy * 1e12);
             }
         }
         return power;
+    }
+
+    // power drawn from the supply at the operating point, in nW
+    double measure_leakage(const std::map<std::string, bool>& state)
+    {
+        const std::string where = cell_.name + " leakage when " + condition(state);
+        std::vector<std::string> holds;
+        for (const auto& [input, high] : state)
+            holds.push_back(hold(input, high));
+        const Trace trace = spice_.run(holds, "op", {"vdd#branch"}, where);
+        const auto& current = trace.get("vdd#branch", where);
+        return -current.front() * vdd() * 1e9;
+    }
+
+    std::string first_output() const
+    {
+        for (const Pin& pin : cell_.pins)
+            if (pin.direction == Direction::output)
+                return pin.name;
+        throw CharError(cell_.name + " has no output");
     }
 
     Spice& spice_;
@@ -780,7 +887,6 @@ private:
     int& runs_;
     std::vector<std::string> ports_;
     std::string models_;
-    std::string vdd_;
 };
 
 }  // namespace

@@ -2,6 +2,8 @@
 #include <catch2/matchers/catch_matchers_floating_point.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <filesystem>
+#include <fstream>
 #include <limits>
 
 #include "agave/char.hpp"
@@ -169,4 +171,86 @@ TEST_CASE("a missing netlist leaves that cell out, named, and keeps the others")
     REQUIRE(library.cells.size() == 1);
     REQUIRE(library.cells.front().cell->name == "agave__tap_1");
     REQUIRE(runs == 0);
+}
+
+TEST_CASE("an output edge is held to edge_points time points between the slew thresholds")
+{
+    // a ramp from t = 1 to t = 2 at a step of 0.01 puts 0.2 to 0.8 on 61 points
+    Grid g = grid();
+    g.edge_points = 10;
+    const auto fine = steps();
+    REQUIRE(edge_point_count(fine, ramp(fine, 0, 1), 1, g, true, "inv_1 A to Y") == 61);
+
+    // nine and ten points between the crossings at 1.2 and 1.8, just past and just inside the limit
+    auto coarse = [](int points) {
+        std::vector<double> time = {0, 1};
+        for (int k = 0; k < points; ++k)
+            time.push_back(1.21 + 0.58 * k / (points - 1));
+        time.insert(time.end(), {2, 3});
+        return time;
+    };
+    const auto nine = coarse(9);
+    const auto ten = coarse(10);
+    REQUIRE(edge_point_count(nine, ramp(nine, 1, 0), 1, g, false, "inv_1 A to Y") == 9);
+    REQUIRE(edge_point_count(ten, ramp(ten, 1, 0), 1, g, false, "inv_1 A to Y") == 10);
+}
+
+TEST_CASE("an output edge that never reaches the upper threshold has no point count")
+{
+    const auto time = steps();
+    REQUIRE_THROWS_WITH(edge_point_count(time, ramp(time, 0, 0.79), 1, grid(), true, "agave__inv_2 A to Y"),
+                        ContainsSubstring("agave__inv_2 A to Y"));
+}
+
+TEST_CASE("the operating point's vectors need no time vector but must not be empty")
+{
+    Trace trace;
+    trace.add("vdd#branch", {-1e-11});
+    trace.add("vin_a#branch", {});
+    REQUIRE(trace.get("vdd#branch", "agave__inv_1 leakage when A").front() == -1e-11);
+    REQUIRE_THROWS_WITH(trace.get("vin_a#branch", "agave__inv_1 leakage when A"),
+                        ContainsSubstring("agave__inv_1 leakage when A") && ContainsSubstring("empty"));
+}
+
+namespace {
+
+std::string write_file(const std::string& name, const std::string& text)
+{
+    const std::string path = "build/char_test/" + name;
+    std::filesystem::create_directories("build/char_test");
+    std::ofstream(path) << text;
+    return path;
+}
+
+}  // namespace
+
+TEST_CASE("a model section is copied with its includes made absolute")
+{
+    const std::string library = write_file("models.lib.spice",
+                                           "* two sections\n.lib tt\n.param corner_factor=1\n.include "
+                                           "continuous/fet_tt.spice\n.endl tt\n.lib ss\n.include "
+                                           "\"/abs/fet_ss.spice\"\n.endl ss\n");
+    const std::string folder = std::filesystem::absolute("build/char_test").string();
+    const std::string tt = model_section(std::filesystem::absolute(library).string(), "tt");
+    REQUIRE(tt == ".param corner_factor=1\n.include " + folder + "/continuous/fet_tt.spice\n");
+    REQUIRE(model_section(library, "ss") == ".include /abs/fet_ss.spice\n");
+}
+
+TEST_CASE("a model section that is absent or not closed fails")
+{
+    const std::string library = write_file("open.lib.spice", ".lib tt\n.include fet_tt.spice\n");
+    REQUIRE_THROWS_WITH(model_section(library, "nokit"), ContainsSubstring("no section nokit"));
+    REQUIRE_THROWS_WITH(model_section(library, "tt"), ContainsSubstring("no end of the section tt"));
+    REQUIRE_THROWS_WITH(model_section("build/char_test/none.lib.spice", "tt"), ContainsSubstring("cannot be read"));
+}
+
+TEST_CASE("a grid without edge_points or with too few fails")
+{
+    const std::string body = "slews_ns = [0.04, 0.1]\nloads_ff = [1, 4]\ndelay_threshold = 0.5\n"
+                             "slew_lower_threshold = 0.2\nslew_upper_threshold = 0.8\ndriver = \"ramp\"\n"
+                             "settle_ns = 5\nstep_ps = 25\n";
+    REQUIRE(load_grid(write_file("grid.toml", body + "edge_points = 2\n")).edge_points == 2);
+    REQUIRE_THROWS_WITH(load_grid(write_file("grid_one.toml", body + "edge_points = 1\n")),
+                        ContainsSubstring("edge_points"));
+    REQUIRE_THROWS_WITH(load_grid(write_file("grid_none.toml", body)), ContainsSubstring("edge_points"));
 }

@@ -29,6 +29,7 @@ struct Grid {
     double slew_upper = 0.8;
     double settle_ns = 0;
     double step_ps = 0;
+    int edge_points = 10;
 
     // time for the straight ramp to go from rail to rail
     double ramp_ns(double slew_ns) const { return slew_ns / (slew_upper - slew_lower); }
@@ -99,8 +100,19 @@ Edge measure_edge(const std::vector<double>& time, const std::vector<double>& in
                   const std::vector<double>& output, double vdd, const Grid& grid, bool input_rises,
                   bool output_rises, double from, double to, const std::string& where);
 
+// time points of an output edge between its slew thresholds, which the
+// characteriser holds to at least Grid::edge_points
+std::size_t edge_point_count(const std::vector<double>& time, const std::vector<double>& output, double vdd,
+                             const Grid& grid, bool rising, const std::string& where);
+
 // integral of value over [from, to] by the trapezoid rule
 double integrate(const std::vector<double>& time, const std::vector<double>& value, double from, double to);
+
+// The lines of one section of the kit's model library, with relative
+// includes made absolute. ngspice reads a deck that includes these lines
+// several times faster than one that names the section with .lib, and its
+// .lib reading slows with every circuit loaded in one session.
+std::string model_section(const std::string& library, const std::string& process);
 
 // The vectors of one analysis, checked on reading.
 class Trace {

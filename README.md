@@ -34,7 +34,7 @@ printing the time of each stage.
 `signoff extract`, characterises them at both corners with `agave char`
 (`doc/characterisation.rst`) into `build/lib/`, and writes their Verilog
 models into `build/verilog/` with `agave verilog`. The two corners run as two
-processes of one ngspice session each, which takes about 11 minutes.
+processes of one ngspice session each, which takes about a minute on this machine.
 
 Other targets are `make views`, which copies the built CDL, LEF and track
 file over the committed ones, `make models`, which copies the built Liberty
