@@ -123,6 +123,52 @@ void header(std::ostringstream& out, const CharacterisedLibrary& lib)
         << "        variable_1 : input_transition_time;\n"
         << "        index_1 (" << list(g.slews_ns) << ");\n"
         << "    }\n";
+    if (g.constraint_slews_ns.empty())
+        return;
+    out << "    lu_table_template (\"constraint_template\") {\n"
+        << "        variable_1 : related_pin_transition;\n"
+        << "        variable_2 : constrained_pin_transition;\n"
+        << "        index_1 (" << list(g.constraint_slews_ns) << ");\n"
+        << "        index_2 (" << list(g.constraint_slews_ns) << ");\n"
+        << "    }\n"
+        << "    lu_table_template (\"width_template\") {\n"
+        << "        variable_1 : related_pin_transition;\n"
+        << "        index_1 (" << list(g.constraint_slews_ns) << ");\n"
+        << "    }\n";
+}
+
+void constraint_table(std::ostringstream& out, const char* kind, const Constraint& c, const Table& t, const Grid& g)
+{
+    const std::string indent = "                ";
+    const std::vector<double>& index = g.constraint_slews_ns;
+    const bool width = c.type == "min_pulse_width";
+    out << indent << kind << " (\"" << (width ? "width_template" : "constraint_template") << "\") {\n"
+        << indent << "    index_1 (" << list(index) << ");\n";
+    if (width) {
+        out << indent << "    values (" << list(t.values) << ");\n";
+    } else {
+        out << indent << "    index_2 (" << list(index) << ");\n" << indent << "    values (";
+        for (std::size_t i = 0; i < index.size(); ++i) {
+            std::vector<double> row(t.values.begin() + i * index.size(), t.values.begin() + (i + 1) * index.size());
+            out << (i ? ", \\\n" + indent + "        " : "") << list(row);
+        }
+        out << ");\n";
+    }
+    out << indent << "}\n";
+}
+
+void constraint_groups(std::ostringstream& out, const CellModel& model, const std::string& pin, const Grid& g)
+{
+    for (const Constraint& c : model.constraints) {
+        if (c.pin != pin)
+            continue;
+        out << "            timing () {\n"
+            << "                related_pin : \"" << c.related << "\";\n"
+            << "                timing_type : " << c.type << ";\n";
+        constraint_table(out, "rise_constraint", c, c.rise, g);
+        constraint_table(out, "fall_constraint", c, c.fall, g);
+        out << "            }\n";
+    }
 }
 
 void cell_group(std::ostringstream& out, const CellModel& model, const Grid& g)
@@ -145,6 +191,11 @@ void cell_group(std::ostringstream& out, const CellModel& model, const Grid& g)
                 << "            related_pg_pin : \"VPWR\";\n"
                 << "        }\n";
     }
+    if (cell.state && cell.state->kind == StateKind::flip_flop)
+        out << "        ff (\"IQ\", \"IQN\") {\n"
+            << "            clocked_on : \"" << cell.state->clock << "\";\n"
+            << "            next_state : \"" << cell.state->data << "\";\n"
+            << "        }\n";
     for (const std::string& supply : cell.supplies())
         out << "        pg_pin (\"" << supply << "\") {\n"
             << "            pg_type : \"" << pg_type(supply) << "\";\n"
@@ -157,8 +208,10 @@ void cell_group(std::ostringstream& out, const CellModel& model, const Grid& g)
         const double rise = model.rise_capacitance.count(pin.name) ? model.rise_capacitance.at(pin.name) : 0;
         const double fall = model.fall_capacitance.count(pin.name) ? model.fall_capacitance.at(pin.name) : 0;
         out << "        pin (\"" << pin.name << "\") {\n"
-            << "            direction : \"input\";\n"
-            << "            capacitance : " << number(std::max(rise, fall)) << ";\n"
+            << "            direction : \"input\";\n";
+        if (cell.state && cell.state->clock == pin.name)
+            out << "            clock : true;\n";
+        out << "            capacitance : " << number(std::max(rise, fall)) << ";\n"
             << "            rise_capacitance : " << number(rise) << ";\n"
             << "            fall_capacitance : " << number(fall) << ";\n"
             << "            max_transition : " << number(g.slews_ns.back()) << ";\n"
@@ -180,6 +233,7 @@ void cell_group(std::ostringstream& out, const CellModel& model, const Grid& g)
                     << "            }\n";
             }
         }
+        constraint_groups(out, model, pin.name, g);
         out << "        }\n";
     }
 
@@ -209,8 +263,9 @@ void cell_group(std::ostringstream& out, const CellModel& model, const Grid& g)
                 continue;
             out << "            timing () {\n"
                 << "                related_pin : \"" << arc.input << "\";\n"
-                << "                timing_sense : " << (arc.positive ? "positive_unate" : "negative_unate") << ";\n"
-                << "                timing_type : combinational;\n";
+                << "                timing_sense : "
+                << (arc.clocked ? "non_unate" : arc.positive ? "positive_unate" : "negative_unate") << ";\n"
+                << "                timing_type : " << (arc.clocked ? "rising_edge" : "combinational") << ";\n";
             if (!arc.when.empty())
                 out << "                when : \"" << arc.when << "\";\n";
             table(out, "cell_rise", "delay_template", arc.cell_rise, g, "                ");

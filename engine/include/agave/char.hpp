@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <map>
 #include <stdexcept>
 #include <string>
@@ -30,6 +31,16 @@ struct Grid {
     double settle_ns = 0;
     double step_ps = 0;
     int edge_points = 10;
+
+    // flip-flop constraints
+    std::vector<double> constraint_slews_ns;
+    double pushout = 0;
+    int bisection_steps = 0;
+    double constraint_low_ns = 0;
+    double constraint_high_ns = 0;
+    double width_high_ns = 0;
+    double preamble_ns = 0;
+    double clocked_step_ps = 0;
 
     // time for the straight ramp to go from rail to rail
     double ramp_ns(double slew_ns) const { return slew_ns / (slew_upper - slew_lower); }
@@ -78,7 +89,30 @@ struct Arc {
     Table fall_transition;
     Table rise_power;
     Table fall_power;
+
+    // an arc from the clock's rising edge, which Liberty calls rising_edge
+    bool clocked = false;
 };
+
+// A setup_rising, hold_rising or min_pulse_width group. Setup and hold are
+// indexed [clock slew][data slew], pulse width by clock slew alone. rise is
+// the constrained pin rising or the clock's high pulse, fall the other.
+struct Constraint {
+    std::string pin;
+    std::string related;
+    std::string type;
+    Table rise;
+    Table fall;
+};
+
+// Least value in [low, high] at which `passes` holds, after `steps` halvings
+// of the bracket. It holds at high and fails at low, or the search fails
+// naming `where`. The value returned has passed.
+double bisect(const std::function<bool(double)>& passes, double low, double high, int steps,
+              const std::string& where);
+
+// whether a capture's delay stays within the reference pushed out by `pushout`
+bool within_pushout(double delay, double reference, double pushout);
 
 // The default arc of several side states takes the slowest state at each
 // table entry, separately for rise and fall.
@@ -141,6 +175,7 @@ struct CellModel {
     std::map<std::string, double> fall_capacitance;
     std::map<std::string, std::vector<PinPower>> pin_power;
     std::vector<std::pair<std::string, double>> leakage;
+    std::vector<Constraint> constraints;
 };
 
 struct CharacterisedLibrary {
