@@ -322,6 +322,25 @@ struct Scales {
     double capacitance = 1;
 };
 
+// the values of a table of two variables, one row for each index_1 entry
+std::vector<std::vector<double>> value_rows(const LibertyGroup& g, size_t first, size_t second, const std::string& path)
+{
+    const LibertyAttribute& values = required(g, "values", path);
+    std::vector<std::vector<double>> rows;
+    for (const std::string& row : values.values) {
+        LibertyAttribute one = values;
+        one.values = {row};
+        rows.push_back(number_list(one, path));
+        if (rows.back().size() != second)
+            fail_at(path, values.line, g.kind + " has a row of " + std::to_string(rows.back().size()) +
+                                           " values for " + std::to_string(second) + " index_2 entries");
+    }
+    if (rows.size() != first)
+        fail_at(path, values.line, g.kind + " has " + std::to_string(rows.size()) + " rows of values for " +
+                                       std::to_string(first) + " index_1 entries");
+    return rows;
+}
+
 DelayTable delay_table(const LibertyGroup& g, const std::map<std::string, Template>& templates, const Scales& scale,
                        const std::string& path)
 {
@@ -339,19 +358,7 @@ DelayTable delay_table(const LibertyGroup& g, const std::map<std::string, Templa
     const std::vector<double> index_1 = rising(*first, path);
     const std::vector<double> index_2 = rising(*second, path);
 
-    const LibertyAttribute& values = required(g, "values", path);
-    std::vector<std::vector<double>> rows;
-    for (const std::string& row : values.values) {
-        LibertyAttribute one = values;
-        one.values = {row};
-        rows.push_back(number_list(one, path));
-        if (rows.back().size() != index_2.size())
-            fail_at(path, values.line, g.kind + " has a row of " + std::to_string(rows.back().size()) +
-                                           " values for " + std::to_string(index_2.size()) + " index_2 entries");
-    }
-    if (rows.size() != index_1.size())
-        fail_at(path, values.line, g.kind + " has " + std::to_string(rows.size()) + " rows of values for " +
-                                       std::to_string(index_1.size()) + " index_1 entries");
+    const std::vector<std::vector<double>> rows = value_rows(g, index_1.size(), index_2.size(), path);
 
     DelayTable table;
     table.line = g.line;
@@ -369,8 +376,93 @@ DelayTable delay_table(const LibertyGroup& g, const std::map<std::string, Templa
     return table;
 }
 
-LibertyPin read_pin(const LibertyGroup& g, const std::map<std::string, Template>& templates, const Scales& scale,
-                    const std::string& path)
+// A template of constraint tables has the related pin's transition and may
+// have the constrained pin's, in either order.
+bool constraint_variables(const Template& t)
+{
+    const std::string related = "related_pin_transition";
+    const std::string constrained = "constrained_pin_transition";
+    return (t.variable_1 == related && (t.variable_2.empty() || t.variable_2 == constrained)) ||
+           (t.variable_1 == constrained && t.variable_2 == related);
+}
+
+// A table of setup or hold has both transitions and a pulse width table only
+// the clock's.
+ConstraintTable constraint_table(const LibertyGroup& g, const std::map<std::string, Template>& templates,
+                                 const std::string& type, double time, const std::string& path)
+{
+    if (g.names.size() != 1)
+        fail_at(path, g.line, g.kind + " names no template");
+    const auto found = templates.find(g.names.front());
+    if (found == templates.end())
+        fail_at(path, g.line, g.kind + " uses template " + g.names.front() + ", which is no template of pin transitions");
+    const Template& t = found->second;
+    const bool width = type == "min_pulse_width";
+    if (width != t.variable_2.empty())
+        fail_at(path, g.line, g.kind + " of " + type + " uses template " + g.names.front() +
+                                  (width ? ", and a pulse width depends on the clock's transition alone"
+                                         : ", which lacks the transition of the clock or of the data"));
+
+    const LibertyAttribute* first = g.attribute("index_1") ? g.attribute("index_1") : t.index_1;
+    const LibertyAttribute* second = g.attribute("index_2") ? g.attribute("index_2") : t.index_2;
+    if (!first || (!width && !second))
+        fail_at(path, g.line, g.kind + " lacks an index, as does its template");
+    const std::vector<double> index_1 = rising(*first, path);
+
+    ConstraintTable table;
+    table.line = g.line;
+    if (width) {
+        const LibertyAttribute& values = required(g, "values", path);
+        if (values.values.size() != 1)
+            fail_at(path, values.line, g.kind + " has " + std::to_string(values.values.size()) +
+                                           " rows of values, and a table of one variable has one");
+        const std::vector<double> row = number_list(values, path);
+        if (row.size() != index_1.size())
+            fail_at(path, values.line, g.kind + " has " + std::to_string(row.size()) + " values for " +
+                                           std::to_string(index_1.size()) + " index_1 entries");
+        table.clock_slews = index_1;
+        for (double value : row)
+            table.values.push_back({value * time});
+    } else {
+        const std::vector<double> index_2 = rising(*second, path);
+        const std::vector<std::vector<double>> rows = value_rows(g, index_1.size(), index_2.size(), path);
+        const bool clock_first = t.variable_1 == "related_pin_transition";
+        table.clock_slews = clock_first ? index_1 : index_2;
+        table.data_slews = clock_first ? index_2 : index_1;
+        table.values.assign(table.clock_slews.size(), std::vector<double>(table.data_slews.size()));
+        for (size_t i = 0; i < index_1.size(); ++i)
+            for (size_t j = 0; j < index_2.size(); ++j)
+                (clock_first ? table.values[i][j] : table.values[j][i]) = rows[i][j] * time;
+    }
+    for (double& s : table.clock_slews)
+        s *= time;
+    for (double& s : table.data_slews)
+        s *= time;
+    return table;
+}
+
+struct Templates {
+    std::map<std::string, Template> delays;
+    std::map<std::string, Template> constraints;
+};
+
+TimingCheck timing_check(const LibertyGroup& timing, const std::string& type, const Templates& templates,
+                         const Scales& scale, const std::string& path)
+{
+    TimingCheck check;
+    check.type = type;
+    check.line = timing.line;
+    check.related_pin = simple(timing, "related_pin", path);
+    const std::vector<const LibertyGroup*> rise = timing.children("rise_constraint");
+    const std::vector<const LibertyGroup*> fall = timing.children("fall_constraint");
+    if (rise.size() != 1 || fall.size() != 1)
+        fail_at(path, timing.line, "the " + type + " check needs one rise_constraint and one fall_constraint table");
+    check.rise = constraint_table(*rise.front(), templates.constraints, type, scale.time, path);
+    check.fall = constraint_table(*fall.front(), templates.constraints, type, scale.time, path);
+    return check;
+}
+
+LibertyPin read_pin(const LibertyGroup& g, const Templates& templates, const Scales& scale, const std::string& path)
 {
     LibertyPin pin;
     if (g.names.size() != 1)
@@ -386,15 +478,22 @@ LibertyPin read_pin(const LibertyGroup& g, const std::map<std::string, Template>
         pin.capacitance = simple_number(g, "capacitance", path) * scale.capacitance;
 
     for (const LibertyGroup* timing : g.children("timing")) {
+        std::string type = "combinational";
+        if (timing->attribute("timing_type"))
+            type = simple(*timing, "timing_type", path);
+        if (type == "setup_rising" || type == "hold_rising" || type == "min_pulse_width") {
+            pin.checks.push_back(timing_check(*timing, type, templates, scale, path));
+            continue;
+        }
+        if (type != "combinational" && type != "rising_edge")
+            fail_at(path, timing->attribute("timing_type")->line,
+                    "timing_type " + type + " is not modelled, only combinational, rising_edge, setup_rising, "
+                    "hold_rising and min_pulse_width");
+
         TimingArc arc;
         arc.line = timing->line;
+        arc.type = type;
         arc.related_pin = simple(*timing, "related_pin", path);
-        if (timing->attribute("timing_type")) {
-            const std::string type = simple(*timing, "timing_type", path);
-            if (type != "combinational")
-                fail_at(path, timing->attribute("timing_type")->line,
-                        "timing_type " + type + " is not modelled, only combinational arcs");
-        }
         if (timing->attribute("timing_sense"))
             arc.sense = simple(*timing, "timing_sense", path);
         if (timing->attribute("when"))
@@ -404,11 +503,24 @@ LibertyPin read_pin(const LibertyGroup& g, const std::map<std::string, Template>
         if (rise.size() != 1 || fall.size() != 1)
             fail_at(path, timing->line, "the arc from " + arc.related_pin + " to " + pin.name +
                                             " needs one cell_rise and one cell_fall table");
-        arc.rise = delay_table(*rise.front(), templates, scale, path);
-        arc.fall = delay_table(*fall.front(), templates, scale, path);
+        arc.rise = delay_table(*rise.front(), templates.delays, scale, path);
+        arc.fall = delay_table(*fall.front(), templates.delays, scale, path);
         pin.arcs.push_back(arc);
     }
     return pin;
+}
+
+FlipFlop flip_flop(const LibertyGroup& g, const std::string& path)
+{
+    if (g.names.size() != 2)
+        fail_at(path, g.line, "an ff group names its state and the complement");
+    FlipFlop ff;
+    ff.line = g.line;
+    ff.state = g.names[0];
+    ff.complement = g.names[1];
+    ff.clocked_on = simple(g, "clocked_on", path);
+    ff.next_state = simple(g, "next_state", path);
+    return ff;
 }
 
 }  // namespace
@@ -480,22 +592,24 @@ Library load_library(const LibertyGroup& root, const std::string& path)
         fail_at(path, required(root, "slew_derate_from_library", path).line,
                 "slew_derate_from_library lies outside (0, 1]");
 
-    std::map<std::string, Template> templates;
+    Templates templates;
     for (const LibertyGroup* g : root.children("lu_table_template")) {
         if (g->names.size() != 1)
             fail_at(path, g->line, "a lu_table_template names one template");
         Template t;
         t.variable_1 = simple(*g, "variable_1", path);
-        t.variable_2 = simple(*g, "variable_2", path);
-        const bool ours = (t.variable_1 == "input_net_transition" && t.variable_2 == "total_output_net_capacitance") ||
-                          (t.variable_2 == "input_net_transition" && t.variable_1 == "total_output_net_capacitance");
-        // a template of other variables, such as the driver waveform's,
-        // serves no delay table and a table that names it is refused
-        if (!ours)
-            continue;
+        if (g->attribute("variable_2"))
+            t.variable_2 = simple(*g, "variable_2", path);
         t.index_1 = g->attribute("index_1");
         t.index_2 = g->attribute("index_2");
-        templates[g->names.front()] = t;
+        const bool delay = (t.variable_1 == "input_net_transition" && t.variable_2 == "total_output_net_capacitance") ||
+                           (t.variable_2 == "input_net_transition" && t.variable_1 == "total_output_net_capacitance");
+        // a template of other variables, such as the driver waveform's,
+        // serves no table and a table that names it is refused
+        if (delay)
+            templates.delays[g->names.front()] = t;
+        else if (constraint_variables(t))
+            templates.constraints[g->names.front()] = t;
     }
 
     for (const LibertyGroup* g : root.children("cell")) {
@@ -508,6 +622,11 @@ Library load_library(const LibertyGroup& root, const std::string& path)
             cell.area = simple_number(*g, "area", path);
             cell.sequential = !g->children("ff").empty() || !g->children("latch").empty() ||
                               !g->children("statetable").empty();
+            const std::vector<const LibertyGroup*> ffs = g->children("ff");
+            if (ffs.size() > 1)
+                fail_at(path, ffs[1]->line, "a cell holds one ff group");
+            if (ffs.size() == 1)
+                cell.ff = flip_flop(*ffs.front(), path);
             for (const LibertyGroup* p : g->children("pin"))
                 cell.pins.push_back(read_pin(*p, templates, scale, path));
             library.cells.push_back(cell);

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <istream>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -43,12 +44,34 @@ struct DelayTable {
     int line = 0;
 };
 
+// A combinational arc, or a rising_edge arc from the clock of a flip-flop.
 struct TimingArc {
     std::string related_pin;
+    std::string type = "combinational";
     std::string sense;
     std::string when;
     DelayTable rise;
     DelayTable fall;
+    int line = 0;
+};
+
+// A constraint table in ns, values[clock][data], with the transitions of the
+// related (clock) pin and of the constrained pin in ns. A pulse width table
+// has no data index and one value for each clock transition.
+struct ConstraintTable {
+    std::vector<double> clock_slews;
+    std::vector<double> data_slews;
+    std::vector<std::vector<double>> values;
+    int line = 0;
+};
+
+// A setup_rising, hold_rising or min_pulse_width group of a pin. rise is the
+// rise_constraint and fall the fall_constraint.
+struct TimingCheck {
+    std::string type;
+    std::string related_pin;
+    ConstraintTable rise;
+    ConstraintTable fall;
     int line = 0;
 };
 
@@ -58,12 +81,23 @@ struct LibertyPin {
     std::string function;
     double capacitance = 0;
     std::vector<TimingArc> arcs;
+    std::vector<TimingCheck> checks;
+};
+
+// The ff group of a cell, as ff ("IQ", "IQN") names its state and complement.
+struct FlipFlop {
+    std::string state;
+    std::string complement;
+    std::string clocked_on;
+    std::string next_state;
+    int line = 0;
 };
 
 struct LibertyCell {
     std::string name;
     double area = 0;
     bool sequential = false;
+    std::optional<FlipFlop> ff;
     std::vector<LibertyPin> pins;
     int line = 0;
 };
@@ -78,9 +112,9 @@ struct Library {
     std::vector<std::string> refused;
 };
 
-// The cells of a Liberty file with their pins, functions and delay tables.
-// A header or table fault refuses the file, and a cell whose own groups are
-// faulty is left out with its reason in refused.
+// The cells of a Liberty file with their pins, functions, delay tables, ff
+// groups and constraint tables. A header or table fault refuses the file, and
+// a cell whose own groups are faulty is left out with its reason in refused.
 Library load_library(const LibertyGroup& root, const std::string& path);
 
 // the point of a table that a Verilog delay is taken from
@@ -99,6 +133,16 @@ double nominal_slew(const Library& library);
 // The entry whose slew index is nearest the nominal slew and whose load index
 // is nearest four times the related pin's capacitance. A tie takes the lower.
 TablePoint fanout4_point(const DelayTable& table, double slew, double pin_capacitance);
+
+// the point of a constraint table that a timing check is taken from
+struct ConstraintPoint {
+    size_t clock = 0;
+    size_t data = 0;
+};
+
+// The entry whose clock and data indices are each nearest the slew, with data
+// 0 for a pulse width table. A tie takes the lower.
+ConstraintPoint constraint_point(const ConstraintTable& table, double slew);
 
 std::string verilog_model(const LibertyCell& cell, const Library& library, const std::vector<std::string>& port_order);
 
