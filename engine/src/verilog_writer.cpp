@@ -50,6 +50,203 @@ std::string point_text(const Entry& e)
     return shortest(e.slew) + " ns, " + shortest(e.load) + " pF";
 }
 
+std::string points_text(const Entry& rise, const Entry& fall)
+{
+    if (rise.slew == fall.slew && rise.load == fall.load)
+        return "at " + point_text(rise);
+    return "rise at " + point_text(rise) + ", fall at " + point_text(fall);
+}
+
+struct Parts {
+    std::string note;
+    std::string logic;
+    std::string specify;
+};
+
+Parts combinational_parts(const LibertyCell& cell, const std::map<std::string, const LibertyPin*>& pins,
+                          const std::vector<std::string>& ports, const std::vector<std::string>& inputs, double slew)
+{
+    std::ostringstream logic;
+    std::ostringstream paths;
+    for (const LibertyPin& pin : cell.pins)
+        if (!pin.checks.empty())
+            throw std::runtime_error(cell.name + ": the " + pin.checks.front().type + " check at line " +
+                                     std::to_string(pin.checks.front().line) + " stands in a cell without an ff group");
+    for (const std::string& name : ports) {
+        const LibertyPin& pin = *pins.at(name);
+        if (pin.direction != "output")
+            continue;
+        if (pin.function.empty())
+            throw std::runtime_error(cell.name + ": output " + pin.name + " has no function");
+        try {
+            logic << "    assign " << pin.name << " = " << verilog_expression(pin.function, inputs) << ";\n";
+        } catch (const std::exception& error) {
+            throw std::runtime_error(cell.name + ": the function of " + pin.name + " " + error.what());
+        }
+
+        // The default arc stays unconditional beside the when arcs, because
+        // Yosys refuses ifnone. It is the slowest state, and a simulator takes
+        // the least delay of the paths whose conditions hold.
+        std::map<std::string, int> plain;
+        for (const TimingArc& arc : pin.arcs)
+            plain[arc.related_pin] += arc.when.empty();
+
+        for (const TimingArc& arc : pin.arcs) {
+            if (arc.type != "combinational")
+                throw std::runtime_error(cell.name + ": the " + arc.type + " arc at line " + std::to_string(arc.line) +
+                                         " stands in a cell without an ff group");
+            const auto related = pins.find(arc.related_pin);
+            if (related == pins.end() || related->second->direction != "input")
+                throw std::runtime_error(cell.name + ": the arc at line " + std::to_string(arc.line) +
+                                         " starts at " + arc.related_pin + ", which is not an input");
+            if (plain[arc.related_pin] > 1)
+                throw std::runtime_error(cell.name + ": " + arc.related_pin + " to " + pin.name +
+                                         " has more than one arc without a when condition");
+            const double capacitance = related->second->capacitance;
+            const Entry rise = entry(arc.rise, slew, capacitance);
+            const Entry fall = entry(arc.fall, slew, capacitance);
+
+            std::string condition;
+            if (!arc.when.empty()) {
+                try {
+                    condition = "if (" + verilog_expression(arc.when, inputs) + ") ";
+                } catch (const std::exception& error) {
+                    throw std::runtime_error(cell.name + ": the when condition at line " + std::to_string(arc.line) +
+                                             " " + error.what());
+                }
+            }
+            paths << "        " << condition << "(" << arc.related_pin << " => " << pin.name << ") = ("
+                  << shortest(rise.delay) << ", " << shortest(fall.delay) << ");  // " << points_text(rise, fall)
+                  << "\n";
+        }
+    }
+
+    Parts parts;
+    parts.logic = logic.str();
+    parts.specify = paths.str();
+    parts.note = "Each delay is the entry nearest a " + shortest(slew) +
+                 " ns input slew and four times the switching input's capacitance.";
+    return parts;
+}
+
+const LibertyPin& ff_input(const LibertyCell& cell, const std::map<std::string, const LibertyPin*>& pins,
+                           const std::string& attribute, const std::string& name)
+{
+    const auto found = pins.find(name);
+    if (found == pins.end() || found->second->direction != "input")
+        throw std::runtime_error(cell.name + ": " + attribute + " \"" + name + "\" of the ff group at line " +
+                                 std::to_string(cell.ff->line) + " is not an input pin");
+    return *found->second;
+}
+
+// setup_rising, hold_rising and min_pulse_width, each once, of the data and
+// the clock against the clock
+std::map<std::string, const TimingCheck*> ff_checks(const LibertyCell& cell, const std::string& clock,
+                                                    const std::string& data)
+{
+    std::map<std::string, const TimingCheck*> checks;
+    for (const LibertyPin& pin : cell.pins)
+        for (const TimingCheck& check : pin.checks) {
+            const std::string& owner = check.type == "min_pulse_width" ? clock : data;
+            const std::string where = "the " + check.type + " check at line " + std::to_string(check.line);
+            if (pin.name != owner || check.related_pin != clock)
+                throw std::runtime_error(cell.name + ": " + where + " constrains " + pin.name + " against " +
+                                         check.related_pin + " where " + owner + " against " + clock + " belongs");
+            if (!checks.emplace(check.type, &check).second)
+                throw std::runtime_error(cell.name + ": " + where + " is the second of its type");
+        }
+    for (const char* type : {"setup_rising", "hold_rising", "min_pulse_width"})
+        if (!checks.count(type))
+            throw std::runtime_error(cell.name + " has no " + type + " check, which its timing checks need");
+    return checks;
+}
+
+Parts flip_flop_parts(const LibertyCell& cell, const std::map<std::string, const LibertyPin*>& pins,
+                      const std::vector<std::string>& ports, double slew)
+{
+    const FlipFlop& ff = *cell.ff;
+    const LibertyPin& clock = ff_input(cell, pins, "clocked_on", ff.clocked_on);
+    const LibertyPin& data = ff_input(cell, pins, "next_state", ff.next_state);
+    const std::map<std::string, const TimingCheck*> checks = ff_checks(cell, clock.name, data.name);
+
+    std::ostringstream logic;
+    logic << "    reg " << ff.state << ";\n    reg notifier;\n";
+    logic << "\n";
+    logic << "    always @(posedge " << clock.name << ")\n        " << ff.state << " <= " << data.name << ";\n\n";
+    logic << "    // A violated timing check toggles the notifier and the state becomes\n"
+             "    // unknown. The #0 puts this after a clock edge of the same instant.\n";
+    logic << "    always @(notifier)\n        #0 " << ff.state << " <= 1'bx;\n\n";
+
+    std::ostringstream paths;
+    for (const std::string& name : ports) {
+        const LibertyPin& pin = *pins.at(name);
+        if (pin.direction != "output")
+            continue;
+        std::string polarity;
+        if (pin.function == ff.state)
+            polarity = "+:";
+        else if (pin.function == ff.complement || pin.function == "!" + ff.state)
+            polarity = "-:";
+        else
+            throw std::runtime_error(cell.name + ": output " + pin.name + " has function \"" + pin.function +
+                                     "\", and an ff cell's output is " + ff.state + " or " + ff.complement);
+        logic << "    assign " << pin.name << " = " << (polarity == "+:" ? "" : "~") << ff.state << ";\n";
+
+        if (pin.arcs.size() != 1 || pin.arcs.front().type != "rising_edge" ||
+            pin.arcs.front().related_pin != clock.name || !pin.arcs.front().when.empty())
+            throw std::runtime_error(cell.name + ": output " + pin.name + " needs one rising_edge arc from " +
+                                     clock.name + " without a when condition");
+        const TimingArc& arc = pin.arcs.front();
+        const Entry rise = entry(arc.rise, slew, data.capacitance);
+        const Entry fall = entry(arc.fall, slew, data.capacitance);
+        paths << "        (posedge " << clock.name << " => (" << pin.name << " " << polarity << " " << data.name
+              << ")) = (" << shortest(rise.delay) << ", " << shortest(fall.delay) << ");  // "
+              << points_text(rise, fall) << "\n";
+    }
+
+    const auto larger = [&](const TimingCheck& check) {
+        const ConstraintPoint p = constraint_point(check.rise, slew);
+        const ConstraintPoint q = constraint_point(check.fall, slew);
+        if (check.rise.clock_slews[p.clock] != check.fall.clock_slews[q.clock] ||
+            check.rise.data_slews[p.data] != check.fall.data_slews[q.data])
+            throw std::runtime_error(cell.name + ": the " + check.type + " check at line " +
+                                     std::to_string(check.line) + " has rise and fall tables of other indices");
+        const double value = std::max(check.rise.values[p.clock][p.data], check.fall.values[q.clock][q.data]);
+        std::string text = shortest(std::max(value, 0.0)) + ", notifier);  // the larger of " + data.name +
+                           " rising and falling, at " + clock.name + " " + shortest(check.rise.clock_slews[p.clock]) +
+                           " ns, " + data.name + " " + shortest(check.rise.data_slews[p.data]) + " ns";
+        // $setup and $hold take no negative limit, and a negative hold is
+        // usual for a flip-flop
+        if (value < 0)
+            text += ", whose " + shortest(value) + " ns is written as 0";
+        return text;
+    };
+    const auto width = [&](const ConstraintTable& table) {
+        const ConstraintPoint p = constraint_point(table, slew);
+        const double value = table.values[p.clock][0];
+        if (!(value > 0))
+            throw std::runtime_error(cell.name + ": the min_pulse_width table at line " + std::to_string(table.line) +
+                                     " gives " + shortest(value) + " ns, and a pulse width is positive");
+        return shortest(value) + ", 0, notifier);  // at " + clock.name + " " + shortest(table.clock_slews[p.clock]) +
+               " ns";
+    };
+    const TimingCheck& pulse = *checks.at("min_pulse_width");
+    paths << "        $setup(" << data.name << ", posedge " << clock.name << ", " << larger(*checks.at("setup_rising"))
+          << "\n";
+    paths << "        $hold(posedge " << clock.name << ", " << data.name << ", " << larger(*checks.at("hold_rising"))
+          << "\n";
+    paths << "        $width(posedge " << clock.name << ", " << width(pulse.rise) << "\n";
+    paths << "        $width(negedge " << clock.name << ", " << width(pulse.fall) << "\n";
+
+    Parts parts;
+    parts.logic = logic.str();
+    parts.specify = paths.str();
+    parts.note = "The delay is the entry nearest a " + shortest(slew) + " ns clock slew and four times the capacitance of " +
+                 data.name + ",\n    // and each check the entry nearest a " + shortest(slew) + " ns slew of " +
+                 clock.name + " and of " + data.name + ".";
+    return parts;
+}
+
 }  // namespace
 
 double nominal_slew(const Library& library)
@@ -64,10 +261,18 @@ TablePoint fanout4_point(const DelayTable& table, double slew, double pin_capaci
     return {nearest(table.slews, slew), nearest(table.loads, 4 * pin_capacitance)};
 }
 
+ConstraintPoint constraint_point(const ConstraintTable& table, double slew)
+{
+    if (table.clock_slews.empty())
+        throw std::invalid_argument("a constraint table needs a clock index");
+    return {nearest(table.clock_slews, slew), table.data_slews.empty() ? 0 : nearest(table.data_slews, slew)};
+}
+
 std::string verilog_model(const LibertyCell& cell, const Library& library, const std::vector<std::string>& port_order)
 {
-    if (cell.sequential)
-        throw std::runtime_error(cell.name + " is sequential, and only combinational cells are modelled");
+    if (cell.sequential && !cell.ff)
+        throw std::runtime_error(cell.name + " is a latch or a state table, and only flip-flops and combinational "
+                                 "cells are modelled");
 
     std::vector<std::string> inputs;
     std::map<std::string, const LibertyPin*> pins;
@@ -100,63 +305,14 @@ std::string verilog_model(const LibertyCell& cell, const Library& library, const
         out << "\n";
     out << "    supply1 VPWR;\n    supply0 VGND;\n    supply1 VPB;\n    supply0 VNB;\n";
 
-    std::ostringstream logic;
-    std::ostringstream paths;
     const double slew = nominal_slew(library);
-    for (const std::string& name : ports) {
-        const LibertyPin& pin = *pins.at(name);
-        if (pin.direction != "output")
-            continue;
-        if (pin.function.empty())
-            throw std::runtime_error(cell.name + ": output " + pin.name + " has no function");
-        try {
-            logic << "    assign " << pin.name << " = " << verilog_expression(pin.function, inputs) << ";\n";
-        } catch (const std::exception& error) {
-            throw std::runtime_error(cell.name + ": the function of " + pin.name + " " + error.what());
-        }
-
-        // The default arc stays unconditional beside the when arcs, because
-        // Yosys refuses ifnone. It is the slowest state, and a simulator takes
-        // the least delay of the paths whose conditions hold.
-        std::map<std::string, int> plain;
-        for (const TimingArc& arc : pin.arcs)
-            plain[arc.related_pin] += arc.when.empty();
-
-        for (const TimingArc& arc : pin.arcs) {
-            const auto related = pins.find(arc.related_pin);
-            if (related == pins.end() || related->second->direction != "input")
-                throw std::runtime_error(cell.name + ": the arc at line " + std::to_string(arc.line) +
-                                         " starts at " + arc.related_pin + ", which is not an input");
-            if (plain[arc.related_pin] > 1)
-                throw std::runtime_error(cell.name + ": " + arc.related_pin + " to " + pin.name +
-                                         " has more than one arc without a when condition");
-            const double capacitance = related->second->capacitance;
-            const Entry rise = entry(arc.rise, slew, capacitance);
-            const Entry fall = entry(arc.fall, slew, capacitance);
-
-            std::string condition;
-            if (!arc.when.empty()) {
-                try {
-                    condition = "if (" + verilog_expression(arc.when, inputs) + ") ";
-                } catch (const std::exception& error) {
-                    throw std::runtime_error(cell.name + ": the when condition at line " + std::to_string(arc.line) +
-                                             " " + error.what());
-                }
-            }
-            const bool same_point = rise.slew == fall.slew && rise.load == fall.load;
-            paths << "        " << condition << "(" << arc.related_pin << " => " << pin.name << ") = (" << shortest(rise.delay) << ", " << shortest(fall.delay) << ");  // "
-                  << (same_point ? "at " + point_text(rise)
-                                 : "rise at " + point_text(rise) + ", fall at " + point_text(fall))
-                  << "\n";
-        }
-    }
-
-    if (!logic.str().empty())
-        out << "\n" << logic.str();
-    if (!paths.str().empty()) {
-        out << "\n    // Each delay is the entry nearest a " << shortest(slew)
-            << " ns input slew and four times the switching input's capacitance.\n";
-        out << "    specify\n" << paths.str() << "    endspecify\n";
+    const Parts parts = cell.ff ? flip_flop_parts(cell, pins, ports, slew)
+                                : combinational_parts(cell, pins, ports, inputs, slew);
+    if (!parts.logic.empty())
+        out << "\n" << parts.logic;
+    if (!parts.specify.empty()) {
+        out << "\n    // " << parts.note << "\n";
+        out << "    specify\n" << parts.specify << "    endspecify\n";
     }
     out << "endmodule\n`endcelldefine\n";
     return out.str();

@@ -238,3 +238,297 @@ TEST_CASE("a missing file is refused by name", "[liberty]")
 {
     REQUIRE_THROWS_WITH(read_liberty("no/such.lib"), "no/such.lib: cannot be read");
 }
+
+namespace {
+
+const std::string kSample = "tests/cases/dfxtp_1_sample.lib";
+const std::string kFlipFlop = "agave__dfxtp_1";
+
+std::string sample_text()
+{
+    return testing::read(testing::root() + "/" + kSample);
+}
+
+Library sample_library(const std::string& text)
+{
+    std::istringstream in(text);
+    return load_library(parse_liberty(in, kSample), kSample);
+}
+
+std::string flip_flop_model(const std::string& text)
+{
+    const Library library = sample_library(text);
+    REQUIRE(library.refused.empty());
+    return verilog_model(cell(library, kFlipFlop), library, {});
+}
+
+const LibertyPin& pin(const LibertyCell& c, const std::string& name)
+{
+    for (const LibertyPin& p : c.pins)
+        if (p.name == name)
+            return p;
+    FAIL("no pin " << name);
+    throw std::logic_error("unreachable");
+}
+
+const TimingCheck& check(const LibertyPin& p, const std::string& type)
+{
+    for (const TimingCheck& c : p.checks)
+        if (c.type == type)
+            return c;
+    FAIL("no " << type << " check on " << p.name);
+    throw std::logic_error("unreachable");
+}
+
+// the flip-flop is left out of the library with the line and reason
+void flip_flop_refused(const std::string& text, int line, const std::string& reason)
+{
+    const Library library = sample_library(text);
+    CHECK(library.cells.empty());
+    REQUIRE(library.refused.size() == 1);
+    CHECK_THAT(library.refused[0], StartsWith(kFlipFlop + ": " + kSample + ":" + std::to_string(line) + ": "));
+    CHECK_THAT(library.refused[0], ContainsSubstring(reason));
+}
+
+// the text with every a written as b and every b as a
+std::string exchanged(const std::string& text, const std::string& a, const std::string& b)
+{
+    std::string out;
+    for (size_t at = 0; at < text.size();) {
+        if (text.compare(at, a.size(), a) == 0) {
+            out += b;
+            at += a.size();
+        } else if (text.compare(at, b.size(), b) == 0) {
+            out += a;
+            at += b.size();
+        } else {
+            out += text[at++];
+        }
+    }
+    return out;
+}
+
+// the timing group of the hold check, which the sample writes after setup
+std::string without_hold(const std::string& text)
+{
+    const size_t type = text.find("timing_type : hold_rising;");
+    REQUIRE(type != std::string::npos);
+    const size_t start = text.rfind("            timing () {\n", type);
+    const size_t end = text.find("\n        }\n        pin (\"Q\")", type);
+    REQUIRE(start != std::string::npos);
+    REQUIRE(end != std::string::npos);
+    return text.substr(0, start) + text.substr(end + 1);
+}
+
+const std::string kSetupRise = "rise_constraint (\"constraint_template\") {\n"
+                               "                    index_1 (\"0.04, 0.4, 2\");\n";
+
+}  // namespace
+
+TEST_CASE("the flip-flop is read with its ff group, clock arc and constraint tables", "[liberty][ff]")
+{
+    const Library library = sample_library(sample_text());
+    CHECK(library.refused.empty());
+    const LibertyCell& dff = cell(library, kFlipFlop);
+    CHECK(dff.sequential);
+    REQUIRE(dff.ff);
+    CHECK(dff.ff->state == "IQ");
+    CHECK(dff.ff->complement == "IQN");
+    CHECK(dff.ff->clocked_on == "CLK");
+    CHECK(dff.ff->next_state == "D");
+
+    const LibertyPin& q = pin(dff, "Q");
+    REQUIRE(q.arcs.size() == 1);
+    CHECK(q.arcs[0].type == "rising_edge");
+    CHECK(q.arcs[0].sense == "non_unate");
+    CHECK(q.arcs[0].related_pin == "CLK");
+    CHECK(q.arcs[0].rise.values[4][2] == 0.553);
+    CHECK(q.arcs[0].fall.values[4][2] == 0.476);
+
+    const LibertyPin& d = pin(dff, "D");
+    CHECK(d.capacitance == 0.003);
+    REQUIRE(d.checks.size() == 2);
+    const TimingCheck& setup = check(d, "setup_rising");
+    CHECK(setup.related_pin == "CLK");
+    CHECK(setup.rise.clock_slews == std::vector<double>{0.04, 0.4, 2});
+    CHECK(setup.rise.data_slews == std::vector<double>{0.04, 0.4, 2});
+    CHECK(setup.rise.values[1][1] == 0.118);
+    CHECK(setup.rise.values[2][0] == 0.052);
+    CHECK(setup.fall.values[1][1] == 0.172);
+    CHECK(check(d, "hold_rising").rise.values[1][1] == 0.024);
+    CHECK(check(d, "hold_rising").fall.values[1][1] == -0.004);
+
+    const TimingCheck& width = check(pin(dff, "CLK"), "min_pulse_width");
+    CHECK(width.related_pin == "CLK");
+    CHECK(width.rise.clock_slews == std::vector<double>{0.04, 0.4, 2});
+    CHECK(width.rise.data_slews.empty());
+    CHECK(width.rise.values == std::vector<std::vector<double>>{{0.21}, {0.25}, {0.4}});
+    CHECK(width.fall.values == std::vector<std::vector<double>>{{0.3}, {0.33}, {0.5}});
+}
+
+TEST_CASE("a constraint table indexed by data first is read as clock by data", "[liberty][ff]")
+{
+    const std::string text = replaced(sample_text(),
+                                      "variable_1 : related_pin_transition;\n"
+                                      "        variable_2 : constrained_pin_transition;",
+                                      "variable_1 : constrained_pin_transition;\n"
+                                      "        variable_2 : related_pin_transition;");
+    const Library library = sample_library(text);
+    const TimingCheck& setup = check(pin(cell(library, kFlipFlop), "D"), "setup_rising");
+    CHECK(setup.rise.values[0][1] == 0.1);
+    CHECK(setup.rise.values[1][0] == 0.1288);
+    CHECK(setup.rise.values[0][2] == 0.052);
+}
+
+TEST_CASE("a faulty ff group or constraint table leaves the flip-flop out with its line", "[liberty][ff]")
+{
+    const std::string text = sample_text();
+
+    SECTION("a setup row short of an entry")
+    {
+        const std::string row = "\"0.1, 0.118, 0.198\"";
+        flip_flop_refused(replaced(text, row, "\"0.1, 0.118\""), line_of(text, row) - 1,
+                          "rise_constraint has a row of 2 values for 3 index_2 entries");
+    }
+    SECTION("a setup index_1 short of an entry")
+    {
+        const std::string edited = replaced(text, kSetupRise, replaced(kSetupRise, "0.04, 0.4, 2", "0.04, 2"));
+        flip_flop_refused(edited, line_of(text, kSetupRise) + 3, "has 3 rows of values for 2 index_1 entries");
+    }
+    SECTION("a pulse width table short of a value")
+    {
+        const std::string values = "values (\"0.21, 0.25, 0.4\");";
+        flip_flop_refused(replaced(text, values, "values (\"0.21, 0.25\");"), line_of(text, values),
+                          "rise_constraint has 2 values for 3 index_1 entries");
+    }
+    SECTION("a pulse width table of two rows")
+    {
+        const std::string values = "values (\"0.3, 0.33, 0.5\");";
+        flip_flop_refused(replaced(text, values, "values (\"0.3, 0.33, 0.5\", \"0.3, 0.33, 0.5\");"),
+                          line_of(text, values), "has 2 rows of values, and a table of one variable has one");
+    }
+    SECTION("a setup table of the pulse width template")
+    {
+        flip_flop_refused(replaced(text, kSetupRise, "rise_constraint (\"width_template\") {\n"),
+                          line_of(text, kSetupRise), "which lacks the transition of the clock or of the data");
+    }
+    SECTION("an ff group without clocked_on")
+    {
+        flip_flop_refused(replaced(text, "            clocked_on : \"CLK\";\n", ""), line_of(text, "ff (\"IQ\""),
+                          "ff (IQ, IQN) has no clocked_on");
+    }
+    SECTION("an ff group without next_state")
+    {
+        flip_flop_refused(replaced(text, "            next_state : \"D\";\n", ""), line_of(text, "ff (\"IQ\""),
+                          "ff (IQ, IQN) has no next_state");
+    }
+    SECTION("a timing_type that is not read")
+    {
+        const std::string type = "timing_type : hold_rising;";
+        flip_flop_refused(replaced(text, type, "timing_type : recovery_rising;"), line_of(text, type),
+                          "timing_type recovery_rising is not modelled");
+    }
+}
+
+TEST_CASE("the flip-flop's model stores D at the rising clock with each check from its stated entry",
+          "[liberty][verilog][ff]")
+{
+    const std::string model = flip_flop_model(sample_text());
+    CHECK_THAT(model, ContainsSubstring("module agave__dfxtp_1 (Q, CLK, D);"));
+    CHECK_THAT(model, ContainsSubstring("    always @(posedge CLK)\n        IQ <= D;\n"));
+    CHECK_THAT(model, ContainsSubstring("    always @(notifier)\n        #0 IQ <= 1'bx;\n"));
+    CHECK_THAT(model, ContainsSubstring("    assign Q = IQ;\n"));
+
+    // four loads of D's 3 fF lie nearest 10 fF, and 0.6 ns nearest 0.7 ns
+    CHECK_THAT(model, ContainsSubstring("(posedge CLK => (Q +: D)) = (0.553, 0.476);  // at 0.7 ns, 0.01 pF\n"));
+
+    // setup is larger for D falling and hold for D rising
+    CHECK_THAT(model, ContainsSubstring("$setup(D, posedge CLK, 0.172, notifier);  "
+                                        "// the larger of D rising and falling, at CLK 0.4 ns, D 0.4 ns\n"));
+    CHECK_THAT(model, ContainsSubstring("$hold(posedge CLK, D, 0.024, notifier);  "
+                                        "// the larger of D rising and falling, at CLK 0.4 ns, D 0.4 ns\n"));
+    CHECK_THAT(model, ContainsSubstring("$width(posedge CLK, 0.25, 0, notifier);  // at CLK 0.4 ns\n"));
+    CHECK_THAT(model, ContainsSubstring("$width(negedge CLK, 0.33, 0, notifier);  // at CLK 0.4 ns\n"));
+}
+
+TEST_CASE("setup and hold take the larger of D rising and falling in either order", "[liberty][verilog][ff]")
+{
+    const std::string text = exchanged(sample_text(), "rise_constraint (\"constraint_template\")",
+                                       "fall_constraint (\"constraint_template\")");
+    const Library library = sample_library(text);
+    const LibertyPin& d = pin(cell(library, kFlipFlop), "D");
+    REQUIRE(check(d, "setup_rising").rise.values[1][1] == 0.172);
+    REQUIRE(check(d, "hold_rising").fall.values[1][1] == 0.024);
+
+    const std::string model = flip_flop_model(text);
+    CHECK_THAT(model, ContainsSubstring("$setup(D, posedge CLK, 0.172, notifier);"));
+    CHECK_THAT(model, ContainsSubstring("$hold(posedge CLK, D, 0.024, notifier);"));
+}
+
+TEST_CASE("the high and low pulse widths and the clock to Q rise and fall keep their places",
+          "[liberty][verilog][ff]")
+{
+    std::string text = exchanged(sample_text(), "rise_constraint (\"width_template\")",
+                                 "fall_constraint (\"width_template\")");
+    text = exchanged(text, "cell_rise (\"delay_template\")", "cell_fall (\"delay_template\")");
+    const std::string model = flip_flop_model(text);
+    CHECK_THAT(model, ContainsSubstring("(posedge CLK => (Q +: D)) = (0.476, 0.553);"));
+    CHECK_THAT(model, ContainsSubstring("$width(posedge CLK, 0.33, 0, notifier);"));
+    CHECK_THAT(model, ContainsSubstring("$width(negedge CLK, 0.25, 0, notifier);"));
+}
+
+TEST_CASE("a negative hold is written as 0 and named, and a hold of 0 is written plainly", "[liberty][verilog][ff]")
+{
+    const std::string row = "\"0.0348, 0.024, -0.024\"";
+
+    const std::string negative = flip_flop_model(replaced(sample_text(), row, "\"0.0348, -0.012, -0.024\""));
+    CHECK_THAT(negative, ContainsSubstring("$hold(posedge CLK, D, 0, notifier);  // the larger of D rising and "
+                                           "falling, at CLK 0.4 ns, D 0.4 ns, whose -0.004 ns is written as 0\n"));
+
+    const std::string text = replaced(sample_text(), row, "\"0.0348, 0, -0.024\"");
+    CHECK_THAT(flip_flop_model(text), ContainsSubstring("$hold(posedge CLK, D, 0, notifier);  // the larger of D "
+                                                        "rising and falling, at CLK 0.4 ns, D 0.4 ns\n"));
+}
+
+TEST_CASE("an output of the complement is the inverse of the state", "[liberty][verilog][ff]")
+{
+    const std::string model = flip_flop_model(replaced(sample_text(), "function : \"IQ\";", "function : \"IQN\";"));
+    CHECK_THAT(model, ContainsSubstring("    assign Q = ~IQ;\n"));
+    CHECK_THAT(model, ContainsSubstring("(posedge CLK => (Q -: D)) = (0.553, 0.476);"));
+}
+
+TEST_CASE("a flip-flop whose checks are missing or doubled, or a cell with checks and no ff group, is not modelled",
+          "[liberty][verilog][ff]")
+{
+    const std::string text = sample_text();
+    const auto refuses = [](const std::string& edited, const std::string& reason) {
+        const Library library = sample_library(edited);
+        REQUIRE(library.refused.empty());
+        REQUIRE_THROWS_WITH(verilog_model(cell(library, kFlipFlop), library, {}), ContainsSubstring(reason));
+    };
+
+    SECTION("no hold")
+    {
+        refuses(without_hold(text), "agave__dfxtp_1 has no hold_rising check");
+    }
+    SECTION("two setups")
+    {
+        refuses(replaced(text, "timing_type : hold_rising;", "timing_type : setup_rising;"),
+                "the setup_rising check at line " + std::to_string(line_of(text, "timing_type : hold_rising;") - 2) +
+                    " is the second of its type");
+    }
+    SECTION("a clock that is no input")
+    {
+        refuses(replaced(text, "clocked_on : \"CLK\";", "clocked_on : \"!CLK\";"),
+                "clocked_on \"!CLK\" of the ff group at line " + std::to_string(line_of(text, "ff (\"IQ\"")) +
+                    " is not an input pin");
+    }
+    SECTION("checks without an ff group")
+    {
+        const std::string ff = "        ff (\"IQ\", \"IQN\") {\n"
+                               "            clocked_on : \"CLK\";\n"
+                               "            next_state : \"D\";\n"
+                               "        }\n";
+        refuses(replaced(text, ff, ""), "stands in a cell without an ff group");
+    }
+}
