@@ -490,9 +490,16 @@ int run_verilog(const Options& o)
             const std::string text = verilog_model(*cell, library, order);
             save_together({{fs::path(o.out) / (cell->name + ".v"), text}});
             size_t arcs = 0;
-            for (const LibertyPin& pin : cell->pins)
+            size_t checks = 0;
+            for (const LibertyPin& pin : cell->pins) {
                 arcs += pin.arcs.size();
-            std::cout << cell->name << ": verilog written, " << arcs << " arcs\n";
+                for (const TimingCheck& check : pin.checks)
+                    checks += check.type == "min_pulse_width" ? 2 : 1;
+            }
+            std::cout << cell->name << ": verilog written, " << arcs << " arcs";
+            if (checks)
+                std::cout << ", " << checks << " timing checks";
+            std::cout << "\n";
         } catch (const std::exception& error) {
             report_failure(cell->name, error.what());
         }

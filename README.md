@@ -121,7 +121,7 @@ row.
 | `agave layout --mag DIR --lef DIR CELL.toml ...` | cell sources and the template | `NAME.mag` in Magic's internal units and `NAME.lef` |
 | `agave template --lef FILE --tracks FILE` | the template | the site LEF and the track file |
 | `agave char --corner NAME --out FILE CELL.toml ...` | the netlists of `signoff extract`, the corner of the locked limits, `spec/characterisation.toml` | the Liberty file of one corner |
-| `agave verilog --lib FILE --out DIR [CELL.toml ...]` | a Liberty file that `agave char` writes | `DIR/NAME.v`, a functional model with a specify block whose each delay is the table entry nearest a 0.6 ns input slew and four times the switching input's capacitance |
+| `agave verilog --lib FILE --out DIR [CELL.toml ...]` | a Liberty file that `agave char` writes | `DIR/NAME.v`, a functional model with a specify block whose each delay is the table entry nearest a 0.6 ns input slew and four times the switching input's capacitance. A flip-flop's model stores D at the rising clock edge, and its `$setup`, `$hold` and `$width` checks take the constraint entry nearest 0.6 ns on each pin, setup and hold the larger of D rising and falling. A violation makes the stored state unknown. Icarus Verilog parses these checks and does not run them |
 | `agave sweep --out DIR NGSPICE.out` | the ngspice output of `benches/pn_sweep.sp` | `DIR/results.rst` and `DIR/plot.svg`, with the Wp/Wn where rise and fall times balance, where tpLH and tpHL balance and where power stops falling |
 
 `agave sweep` writes both files or neither, and fails with exit status 1 on
