@@ -5,7 +5,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run
 
 TYPICAL = "tt_025C_3v30"
 LIBERTY = ROOT / "lib" / f"agave__{TYPICAL}.lib"
@@ -115,3 +115,99 @@ def test_transitions_of_nand2_at_its_max_capacitance_agree_with_a_simulation(tmp
     assert fall == pytest.approx(falls[0][-1], rel=TRANSITION_TOLERANCE)
     # rise and fall differ by more than the match allows, so a swap fails
     assert abs(rises[0][-1] - falls[0][-1]) > 2 * TRANSITION_TOLERANCE * max(rises[0][-1], falls[0][-1])
+
+
+SAMPLE = ROOT / "tests" / "cases" / "dfxtp_1_sample.lib"
+FLIP_FLOP = "agave__dfxtp_1"
+NUMBER = r"(-?[\d.]+(?:e[+-]?\d+)?)"
+
+
+def typed_timing(text, cell, pin, timing_type):
+    """The one timing group of a pin with this timing_type."""
+    body = group(group(text, f'cell ("{cell}")'), f'pin ("{pin}")')
+    found = []
+    for match in re.finditer(r"timing \(\)", body):
+        timing = group(body[match.start():], "timing ()")
+        if f"timing_type : {timing_type};" in timing:
+            found.append(timing)
+    assert len(found) == 1, f"{cell} pin {pin} has {len(found)} {timing_type} groups"
+    return found[0]
+
+
+def row(timing, name):
+    """index_1 and values of a table of one variable."""
+    body = group(timing, f"{name} (")
+    index = numbers(re.search(r'index_1 \("([^"]*)"\)', body).group(1))
+    values = numbers(re.search(r"values \((.*?)\);", body, re.S).group(1))
+    assert len(values) == len(index), name
+    return index, values
+
+
+def differ(a, b):
+    """True when a and b differ by more than the match of a value allows."""
+    return abs(a - b) > 1e-4 * max(abs(a), abs(b))
+
+
+def check_flip_flop_model(liberty, model):
+    """Finds the Liberty entry that each delay and check of the model names."""
+    text = liberty.read_text()
+    verilog = model.read_text()
+    # the constraint tables are indexed by the clock's transition first
+    assert "variable_1 : related_pin_transition;" in group(text, 'lu_table_template ("constraint_template")')
+
+    match = re.search(rf"\(posedge CLK => \(Q \+: D\)\) = \({NUMBER}, {NUMBER}\);  // at {NUMBER} ns, {NUMBER} pF\n",
+                      verilog)
+    assert match, "the model has no CLK to Q path with its table point"
+    rise, fall, slew, load = map(float, match.groups())
+    timing = typed_timing(text, FLIP_FLOP, "Q", "rising_edge")
+    slews, loads, rises = table(timing, "cell_rise")
+    _, _, falls = table(timing, "cell_fall")
+    i, j = slews.index(slew), loads.index(load)
+    assert rise == pytest.approx(rises[i][j], rel=1e-6)
+    assert fall == pytest.approx(falls[i][j], rel=1e-6)
+    assert differ(rises[i][j], falls[i][j]), "rise and fall are equal, so a swap would pass"
+
+    limits = {}
+    for name, start, timing_type in [("setup", r"\$setup\(D, posedge CLK, ", "setup_rising"),
+                                     ("hold", r"\$hold\(posedge CLK, D, ", "hold_rising")]:
+        match = re.search(start + rf"{NUMBER}, notifier\);  // the larger of D rising and falling, "
+                          rf"at CLK {NUMBER} ns, D {NUMBER} ns(?:, whose {NUMBER} ns is written as 0)?\n", verilog)
+        assert match, f"the model has no {name} check with its table point"
+        value, clock, data = map(float, match.groups()[:3])
+        timing = typed_timing(text, FLIP_FLOP, "D", timing_type)
+        clocks, datas, rises = table(timing, "rise_constraint")
+        _, _, falls = table(timing, "fall_constraint")
+        i, j = clocks.index(clock), datas.index(data)
+        larger = max(rises[i][j], falls[i][j])
+        assert value == pytest.approx(max(larger, 0), rel=1e-6), name
+        if larger < 0:
+            assert float(match.group(4)) == pytest.approx(larger, rel=1e-6), name
+        else:
+            assert match.group(4) is None, name
+        assert differ(rises[i][j], falls[i][j]), f"{name} is equal for D rising and falling"
+        limits[name] = larger
+    assert differ(limits["setup"], limits["hold"]), "setup and hold are equal, so a swap would pass"
+
+    widths = {}
+    for edge, name in [("posedge", "rise_constraint"), ("negedge", "fall_constraint")]:
+        match = re.search(rf"\$width\({edge} CLK, {NUMBER}, 0, notifier\);  // at CLK {NUMBER} ns\n", verilog)
+        assert match, f"the model has no {edge} width check with its table point"
+        value, clock = map(float, match.groups())
+        index, values = row(typed_timing(text, FLIP_FLOP, "CLK", "min_pulse_width"), name)
+        widths[edge] = values[index.index(clock)]
+        assert value == pytest.approx(widths[edge], rel=1e-6), edge
+    assert differ(widths["posedge"], widths["negedge"]), "the high and low widths are equal"
+
+
+def test_each_timing_value_of_the_sample_dfxtp_1_model_is_the_liberty_entry_that_it_names(agave, tmp_path):
+    result = run(agave, "verilog", "--lib", SAMPLE, "--out", tmp_path, cwd=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    check_flip_flop_model(SAMPLE, tmp_path / f"{FLIP_FLOP}.v")
+
+
+def test_each_timing_value_of_the_committed_dfxtp_1_model_is_the_liberty_entry_that_it_names():
+    if f'cell ("{FLIP_FLOP}")' not in LIBERTY.read_text():
+        pytest.skip("dfxtp_1 is not in the committed Liberty file")
+
+    check_flip_flop_model(LIBERTY, ROOT / "verilog" / f"{FLIP_FLOP}.v")
