@@ -412,6 +412,26 @@ TEST_CASE("a faulty ff group or constraint table leaves the flip-flop out with i
         flip_flop_refused(replaced(text, kSetupRise, "rise_constraint (\"width_template\") {\n"),
                           line_of(text, kSetupRise), "which lacks the transition of the clock or of the data");
     }
+    SECTION("a pulse width table of the setup template")
+    {
+        const std::string width = "rise_constraint (\"width_template\") {";
+        flip_flop_refused(replaced(text, width, "rise_constraint (\"constraint_template\") {"), line_of(text, width),
+                          "a pulse width depends on the clock's transition alone");
+    }
+    SECTION("a hold without its fall_constraint")
+    {
+        const std::string type = "timing_type : hold_rising;";
+        const size_t at = text.find("fall_constraint", text.find(type));
+        std::string edited = text;
+        edited.replace(at, 4, "drop");
+        flip_flop_refused(edited, line_of(text, type) - 2,
+                          "the hold_rising check needs one rise_constraint and one fall_constraint table");
+    }
+    SECTION("an ff group of one name")
+    {
+        flip_flop_refused(replaced(text, "ff (\"IQ\", \"IQN\")", "ff (\"IQ\")"), line_of(text, "ff (\"IQ\""),
+                          "an ff group names its state and the complement");
+    }
     SECTION("an ff group without clocked_on")
     {
         flip_flop_refused(replaced(text, "            clocked_on : \"CLK\";\n", ""), line_of(text, "ff (\"IQ\""),
@@ -523,6 +543,13 @@ TEST_CASE("a flip-flop whose checks are missing or doubled, or a cell with check
                 "clocked_on \"!CLK\" of the ff group at line " + std::to_string(line_of(text, "ff (\"IQ\"")) +
                     " is not an input pin");
     }
+    SECTION("a latch")
+    {
+        const Library library = sample_library(replaced(text, "ff (\"IQ\", \"IQN\")", "latch (\"IQ\", \"IQN\")"));
+        REQUIRE_THROWS_WITH(verilog_model(cell(library, kFlipFlop), library, {}),
+                            "agave__dfxtp_1 is a latch or a state table, and only flip-flops and combinational cells "
+                            "are modelled");
+    }
     SECTION("checks without an ff group")
     {
         const std::string ff = "        ff (\"IQ\", \"IQN\") {\n"
@@ -531,4 +558,15 @@ TEST_CASE("a flip-flop whose checks are missing or doubled, or a cell with check
                                "        }\n";
         refuses(replaced(text, ff, ""), "stands in a cell without an ff group");
     }
+}
+
+TEST_CASE("a rising_edge arc in a combinational cell is not modelled", "[liberty][verilog][ff]")
+{
+    const std::string text = replaced(case_text(), "timing_sense : negative_unate ;\n                cell_rise (delay_4x4)",
+                                      "timing_type : rising_edge ;\n                cell_rise (delay_4x4)");
+    const Library library = case_library(text);
+    REQUIRE_THROWS_WITH(verilog_model(cell(library, "agave_case__inv_1"), library, {}),
+                        "agave_case__inv_1: the rising_edge arc at line " +
+                            std::to_string(line_of(text, "timing_type : rising_edge ;") - 2) +
+                            " stands in a cell without an ff group");
 }
