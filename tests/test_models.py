@@ -207,7 +207,65 @@ def test_each_timing_value_of_the_sample_dfxtp_1_model_is_the_liberty_entry_that
 
 
 def test_each_timing_value_of_the_committed_dfxtp_1_model_is_the_liberty_entry_that_it_names():
-    if f'cell ("{FLIP_FLOP}")' not in LIBERTY.read_text():
-        pytest.skip("dfxtp_1 is not in the committed Liberty file")
-
     check_flip_flop_model(LIBERTY, ROOT / "verilog" / f"{FLIP_FLOP}.v")
+
+
+# how far the clock pin's energy from a clock running for several cycles may
+# stray from the Liberty entry, tight enough to catch a factor of 2
+CLOCK_ENERGY_TOLERANCE = 0.1
+
+
+def pin_power(text, cell, pin, when):
+    """index_1, rise and fall values of an input pin's internal_power group."""
+    body = group(group(text, f'cell ("{cell}")'), f'pin ("{pin}")')
+    for match in re.finditer(r"internal_power \(\)", body):
+        power = group(body[match.start():], "internal_power ()")
+        if f'when : "{when}";' in power:
+            index, rises = row(power, "rise_power")
+            _, falls = row(power, "fall_power")
+            return index, rises, falls
+    raise AssertionError(f"{cell} pin {pin} has no internal_power when {when}")
+
+
+def test_clock_energy_of_dfxtp_1_with_d_stable_agrees_with_a_running_clock(tmp_path):
+    netlist = ROOT / "build" / "extracted" / f"{FLIP_FLOP}.spice"
+    assert netlist.is_file(), f"{netlist} is missing; make builds it"
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set"
+    typical = corner(TYPICAL)
+    vdd = typical["vdd"]
+
+    index, rises, falls = pin_power(LIBERTY.read_text(), FLIP_FLOP, "CLK", "!D&!Q")
+    k = len(index) // 2
+    ramp = index[k] / 0.6
+    table = (rises[k] + falls[k]) * 1e3
+
+    # D is held low, so Q stays low from the first clock edge on, and the
+    # energy of cycles 3 to 6 is read from the supply
+    period = 10
+    deck = tmp_path / "clock_energy.sp"
+    deck.write_text(
+        f"* dfxtp_1 with a running clock and D held low\n"
+        f'.lib "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice" {typical["process"]}\n'
+        f".temp {typical['temp']}\n"
+        f".include {netlist}\n"
+        f"vpwr vpwr 0 {vdd}\n"
+        f"vclk clk 0 pulse(0 {vdd} 1n {ramp}n {ramp}n {period / 2 - ramp}n {period}n)\n"
+        f"xdut clk 0 0 0 vpwr vpwr q {FLIP_FLOP}\n"
+        f"cload q 0 1f\n"
+        f".option method=gear\n"
+        f".control\nset num_threads=1\ntran 2p {6 * period + 1}n 0 20p\n"
+        f"let supply = -{vdd} * vpwr#branch\n"
+        f"meas tran energy integ supply from={2 * period + 1}n to={6 * period + 1}n\n"
+        f"meas tran low max v(q) from={2 * period}n to={6 * period + 1}n\n"
+        f'echo "cycle $&energy $&low"\nquit\n.endc\n.end\n'
+    )
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    found = re.findall(r"^cycle (\S+) (\S+)$", result.stdout, re.M)
+    assert result.returncode == 0 and len(found) == 1, result.stdout + result.stderr
+    energy, highest = (float(v) for v in found[0])
+    assert highest < 0.1 * vdd, "Q did not stay low"
+
+    per_cycle = energy / 4 * 1e15
+    assert per_cycle == pytest.approx(table, rel=CLOCK_ENERGY_TOLERANCE)

@@ -15,7 +15,7 @@ module agave__inv_1 (Y, A);
 
     // Each delay is the entry nearest a 0.6 ns input slew and four times the switching input's capacitance.
     specify
-        (A => Y) = (0.379811, 0.445847);  // at 0.7 ns, 0.02 pF
+        (A => Y) = (0.379727, 0.44579);  // at 0.7 ns, 0.02 pF
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module agave__inv_2 (Y, A);
 
     // Each delay is the entry nearest a 0.6 ns input slew and four times the switching input's capacitance.
     specify
-        (A => Y) = (0.348843, 0.405797);  // at 0.7 ns, 0.035 pF
+        (A => Y) = (0.348743, 0.405739);  // at 0.7 ns, 0.035 pF
     endspecify
 endmodule
 `endcelldefine

@@ -16,8 +16,8 @@ module agave__nand2_1 (Y, A, B);
 
     // Each delay is the entry nearest a 0.6 ns input slew and four times the switching input's capacitance.
     specify
-        (A => Y) = (0.369991, 0.426771);  // at 0.7 ns, 0.02 pF
-        (B => Y) = (0.435364, 0.476009);  // at 0.7 ns, 0.02 pF
+        (A => Y) = (0.369899, 0.426873);  // at 0.7 ns, 0.02 pF
+        (B => Y) = (0.435306, 0.475984);  // at 0.7 ns, 0.02 pF
     endspecify
 endmodule
 `endcelldefine

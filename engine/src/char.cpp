@@ -400,6 +400,11 @@ double bisect(const std::function<bool(double)>& passes, double low, double high
     return high;
 }
 
+double widest(const std::function<double(bool)>& search)
+{
+    return std::max(search(true), search(false));
+}
+
 bool within_pushout(double delay, double reference, double pushout)
 {
     return delay <= (1 + pushout) * reference;
@@ -1193,7 +1198,8 @@ private:
         return out;
     }
 
-    // least high and low pulse of the clock that still stores a new level
+    // Least high and low pulse of the clock that still stores a new level,
+    // the wider of storing a high and storing a low.
     Constraint pulse_width()
     {
         const std::vector<double>& slews = grid_.constraint_slews_ns;
@@ -1203,29 +1209,32 @@ private:
         for (std::size_t i = 0; i < slews.size(); ++i) {
             const double ramp = grid_.ramp_ns(slews[i]);
             for (const bool high_pulse : {true, false}) {
-                const std::string where = cell_.name + " " + (high_pulse ? "high" : "low") + " pulse of " + clock_ +
-                                          " at " + format(slews[i]) + " ns";
-                double reference = 0;
-                auto run = [&](double width) {
-                    Capture c = preamble(false, !high_pulse, grid_.loads_ff.front());
-                    const double data_edge = after_preamble(!high_pulse) + fast_ramp() / 2;
-                    c.data.swing(data_edge, vdd(), fast_ramp());
-                    const double first = data_edge + fast_ramp() / 2 + grid_.constraint_high_ns + ramp / 2;
-                    pulse(c.clock, first, width, ramp, high_pulse ? vdd() : 0);
-                    const double edge = high_pulse ? first : first + width;
-                    c.stop = first + width + ramp / 2 + grid_.settle_ns;
-                    return capture_delay(simulate(c, where), edge, ramp, true, c.stop, where);
+                auto search = [&](bool stored) {
+                    const std::string where = cell_.name + " " + (high_pulse ? "high" : "low") + " pulse of " +
+                                              clock_ + " at " + format(slews[i]) + " ns, storing " +
+                                              (stored ? "a high" : "a low");
+                    double reference = 0;
+                    auto run = [&](double width) {
+                        Capture c = preamble(!stored, !high_pulse, grid_.loads_ff.front());
+                        const double data_edge = after_preamble(!high_pulse) + fast_ramp() / 2;
+                        c.data.swing(data_edge, stored ? vdd() : 0, fast_ramp());
+                        const double first = data_edge + fast_ramp() / 2 + grid_.constraint_high_ns + ramp / 2;
+                        pulse(c.clock, first, width, ramp, high_pulse ? vdd() : 0);
+                        const double edge = high_pulse ? first : first + width;
+                        c.stop = first + width + ramp / 2 + grid_.settle_ns;
+                        return capture_delay(simulate(c, where), edge, ramp, stored, c.stop, where);
+                    };
+                    auto passes = [&](double width) {
+                        const double delay = run(width);
+                        return delay >= 0 && within_pushout(delay, reference, grid_.pushout);
+                    };
+                    reference = run(grid_.width_high_ns);
+                    if (reference < 0)
+                        throw CharError(where + ": the search does not bracket, the flip-flop does not store at " +
+                                        format(grid_.width_high_ns) + " ns");
+                    return bisect(passes, 0, grid_.width_high_ns, grid_.bisection_steps, where);
                 };
-                auto passes = [&](double width) {
-                    const double delay = run(width);
-                    return delay >= 0 && within_pushout(delay, reference, grid_.pushout);
-                };
-                reference = run(grid_.width_high_ns);
-                if (reference < 0)
-                    throw CharError(where + ": the search does not bracket, the flip-flop does not store at " +
-                                    format(grid_.width_high_ns) + " ns");
-                (high_pulse ? out.rise : out.fall).values[i] =
-                    bisect(passes, 0, grid_.width_high_ns, grid_.bisection_steps, where);
+                (high_pulse ? out.rise : out.fall).values[i] = widest(search);
             }
         }
         return out;
@@ -1236,7 +1245,7 @@ private:
     void pulse(Wave& wave, double first, double width, double ramp, double level) const
     {
         const double from = wave.level();
-        if (width >= ramp) {
+        if (width > ramp) {
             wave.swing(first, level, ramp);
             wave.swing(first + width, from, ramp);
             return;

@@ -248,9 +248,78 @@ TEST_CASE("a grid without edge_points or with too few fails")
 {
     const std::string body = "slews_ns = [0.04, 0.1]\nloads_ff = [1, 4]\ndelay_threshold = 0.5\n"
                              "slew_lower_threshold = 0.2\nslew_upper_threshold = 0.8\ndriver = \"ramp\"\n"
-                             "settle_ns = 5\nstep_ps = 25\n";
+                             "settle_ns = 5\nstep_ps = 25\nconstraint_slews_ns = [0.04, 2]\npushout = 0.1\n"
+                             "bisection_steps = 13\nconstraint_range_ns = [-3, 3]\nwidth_high_ns = 6\n"
+                             "preamble_ns = 1.5\nclocked_step_ps = 100\n";
     REQUIRE(load_grid(write_file("grid.toml", body + "edge_points = 2\n")).edge_points == 2);
     REQUIRE_THROWS_WITH(load_grid(write_file("grid_one.toml", body + "edge_points = 1\n")),
                         ContainsSubstring("edge_points"));
     REQUIRE_THROWS_WITH(load_grid(write_file("grid_none.toml", body)), ContainsSubstring("edge_points"));
+}
+
+TEST_CASE("a capture exactly at the push-out bound passes and one just past it fails")
+{
+    REQUIRE(within_pushout(0.55, 0.5, 0.1));
+    REQUIRE_FALSE(within_pushout(0.5501, 0.5, 0.1));
+    REQUIRE(within_pushout(0.5499, 0.5, 0.1));
+}
+
+TEST_CASE("the bisection ends on the passing side of a capture that flips at the bound")
+{
+    // the cell stores from 0.75 ns on, a bound that the halvings reach exactly
+    int runs = 0;
+    auto stores = [&](double setup) {
+        ++runs;
+        return setup >= 0.75;
+    };
+    const double found = bisect(stores, -3, 3, 13, "agave__dfxtp_1 setup of D rising");
+    REQUIRE_THAT(found, WithinAbs(0.75, 1e-12));
+    REQUIRE(runs == 15);
+
+    // just past the bound the result stays on the passing side within one step
+    auto later = [](double setup) { return setup > 0.75; };
+    const double past = bisect(later, -3, 3, 13, "agave__dfxtp_1 setup of D rising");
+    REQUIRE(past > 0.75);
+    REQUIRE(past - 0.75 <= 6.0 / 8192 + 1e-12);
+}
+
+TEST_CASE("a search that never brackets fails naming the arc")
+{
+    auto never = [](double) { return false; };
+    auto always = [](double) { return true; };
+    REQUIRE_THROWS_WITH(bisect(never, -3, 3, 13, "agave__dfxtp_1 hold of D falling"),
+                        ContainsSubstring("agave__dfxtp_1 hold of D falling") &&
+                            ContainsSubstring("does not bracket"));
+    REQUIRE_THROWS_WITH(bisect(always, -3, 3, 13, "agave__dfxtp_1 hold of D falling"),
+                        ContainsSubstring("agave__dfxtp_1 hold of D falling") &&
+                            ContainsSubstring("does not bracket"));
+}
+
+TEST_CASE("the pulse width is the wider of storing a high and storing a low, in either order")
+{
+    auto high_wider = [](bool stored) { return stored ? 0.41 : 0.38; };
+    auto low_wider = [](bool stored) { return stored ? 0.38 : 0.41; };
+    REQUIRE(widest(high_wider) == 0.41);
+    REQUIRE(widest(low_wider) == 0.41);
+}
+
+TEST_CASE("a grid without its flip-flop keys fails")
+{
+    const std::string body = "slews_ns = [0.04, 0.1]\nloads_ff = [1, 4]\ndelay_threshold = 0.5\n"
+                             "slew_lower_threshold = 0.2\nslew_upper_threshold = 0.8\ndriver = \"ramp\"\n"
+                             "settle_ns = 5\nstep_ps = 25\nedge_points = 10\n";
+    const std::string flip_flop = "constraint_slews_ns = [0.04, 2]\npushout = 0.1\nbisection_steps = 13\n"
+                                  "constraint_range_ns = [-3, 3]\nwidth_high_ns = 6\npreamble_ns = 1.5\n"
+                                  "clocked_step_ps = 100\n";
+    REQUIRE(load_grid(write_file("grid_ff.toml", body + flip_flop)).bisection_steps == 13);
+    REQUIRE_THROWS_WITH(load_grid(write_file("grid_no_ff.toml", body)), ContainsSubstring("constraint_slews_ns"));
+
+    std::string reversed = flip_flop;
+    reversed.replace(reversed.find("[-3, 3]"), 7, "[3, -3]");
+    REQUIRE_THROWS_WITH(load_grid(write_file("grid_reversed.toml", body + reversed)),
+                        ContainsSubstring("constraint_range_ns"));
+
+    std::string whole = flip_flop;
+    whole.replace(whole.find("pushout = 0.1"), 13, "pushout = 1.0");
+    REQUIRE_THROWS_WITH(load_grid(write_file("grid_pushout.toml", body + whole)), ContainsSubstring("pushout"));
 }

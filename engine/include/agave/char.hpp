@@ -111,6 +111,9 @@ struct Constraint {
 double bisect(const std::function<bool(double)>& passes, double low, double high, int steps,
               const std::string& where);
 
+// the wider of a pulse width search storing a high and one storing a low
+double widest(const std::function<double(bool)>& search);
+
 // whether a capture's delay stays within the reference pushed out by `pushout`
 bool within_pushout(double delay, double reference, double pushout);
 
