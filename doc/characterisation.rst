@@ -70,6 +70,55 @@ max_capacitance           the largest load of the tables
 
 Tap and fill cells are written with their area and supply pins only.
 
+Flip-flop
+---------
+
+dfxtp_1 is written as an ``ff`` group with ``clocked_on`` and
+``next_state``, and its clock pin carries ``clock : true``. The operating
+point of a flip-flop may hold either state, so every run starts with a
+preamble. The clock rises at the fastest ramp, stays high for
+``preamble_ns`` and falls again, which stores the level that D holds, and
+the run goes on ``preamble_ns`` after that edge, when the output and the
+local clock buffer are quiet. The time step of these runs is at most
+``clocked_step_ps``.
+
+================= =====================================================================
+table             measurement
+================= =====================================================================
+CLK to Q          ``rising_edge`` arc, non-unate, 7 x 7 over clock slew and Q load.
+                  D takes the new level at the fastest ramp and settles the upper
+                  end of ``constraint_range_ns`` before the clock's ramp starts. The output
+                  edge is held to ``edge_points`` as for the combinational cells.
+setup, hold       ``setup_rising`` and ``hold_rising``, 3 x 3 over the clock slew
+                  (``index_1``) and the D slew (``index_2``) of
+                  ``constraint_slews_ns``, for D rising (``rise_constraint``) and
+                  falling (``fall_constraint``)
+pulse width       ``min_pulse_width`` of CLK over the three clock slews, the high
+                  pulse as ``rise_constraint`` and the low pulse as
+                  ``fall_constraint``, each the wider of storing a high and storing
+                  a low
+clock pin power   energy of a clock rise and fall with D at the stored level, written
+                  for ``!D&!Q`` and ``D&Q`` per clock slew
+D pin power       energy of a D rise and fall with the clock held low and held high,
+                  written for ``!CLK`` and ``CLK``, storing a low
+leakage           power drawn at the end of a quiet spell in each of the eight states
+                  of CLK, D and Q
+================= =====================================================================
+
+A constraint is the least time at which the flip-flop still stores the new
+level with a CLK to Q delay no longer than the delay at the passing end of
+the search, pushed out by ``pushout``. Setup is taken from the middle of the
+D ramp to the middle of the clock ramp, and hold and pulse width likewise.
+For hold, the preamble stores the level opposite to the one that the clock
+must store, so that a correct capture moves the output. The search first runs
+the passing end, which gives the reference delay, then the failing end, and
+then halves the bracket ``bisection_steps`` times. Its time therefore does
+not depend on the corner. A bracket that does not pass at its passing end or
+that passes at its failing end fails the cell with the arc named, and no
+value is written from the search's end point. A clock pulse narrower than its
+ramp turns back before it reaches the rail, so that its two middles are the
+width apart.
+
 Failures
 --------
 
@@ -77,3 +126,77 @@ Cells are characterised one at a time. A cell whose netlist is missing or
 whose simulation or measurement fails is named with the arc and table point
 where it failed, and is left out. The other cells are written, and the
 command exits non-zero.
+
+Results
+-------
+
+The Liberty tables at tt give the following delays at fanout 4, read by
+bilinear interpolation at a 0.6 ns input slew and a load of four times the
+Liberty capacitance of the loading pin, from the Liberty files committed with
+this document. The balance bench's delays are from
+``signoff sim signoff/agave.toml balance --corner tt_025C_3v30`` on the same
+extracted cells, loaded by four copies of the pin.
+
+================================ ========= ========= ========= =========
+cell and input                   table     table     bench     bench
+                                 tpLH (ps) tpHL (ps) tpLH (ps) tpHL (ps)
+================================ ========= ========= ========= =========
+inv_1 A                          309.7     363.2     311.3     323.7
+inv_2 A                          305.0     356.4     305.8     315.7
+nand2_1 A                        327.1     384.6     328.7     335.1
+nand2_1 B                        356.6     389.3     348.3     349.2
+aoi21_1 A1                       450.5     505.0     435.7     456.1
+aoi21_1 A2                       470.5     483.5     468.1     433.2
+aoi21_1 B1, A1A2 = 00            352.0     429.6     349.7     375.9
+aoi21_1 B1, A1A2 = 10            414.3     440.9     412.7     382.1
+aoi21_1 B1, A1A2 = 01            395.4     430.0     393.6     370.8
+clkbuf_4 A                       453.3     445.7     450.6     431.9
+================================ ========= ========= ========= =========
+
+The tables agree with the bench on rising outputs and give falling outputs
+up to 16% slower. The load gates are pmos-heavy, and a falling input at such
+a gate sees less capacitance above the delay threshold than below it, since
+the pmos channel forms only in the lower half of the swing. A Liberty pin
+capacitance is one charge over the whole swing, so a timer that loads a
+driver with it overstates the delay of a falling output. In a run of
+``agave char`` that took each pin's charge only up to the delay threshold,
+inv_1 A read 3.68 fF rising and 2.93 fF falling against 3.95 fF over the
+whole swing, and the table delays at those loads came within 1.5 points of
+the bench's balance for every row above. That definition was not kept,
+because sign-off compares each pin capacitance with the charge over the whole
+swing and found the new value more than 1.35 times smaller on six pins. The bias matters for the
+distortion that OpenSTA reports for the PWM block.
+
+For dfxtp_1 the tables give the following, with the bench's CLK to Q at
+fanout 4 of D. The bench's loads are clocked with the flip-flop, so their D
+pins see the clock high when Q moves, and the table delay is read at four
+times the charge over swing of D with the clock high, 1.12 fF, as sign-off's
+capacitance item gives it, rather than at the Liberty capacitance of D, which
+is the larger value with the clock low.
+
+============================================ ========== ==========
+figure                                       tt 3.3 V   ss 3.0 V
+                                             25 C       85 C
+============================================ ========== ==========
+CLK to Q rise, table at 0.6 ns and 4.5 fF    626.5 ps   863.8 ps
+CLK to Q fall, table at 0.6 ns and 4.5 fF    602.5 ps   826.5 ps
+CLK to Q rise, balance bench                 625.3 ps   864.5 ps
+CLK to Q fall, balance bench                 611.2 ps   839.2 ps
+balance bench, ``balance_dfxtp_1``           2.27%      2.98%
+setup, D rising, CLK and D at 0.4 ns         57.9 ps    68.1 ps
+setup, D falling, CLK and D at 0.4 ns        82.8 ps    90.8 ps
+hold, D rising, CLK and D at 0.4 ns          101.8 ps   165.5 ps
+hold, D falling, CLK and D at 0.4 ns         -45.4 ps   -22.7 ps
+============================================ ========== ==========
+
+The ss column of the bench is from the same command with
+``--corner ss_085C_3v00``.
+
+Run time
+--------
+
+``make bench-char`` characterises both corners as two processes and prints
+each corner's wall time and count of transient runs. A run on an 8-core
+machine with nothing else running printed 135 s and 2392 runs at tt and
+126 s and 2307 runs at ss. Of the runs at tt, 1015 are dfxtp_1's, since the
+combinational cells alone took 1377.

@@ -61,7 +61,7 @@ list, ``signoff/pending``.
      - The PWM edges come from one register, so the distortion is the CLK-to-Q rise minus fall plus the driver, and Liberty errors can hide the whole limit.
      - high
      - Balance rows for dfxtp_1 at both corners, balanced output drivers, and a distortion bench that OpenSTA must match within 20 ps.
-     - dfxtp_1 is built with its output stage sized for CLK to Q (``doc/cells.rst``), and ``signoff run signoff/agave.toml`` measures ``balance_dfxtp_1`` at 2.3% at tt and 3.0% at ss on the extracted cell. The distortion bench, the output drivers and the block are not built. Pending.
+     - dfxtp_1 is built with its output stage sized for CLK to Q (``doc/cells.rst``), and ``signoff run signoff/agave.toml`` measures ``balance_dfxtp_1`` at 2.3% at tt and 3.0% at ss on the extracted cell. Its Liberty CLK to Q tables, read at the bench's slew and load, agree with the bench within 1.5% at both corners (``doc/characterisation.rst``). At fanout 4 the combinational tables read falling outputs up to 16% slower than the bench, because a pin capacitance over the whole swing overstates a pmos-heavy gate's load above the delay threshold, and this bias reaches OpenSTA's distortion figure. The distortion bench, the output drivers and the block are not built. Pending.
    * - R9
      - Obstacles bloated by half a wire let a via's met1 pad stand under m1.2 from a rail.
      - high
@@ -76,7 +76,7 @@ list, ``signoff/pending``.
      - The CI shares left no reserve, and 7 x 7 constraint tables need too many bisections.
      - medium
      - Shares leave 15 minutes in reserve, CI prints each stage's time, and constraint tables are to be 3 x 3.
-     - ``.ci/run`` prints each stage's time. ``make`` characterises the two corners as two processes in 651 s and 676 s, over the 10-minute share, which stands as a miss on the pending list. The flip-flop's constraint tables are not built. Pending.
+     - ``.ci/run`` prints each stage's time. ``make bench-char`` characterised both corners as two processes in 135 s and 126 s on an 8-core machine, dfxtp_1 included, within the 10-minute share. The flip-flop's setup and hold tables are 3 x 3 over three of the seven slews, and every search halves its bracket a fixed 13 times. Closed.
    * - C1
      - The distortion bench prints rise minus fall arrival, a signed number, and the locked row has only a maximum, so an output that falls 250 ps late passes. The OpenSTA figure has the same sign problem.
      - high

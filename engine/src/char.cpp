@@ -1058,7 +1058,7 @@ private:
 
         CellModel model;
         model.cell = &cell_;
-        model.arcs.push_back(clock_to_output(model));
+        model.arcs.push_back(clock_to_output());
         model.constraints.push_back(setup_or_hold("setup_rising"));
         model.constraints.push_back(setup_or_hold("hold_rising"));
         model.constraints.push_back(pulse_width());
@@ -1075,7 +1075,7 @@ private:
     }
 
     // CLK to Q with D settled constraint_high_ns before the clock's ramp
-    Arc clock_to_output(CellModel& model)
+    Arc clock_to_output()
     {
         const std::size_t slews = grid_.slews_ns.size();
         const std::size_t loads = grid_.loads_ff.size();
@@ -1107,7 +1107,6 @@ private:
                 }
             }
         }
-        (void)model;
         return a;
     }
 

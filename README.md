@@ -30,11 +30,12 @@ transmission-gate latch) and runs sign-off's drc and lvs on them alone, with
 pending list, installs the packages and calls `make` and `make test`,
 printing the time of each stage.
 
-`make` lays out the library, extracts the combinational cells with
+`make` lays out the library, extracts the logic cells with
 `signoff extract`, characterises them at both corners with `agave char`
 (`doc/characterisation.rst`) into `build/lib/`, and writes their Verilog
 models into `build/verilog/` with `agave verilog`. The two corners run as two
-processes of one ngspice session each, which takes about a minute on this machine.
+processes of one ngspice session each, which took 135 s at tt and 126 s at ss
+in `make bench-char` on an 8-core machine.
 
 Other targets are `make views`, which copies the built CDL, LEF and track
 file over the committed ones, `make models`, which copies the built Liberty
@@ -74,6 +75,7 @@ they do not fail `make test`.
 
 | test | miss |
 |---|---|
+| `tests/test_verilog.py::test_a_setup_violation_makes_q_unknown` | Icarus Verilog 13 parses `$setup` and does not run it, so a setup violation in a simulation of dfxtp_1's model leaves Q at the stored value; a test that toggles the notifier directly shows that the model makes Q unknown |
 | `tests/test_pn_sweep.py::test_wire_power_at_ratio_five_agrees_with_a_hand_calculation` | the hand calculation from wire, load gate and driver drain capacitance gives 55% of the swept power, because it leaves out the loads' outputs and short-circuit current; the sweep's power agrees with the second simulation |
 
 ## Tools
