@@ -57,6 +57,21 @@ def corner(name):
     return found[0]
 
 
+def simulate(deck, body, label):
+    """Runs a deck of the typical corner on one thread and returns the two
+    numbers of its one line that starts with label."""
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set"
+    typical = corner(TYPICAL)
+    deck.write_text(f'{body[0]}\n.lib "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice" {typical["process"]}\n'
+                    f".temp {typical['temp']}\n" + "".join(line + "\n" for line in body[1:]) + ".end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                            timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    found = re.findall(rf"^{label} (\S+) (\S+)$", result.stdout, re.M)
+    assert result.returncode == 0 and len(found) == 1, result.stdout + result.stderr
+    return tuple(float(v) for v in found[0])
+
+
 def test_a_verilog_delay_of_nand2_is_the_liberty_entry_that_it_names():
     text = (ROOT / "verilog" / "agave__nand2_1.v").read_text()
     match = re.search(r"\(A => Y\) = \(([\d.e+-]+), ([\d.e+-]+)\);\s*// at ([\d.]+) ns, ([\d.]+) pF", text)
@@ -77,10 +92,7 @@ def test_a_verilog_delay_of_nand2_is_the_liberty_entry_that_it_names():
 def test_transitions_of_nand2_at_its_max_capacitance_agree_with_a_simulation(tmp_path):
     netlist = ROOT / "build" / "extracted" / "agave__nand2_1.spice"
     assert netlist.is_file(), f"{netlist} is missing; make builds it"
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set"
-    typical = corner(TYPICAL)
-    vdd = typical["vdd"]
+    vdd = corner(TYPICAL)["vdd"]
 
     pin = group(group(LIBERTY.read_text(), 'cell ("agave__nand2_1")'), 'pin ("Y")')
     load = float(re.search(r"max_capacitance : ([\d.e+-]+);", pin).group(1))
@@ -90,26 +102,18 @@ def test_transitions_of_nand2_at_its_max_capacitance_agree_with_a_simulation(tmp
     assert loads[-1] == load
     ramp = slews[0] / 0.6
 
-    deck = tmp_path / "max_capacitance.sp"
-    deck.write_text(
-        f"* nand2_1 at its max_capacitance\n"
-        f'.lib "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice" {typical["process"]}\n'
-        f".temp {typical['temp']}\n"
-        f".include {netlist}\n"
-        f"vpwr vpwr 0 {vdd}\n"
-        f"va a 0 pulse(0 {vdd} 1n {ramp}n {ramp}n 10n 22n)\n"
-        f"xdut a vpwr 0 0 vpwr vpwr y agave__nand2_1\n"
-        f"cload y 0 {load}p\n"
-        f".control\nset num_threads=1\ntran 2p 24n\n"
-        f"meas tran fall trig v(y) val={0.8 * vdd} fall=1 targ v(y) val={0.2 * vdd} fall=1\n"
-        f"meas tran rise trig v(y) val={0.2 * vdd} rise=1 targ v(y) val={0.8 * vdd} rise=1\n"
-        f'echo "transitions $&rise $&fall"\nquit\n.endc\n.end\n'
-    )
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    found = re.findall(r"^transitions (\S+) (\S+)$", result.stdout, re.M)
-    assert result.returncode == 0 and len(found) == 1, result.stdout + result.stderr
-    rise, fall = (float(v) * 1e9 for v in found[0])
+    rise, fall = simulate(tmp_path / "max_capacitance.sp", [
+        "* nand2_1 at its max_capacitance",
+        f".include {netlist}",
+        f"vpwr vpwr 0 {vdd}",
+        f"va a 0 pulse(0 {vdd} 1n {ramp}n {ramp}n 10n 22n)",
+        "xdut a vpwr 0 0 vpwr vpwr y agave__nand2_1",
+        f"cload y 0 {load}p",
+        ".control", "set num_threads=1", "tran 2p 24n",
+        f"meas tran fall trig v(y) val={0.8 * vdd} fall=1 targ v(y) val={0.2 * vdd} fall=1",
+        f"meas tran rise trig v(y) val={0.2 * vdd} rise=1 targ v(y) val={0.8 * vdd} rise=1",
+        'echo "transitions $&rise $&fall"', "quit", ".endc"], "transitions")
+    rise, fall = rise * 1e9, fall * 1e9
 
     assert rise == pytest.approx(rises[0][-1], rel=TRANSITION_TOLERANCE)
     assert fall == pytest.approx(falls[0][-1], rel=TRANSITION_TOLERANCE)
@@ -230,10 +234,7 @@ def pin_power(text, cell, pin, when):
 def test_clock_energy_of_dfxtp_1_with_d_stable_agrees_with_a_running_clock(tmp_path):
     netlist = ROOT / "build" / "extracted" / f"{FLIP_FLOP}.spice"
     assert netlist.is_file(), f"{netlist} is missing; make builds it"
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set"
-    typical = corner(TYPICAL)
-    vdd = typical["vdd"]
+    vdd = corner(TYPICAL)["vdd"]
 
     index, rises, falls = pin_power(LIBERTY.read_text(), FLIP_FLOP, "CLK", "!D&!Q")
     k = len(index) // 2
@@ -243,28 +244,19 @@ def test_clock_energy_of_dfxtp_1_with_d_stable_agrees_with_a_running_clock(tmp_p
     # D is held low, so Q stays low from the first clock edge on, and the
     # energy of cycles 3 to 6 is read from the supply
     period = 10
-    deck = tmp_path / "clock_energy.sp"
-    deck.write_text(
-        f"* dfxtp_1 with a running clock and D held low\n"
-        f'.lib "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice" {typical["process"]}\n'
-        f".temp {typical['temp']}\n"
-        f".include {netlist}\n"
-        f"vpwr vpwr 0 {vdd}\n"
-        f"vclk clk 0 pulse(0 {vdd} 1n {ramp}n {ramp}n {period / 2 - ramp}n {period}n)\n"
-        f"xdut clk 0 0 0 vpwr vpwr q {FLIP_FLOP}\n"
-        f"cload q 0 1f\n"
-        f".option method=gear\n"
-        f".control\nset num_threads=1\ntran 2p {6 * period + 1}n 0 20p\n"
-        f"let supply = -{vdd} * vpwr#branch\n"
-        f"meas tran energy integ supply from={2 * period + 1}n to={6 * period + 1}n\n"
-        f"meas tran low max v(q) from={2 * period}n to={6 * period + 1}n\n"
-        f'echo "cycle $&energy $&low"\nquit\n.endc\n.end\n'
-    )
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    found = re.findall(r"^cycle (\S+) (\S+)$", result.stdout, re.M)
-    assert result.returncode == 0 and len(found) == 1, result.stdout + result.stderr
-    energy, highest = (float(v) for v in found[0])
+    energy, highest = simulate(tmp_path / "clock_energy.sp", [
+        "* dfxtp_1 with a running clock and D held low",
+        f".include {netlist}",
+        f"vpwr vpwr 0 {vdd}",
+        f"vclk clk 0 pulse(0 {vdd} 1n {ramp}n {ramp}n {period / 2 - ramp}n {period}n)",
+        f"xdut clk 0 0 0 vpwr vpwr q {FLIP_FLOP}",
+        "cload q 0 1f",
+        ".option method=gear",
+        ".control", "set num_threads=1", f"tran 2p {6 * period + 1}n 0 20p",
+        f"let supply = -{vdd} * vpwr#branch",
+        f"meas tran energy integ supply from={2 * period + 1}n to={6 * period + 1}n",
+        f"meas tran low max v(q) from={2 * period}n to={6 * period + 1}n",
+        'echo "cycle $&energy $&low"', "quit", ".endc"], "cycle")
     assert highest < 0.1 * vdd, "Q did not stay low"
 
     per_cycle = energy / 4 * 1e15

@@ -1259,30 +1259,9 @@ private:
     std::vector<PinPower> clock_power(CellModel& model)
     {
         std::vector<PinPower> out;
-        for (const bool stored : {false, true}) {
-            PinPower power;
-            power.when = std::string(stored ? "" : "!") + data_ + "&" + (stored ? "" : "!") + output_;
-            for (std::size_t i = 0; i < grid_.slews_ns.size(); ++i) {
-                const double ramp = grid_.ramp_ns(grid_.slews_ns[i]);
-                const std::string where =
-                    cell_.name + " " + clock_ + " power when " + power.when + " at " + format(grid_.slews_ns[i]) + " ns";
-                Capture c = preamble(stored, false, grid_.loads_ff.front());
-                const double rise = after_preamble(false) + ramp / 2;
-                const double fall = rise + ramp + grid_.settle_ns;
-                c.clock.swing(rise, vdd(), ramp);
-                c.clock.swing(fall, 0, ramp);
-                c.stop = fall + ramp / 2 + grid_.settle_ns;
-                const Trace trace = simulate(c, where);
-                if (std::abs(output_of(trace, where).back() - (stored ? vdd() : 0)) > 0.05 * vdd())
-                    throw CharError(where + ": the output has moved");
-                power.rise.push_back(energy(trace, rise - ramp / 2, fall - ramp / 2, where) * 1e-3);
-                power.fall.push_back(energy(trace, fall - ramp / 2, c.stop, where) * 1e-3);
-                if (i == grid_.slews_ns.size() / 2)
-                    keep_capacitance(model, clock_, charge(trace, clock_, rise - ramp / 2, fall - ramp / 2, where),
-                                     charge(trace, clock_, fall - ramp / 2, c.stop, where));
-            }
-            out.push_back(power);
-        }
+        for (const bool stored : {false, true})
+            out.push_back(toggle(model, clock_, stored, false,
+                                 std::string(stored ? "" : "!") + data_ + "&" + (stored ? "" : "!") + output_));
         return out;
     }
 
@@ -1290,31 +1269,38 @@ private:
     std::vector<PinPower> data_power(CellModel& model)
     {
         std::vector<PinPower> out;
-        for (const bool clock_high : {false, true}) {
-            PinPower power;
-            power.when = std::string(clock_high ? "" : "!") + clock_;
-            for (std::size_t i = 0; i < grid_.slews_ns.size(); ++i) {
-                const double ramp = grid_.ramp_ns(grid_.slews_ns[i]);
-                const std::string where =
-                    cell_.name + " " + data_ + " power when " + power.when + " at " + format(grid_.slews_ns[i]) + " ns";
-                Capture c = preamble(false, clock_high, grid_.loads_ff.front());
-                const double rise = after_preamble(clock_high) + ramp / 2;
-                const double fall = rise + ramp + grid_.settle_ns;
-                c.data.swing(rise, vdd(), ramp);
-                c.data.swing(fall, 0, ramp);
-                c.stop = fall + ramp / 2 + grid_.settle_ns;
-                const Trace trace = simulate(c, where);
-                if (std::abs(output_of(trace, where).back()) > 0.05 * vdd())
-                    throw CharError(where + ": the output has moved");
-                power.rise.push_back(energy(trace, rise - ramp / 2, fall - ramp / 2, where) * 1e-3);
-                power.fall.push_back(energy(trace, fall - ramp / 2, c.stop, where) * 1e-3);
-                if (i == grid_.slews_ns.size() / 2)
-                    keep_capacitance(model, data_, charge(trace, data_, rise - ramp / 2, fall - ramp / 2, where),
-                                     charge(trace, data_, fall - ramp / 2, c.stop, where));
-            }
-            out.push_back(power);
-        }
+        for (const bool clock_high : {false, true})
+            out.push_back(toggle(model, data_, false, clock_high, std::string(clock_high ? "" : "!") + clock_));
         return out;
+    }
+
+    // One pin rises and falls once per slew while the output holds the
+    // stored level. Its charge at the middle slew gives the pin capacitance.
+    PinPower toggle(CellModel& model, const std::string& pin, bool stored, bool clock_high, const std::string& when)
+    {
+        PinPower power;
+        power.when = when;
+        for (std::size_t i = 0; i < grid_.slews_ns.size(); ++i) {
+            const double ramp = grid_.ramp_ns(grid_.slews_ns[i]);
+            const std::string where =
+                cell_.name + " " + pin + " power when " + when + " at " + format(grid_.slews_ns[i]) + " ns";
+            Capture c = preamble(stored, clock_high, grid_.loads_ff.front());
+            const double rise = after_preamble(clock_high) + ramp / 2;
+            const double fall = rise + ramp + grid_.settle_ns;
+            Wave& wave = pin == clock_ ? c.clock : c.data;
+            wave.swing(rise, vdd(), ramp);
+            wave.swing(fall, 0, ramp);
+            c.stop = fall + ramp / 2 + grid_.settle_ns;
+            const Trace trace = simulate(c, where);
+            if (std::abs(output_of(trace, where).back() - (stored ? vdd() : 0)) > 0.05 * vdd())
+                throw CharError(where + ": the output has moved");
+            power.rise.push_back(energy(trace, rise - ramp / 2, fall - ramp / 2, where) * 1e-3);
+            power.fall.push_back(energy(trace, fall - ramp / 2, c.stop, where) * 1e-3);
+            if (i == grid_.slews_ns.size() / 2)
+                keep_capacitance(model, pin, charge(trace, pin, rise - ramp / 2, fall - ramp / 2, where),
+                                 charge(trace, pin, fall - ramp / 2, c.stop, where));
+        }
+        return power;
     }
 
     void keep_capacitance(CellModel& model, const std::string& pin, double rise_charge, double fall_charge) const
