@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <sstream>
 
+#include "agave/char.hpp"
 #include "agave/liberty.hpp"
 #include "support.hpp"
 
@@ -569,4 +570,68 @@ TEST_CASE("a rising_edge arc in a combinational cell is not modelled", "[liberty
                         "agave_case__inv_1: the rising_edge arc at line " +
                             std::to_string(line_of(text, "timing_type : rising_edge ;") - 2) +
                             " stands in a cell without an ff group");
+}
+
+TEST_CASE("the written flip-flop reads back with its tables in their places", "[liberty][ff]")
+{
+    Cell source;
+    source.name = "agave__dfxtp_1";
+    source.pins = {{"CLK", Direction::input}, {"D", Direction::input}, {"Q", Direction::output, 0, "IQ"}};
+    source.state = State{StateKind::flip_flop, "CLK", "D"};
+
+    CharacterisedLibrary written;
+    written.name = "agave__tt_025C_3v30";
+    written.corner = Corner{"tt_025C_3v30", "tt", 3.3, 25};
+    written.grid.source = "spec/characterisation.toml";
+    written.grid.slews_ns = {0.04, 0.4};
+    written.grid.loads_ff = {1, 10};
+    written.grid.constraint_slews_ns = {0.04, 2};
+
+    CellModel flip_flop;
+    flip_flop.cell = &source;
+    flip_flop.area = 50.79;
+    Arc clocked;
+    clocked.input = "CLK";
+    clocked.output = "Q";
+    clocked.clocked = true;
+    clocked.cell_rise.values = {0.46, 0.50, 0.60, 0.66};
+    clocked.cell_fall.values = {0.43, 0.47, 0.55, 0.65};
+    for (Table* t : {&clocked.rise_transition, &clocked.fall_transition, &clocked.rise_power, &clocked.fall_power})
+        t->values = {0.1, 0.2, 0.3, 0.4};
+    flip_flop.arcs = {clocked};
+
+    // unequal entries at every place, so that a swap of index or sense moves one
+    flip_flop.constraints = {{"D", "CLK", "setup_rising", {{0.03, 0.42, 0.12, 0.37}}, {{0.01, 0.38, 0.11, 0.28}}},
+                             {"D", "CLK", "hold_rising", {{0.10, 0.17, 0.08, 0.11}}, {{0.03, 0.08, -0.05, -0.03}}},
+                             {"CLK", "CLK", "min_pulse_width", {{0.27, 0.56}}, {{0.34, 0.91}}}};
+    flip_flop.rise_capacitance = {{"CLK", 0.0035}, {"D", 0.0083}};
+    flip_flop.fall_capacitance = {{"CLK", 0.0034}, {"D", 0.0082}};
+    written.cells = {flip_flop};
+
+    std::istringstream in(write_liberty(written));
+    const Library library = load_library(parse_liberty(in, "written.lib"), "written.lib");
+    REQUIRE(library.refused.empty());
+    const LibertyCell& dff = cell(library, "agave__dfxtp_1");
+    REQUIRE(dff.ff);
+    CHECK(dff.ff->clocked_on == "CLK");
+    CHECK(dff.ff->next_state == "D");
+
+    const LibertyPin& q = pin(dff, "Q");
+    REQUIRE(q.arcs.size() == 1);
+    CHECK(q.arcs[0].type == "rising_edge");
+    CHECK(q.arcs[0].sense == "non_unate");
+    CHECK(q.arcs[0].rise.values[1][0] == 0.60);
+    CHECK(q.arcs[0].fall.values[0][1] == 0.47);
+
+    const LibertyPin& d = pin(dff, "D");
+    const TimingCheck& setup = check(d, "setup_rising");
+    CHECK(setup.rise.clock_slews == std::vector<double>{0.04, 2});
+    CHECK(setup.rise.values[0][1] == 0.42);
+    CHECK(setup.rise.values[1][0] == 0.12);
+    CHECK(setup.fall.values[0][1] == 0.38);
+    CHECK(check(d, "hold_rising").fall.values[1][0] == -0.05);
+
+    const TimingCheck& width = check(pin(dff, "CLK"), "min_pulse_width");
+    CHECK(width.rise.values == std::vector<std::vector<double>>{{0.27}, {0.56}});
+    CHECK(width.fall.values == std::vector<std::vector<double>>{{0.34}, {0.91}});
 }
