@@ -859,14 +859,8 @@ private:
             const double settled = output.back() - (output_rises ? vdd() : 0);
             if (std::abs(settled) > 0.05 * vdd())
                 throw CharError(where + ": the output has not settled by " + format(stop) + " ns");
-            const std::size_t points = edge_point_count(time, output, vdd(), grid_, output_rises, where);
-            if (points < static_cast<std::size_t>(grid_.edge_points)) {
-                if (attempt == kFinerRuns)
-                    throw CharError(where + ": the output edge holds " + std::to_string(points) +
-                                    " time points at a step of " + format(step_ps) + " ps");
-                step_ps = std::min(step_ps / 2, r.edge.transition * 1e12 / (grid_.edge_points + 2));
+            if (too_sparse(time, output, output_rises, r.edge.transition, attempt, step_ps, where))
                 continue;
-            }
             const double span = time.back() - time.front();
             const double leak = -supply.back() * vdd() * span;
             r.energy = -vdd() * integrate(time, supply, time.front(), time.back()) - leak;
@@ -875,6 +869,21 @@ private:
             r.input_charge = std::abs(integrate(time, trace.get(drive, where), time.front(), time.back()));
             return r;
         }
+    }
+
+    // Whether an output edge needs another run, at the finer step written
+    // into step_ps. It fails once kFinerRuns have not been enough.
+    bool too_sparse(const std::vector<double>& time, const std::vector<double>& output, bool rises,
+                    double transition, int attempt, double& step_ps, const std::string& where) const
+    {
+        const std::size_t points = edge_point_count(time, output, vdd(), grid_, rises, where);
+        if (points >= static_cast<std::size_t>(grid_.edge_points))
+            return false;
+        if (attempt == kFinerRuns)
+            throw CharError(where + ": the output edge holds " + std::to_string(points) + " time points at a step of " +
+                            format(step_ps) + " ps");
+        step_ps = std::min(step_ps / 2, transition * 1e12 / (grid_.edge_points + 2));
+        return true;
     }
 
     std::string arc_name(const Sensitisation& s) const
@@ -1124,14 +1133,8 @@ private:
             const Edge e = measure_edge(time, clock, output, vdd(), grid_, true, stored, from * 1e-9, c.stop * 1e-9, where);
             if (std::abs(output.back() - (stored ? vdd() : 0)) > 0.05 * vdd())
                 throw CharError(where + ": the output has not settled by " + format(c.stop) + " ns");
-            const std::size_t points = edge_point_count(time, output, vdd(), grid_, stored, where);
-            if (points < static_cast<std::size_t>(grid_.edge_points)) {
-                if (attempt == kFinerRuns)
-                    throw CharError(where + ": the output edge holds " + std::to_string(points) +
-                                    " time points at a step of " + format(c.step_ps) + " ps");
-                c.step_ps = std::min(c.step_ps / 2, e.transition * 1e12 / (grid_.edge_points + 2));
+            if (too_sparse(time, output, stored, e.transition, attempt, c.step_ps, where))
                 continue;
-            }
             r.edge = {e.delay * 1e9, e.transition * 1e9};
             r.energy = energy(trace, from, c.stop, where);
             if (stored)

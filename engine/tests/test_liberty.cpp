@@ -16,15 +16,15 @@ namespace {
 
 const std::string kCase = "tests/cases/liberty/small.lib";
 
-std::string case_text()
+std::string case_text(const std::string& path = kCase)
 {
-    return testing::read(testing::root() + "/" + kCase);
+    return testing::read(testing::root() + "/" + path);
 }
 
-Library case_library(const std::string& text)
+Library case_library(const std::string& text, const std::string& path = kCase)
 {
     std::istringstream in(text);
-    return load_library(parse_liberty(in, kCase), kCase);
+    return load_library(parse_liberty(in, path), path);
 }
 
 const LibertyCell& cell(const Library& library, const std::string& name)
@@ -247,13 +247,12 @@ const std::string kFlipFlop = "agave__dfxtp_1";
 
 std::string sample_text()
 {
-    return testing::read(testing::root() + "/" + kSample);
+    return case_text(kSample);
 }
 
 Library sample_library(const std::string& text)
 {
-    std::istringstream in(text);
-    return load_library(parse_liberty(in, kSample), kSample);
+    return case_library(text, kSample);
 }
 
 std::string flip_flop_model(const std::string& text)
