@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 AGAVE := build/bin/agave
 TEMPLATE := spec/template.toml
 CELLS := $(sort $(wildcard cells/*.toml))
-ENGINE_SOURCES := $(wildcard engine/CMakeLists.txt engine/src/*.cpp engine/include/agave/*.hpp)
+ENGINE_SOURCES := $(wildcard engine/CMakeLists.txt engine/src/*.cpp engine/src/*/*.cpp engine/include/agave/*.hpp)
 
 .PHONY: all engine cells views verilog models liberty characterise bench-char probe expected test ctest pytest signoff bench-engine study-aoi21 study-aoi21-sizing study-nand2 study-pn clean
 

@@ -104,7 +104,7 @@ row.
 |---|---|
 | `spec/` | `template.toml`, the row template that every cell and tool reads, and `tracks.info`, written from it |
 | `cells/` | one source file per cell |
-| `engine/` | the layout engine `agave`, its library and its unit tests |
+| `engine/` | the program `agave`, with one source folder for each product: `src/layout` (placer, search and router), `src/writers` (the views), `src/char` (the characteriser) and `src/sweep`, beside `src/common` (template, cell sources and functions), the headers in `include/agave` and the unit tests in `tests` |
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, each written by `agave` and compared with a fresh build by sign-off |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `block/pwm/` | the locked limits of the PWM block |
