@@ -54,7 +54,7 @@ models: verilog
 # sign-off's rebuilt compares with lib/. Extraction writes the netlists that
 # sign-off simulates, and the corners run as two processes.
 CORNERS := tt_025C_3v30 ss_085C_3v00
-CHAR_CELLS := inv_1 inv_2 nand2_1 aoi21_1 clkbuf_4 dfxtp_1
+CHAR_CELLS := inv_1 inv_2 nand2_1 aoi21_1 clkbuf_4 buf_2 tiehilo_1 dfxtp_1
 LIB_SOURCES := $(addprefix cells/,$(addsuffix .toml,$(CHAR_CELLS) tap_1 fill_1 fill_2 fill_4 fill_8))
 CHAR_GRID := spec/characterisation.toml
 CHAR_OUT ?= build/lib

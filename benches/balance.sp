@@ -75,6 +75,13 @@ xclkbuf_4_load2 clkbuf_4_x vgnd vgnd vpwr vpwr clkbuf_4_z2 agave__clkbuf_4
 xclkbuf_4_load3 clkbuf_4_x vgnd vgnd vpwr vpwr clkbuf_4_z3 agave__clkbuf_4
 xclkbuf_4_load4 clkbuf_4_x vgnd vgnd vpwr vpwr clkbuf_4_z4 agave__clkbuf_4
 
+* buf_2, whole and each stage, the stages measured at the labelled net mid
+xbuf_2 ramp vgnd vgnd vpwr vpwr buf_2_x agave__buf_2
+xbuf_2_load1 buf_2_x vgnd vgnd vpwr vpwr buf_2_z1 agave__buf_2
+xbuf_2_load2 buf_2_x vgnd vgnd vpwr vpwr buf_2_z2 agave__buf_2
+xbuf_2_load3 buf_2_x vgnd vgnd vpwr vpwr buf_2_z3 agave__buf_2
+xbuf_2_load4 buf_2_x vgnd vgnd vpwr vpwr buf_2_z4 agave__buf_2
+
 * dfxtp_1, CLK to Q, with a clock of its own: D is stored low at the first
 * rising edge, high at the second and low again at the third
 vclk_dfxtp_1 dfxtp_1_clk 0 pulse(0 {vdd} 1n 1n 1n 1n 4n)
@@ -132,6 +139,16 @@ xdfxtp_1_load4 dfxtp_1_clk dfxtp_1_q vgnd vgnd vpwr vpwr dfxtp_1_z4 agave__dfxtp
 .meas tran clkbuf_4_pct param='200*abs(clkbuf_4_tplh-clkbuf_4_tphl)/(clkbuf_4_tplh+clkbuf_4_tphl)'
 .meas tran clkbuf_4_stage1_pct param='200*abs(clkbuf_4_stage1_tplh-clkbuf_4_stage1_tphl)/(clkbuf_4_stage1_tplh+clkbuf_4_stage1_tphl)'
 .meas tran clkbuf_4_stage2_pct param='200*abs(clkbuf_4_stage2_tplh-clkbuf_4_stage2_tphl)/(clkbuf_4_stage2_tplh+clkbuf_4_stage2_tphl)'
+
+.meas tran buf_2_tplh trig v(ramp) val={vdd/2} rise=1 targ v(buf_2_x) val={vdd/2} rise=1
+.meas tran buf_2_tphl trig v(ramp) val={vdd/2} fall=1 targ v(buf_2_x) val={vdd/2} fall=1
+.meas tran buf_2_stage1_tphl trig v(ramp) val={vdd/2} rise=1 targ v(xbuf_2.mid) val={vdd/2} fall=1
+.meas tran buf_2_stage1_tplh trig v(ramp) val={vdd/2} fall=1 targ v(xbuf_2.mid) val={vdd/2} rise=1
+.meas tran buf_2_stage2_tplh trig v(xbuf_2.mid) val={vdd/2} fall=1 targ v(buf_2_x) val={vdd/2} rise=1
+.meas tran buf_2_stage2_tphl trig v(xbuf_2.mid) val={vdd/2} rise=1 targ v(buf_2_x) val={vdd/2} fall=1
+.meas tran buf_2_pct param='200*abs(buf_2_tplh-buf_2_tphl)/(buf_2_tplh+buf_2_tphl)'
+.meas tran buf_2_stage1_pct param='200*abs(buf_2_stage1_tplh-buf_2_stage1_tphl)/(buf_2_stage1_tplh+buf_2_stage1_tphl)'
+.meas tran buf_2_stage2_pct param='200*abs(buf_2_stage2_tplh-buf_2_stage2_tphl)/(buf_2_stage2_tplh+buf_2_stage2_tphl)'
 
 .meas tran dfxtp_1_tplh trig v(dfxtp_1_clk) val={vdd/2} rise=2 targ v(dfxtp_1_q) val={vdd/2} td=5n rise=1
 .meas tran dfxtp_1_tphl trig v(dfxtp_1_clk) val={vdd/2} rise=3 targ v(dfxtp_1_q) val={vdd/2} td=9n fall=1

@@ -5,6 +5,53 @@ This page gives the circuit of each cell whose form is a choice. The
 function, pins and sizes of every cell are in its source in ``cells/``, and
 the sizing rules in ``doc/sizing.rst``.
 
+tiehilo_1
+---------
+
+``agave__tiehilo_1`` is the tie cell of the block flow's ``hilomap`` and
+``repair_tie_fanout``. Its two devices are cross-coupled. MP0 drives HI from
+VPWR under the gate LO, and MN0 drives LO to VGND under the gate HI, so a
+gate that the cell feeds reaches a rail only through a channel and never
+through a bare wire.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - drain
+     - gate
+     - source
+   * - MN0
+     - LO
+     - HI
+     - VGND
+   * - MP0
+     - HI
+     - LO
+     - VPWR
+
+The pair has one stable state. HI is joined only to the drain of MP0 and to
+a gate, so MP0 pulls it to VPWR whatever the level of LO, and MN0 then pulls
+LO to VGND. Both channels carry no current in that state, so the cell's
+leakage is that of its junctions alone. Both devices are at the least
+width, since the cell drives only gate loads and no edge.
+
+The source gives the one split column, with MN0 and MP0 under different
+gates, because the engine pairs an nmos with a pmos only where they join the
+same two nets. ``agave layout`` lays it out in four sites without met1, and
+in three sites it needs a met1 track.
+
+buf_2
+-----
+
+``agave__buf_2`` is the data buffer of the block flow's resizer. The flow's
+resizer takes a cell named clkbuf as a clock buffer only, and clock tree
+synthesis stops with "no buffers found" where no other buffer exists. Its
+first stage has the devices of inv_1 and its second stage the two fingers of
+inv_2, and the net ``mid`` between them is labelled for the balance bench.
+The engine chooses its columns and pin tracks and lays it out in seven sites
+with one met1 track.
+
 dfxtp_1
 -------
 

@@ -70,6 +70,9 @@ max_capacitance           the largest load of the tables
 
 Tap and fill cells are written with their area and supply pins only.
 
+A cell without inputs, such as tiehilo_1, has no arcs, and its one leakage
+state is written without a ``when`` condition.
+
 Flip-flop
 ---------
 

@@ -124,6 +124,11 @@ devices, so each stage works into about four times its own input as the
 bench assumes. The net between the stages is the probe ``mid``, where the
 bench measures each stage alone.
 
+buf_2 has the same two stages with a second stage of two fingers, the
+devices of inv_1 and then those of inv_2. Its first stage drives about twice
+its own input, and its second stage about twice its own at the bench's load
+of four buf_2 inputs. ``mid`` is its probe as in clkbuf_4.
+
 dfxtp_1 is sized for the balance of CLK to Q at fanout 4 of its D pin at
 both corners, through its output stage and its slave input gate
 (``doc/cells.rst``).
@@ -158,7 +163,7 @@ input pin. Delays are taken from 50% of the input to 50% of the output.
      - the worst input's figure, which the row judges
    * - ``aoi21_1_b1_STATE_...``
      - input B1 with A1 and A2 at STATE (00, 10 or 01)
-   * - ``clkbuf_4_stage1_...``, ``clkbuf_4_stage2_...``
+   * - ``clkbuf_4_stage1_...``, ``clkbuf_4_stage2_...``, ``buf_2_stage1_...``, ``buf_2_stage2_...``
      - A to ``mid`` and ``mid`` to X, from the probe net ``mid``
    * - ``dfxtp_1_tplh``, ``dfxtp_1_tphl``
      - CLK to Q as Q rises and falls, with a clock of the flip-flop's own whose
@@ -209,6 +214,26 @@ extracted cells at tt, and for dfxtp_1 at ss as well.
      - MP0
      - A to mid
      - 3.8%
+   * - clkbuf_4 second stage
+     - MN1
+     - MP1
+     - mid to X
+     - 5.5%
+   * - buf_2 whole
+     - MN0 0.42, MN1 0.84 in 2 fingers
+     - MP0 1.57, MP1 3.14 in 2 fingers
+     - A
+     - 0.8%
+   * - buf_2 first stage
+     - MN0
+     - MP0
+     - A to mid
+     - 2.3%
+   * - buf_2 second stage
+     - MN1
+     - MP1
+     - mid to X
+     - 1.5%
    * - dfxtp_1 at tt
      - MN10 0.61, the rest 0.42
      - MP10 1.40, MP3 1.50, MP6 0.80, MP0, MP1 and MP7 1.00, the rest 0.42
@@ -219,8 +244,3 @@ extracted cells at tt, and for dfxtp_1 at ss as well.
      - as at tt
      - CLK to Q
      - 3.0%
-   * - clkbuf_4 second stage
-     - MN1
-     - MP1
-     - mid to X
-     - 5.5%

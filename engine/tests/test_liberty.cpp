@@ -634,3 +634,39 @@ TEST_CASE("the written flip-flop reads back with its tables in their places", "[
     CHECK(width.rise.values == std::vector<std::vector<double>>{{0.27}, {0.56}});
     CHECK(width.fall.values == std::vector<std::vector<double>>{{0.34}, {0.91}});
 }
+
+TEST_CASE("a tie cell is written with one leakage and no condition, and models constant outputs", "[liberty][verilog]")
+{
+    Cell source;
+    source.name = "agave__tiehilo_1";
+    source.pins = {{"HI", Direction::output, 0, "1"}, {"LO", Direction::output, 0, "0"}};
+
+    CharacterisedLibrary written;
+    written.name = "agave__tt_025C_3v30";
+    written.corner = Corner{"tt_025C_3v30", "tt", 3.3, 25};
+    written.grid.source = "spec/characterisation.toml";
+    written.grid.slews_ns = {0.04, 0.4};
+    written.grid.loads_ff = {1, 10};
+
+    CellModel tie;
+    tie.cell = &source;
+    tie.area = 7.81;
+    tie.leakage = {{"", 0.002}};
+    written.cells = {tie};
+
+    const std::string text = write_liberty(written);
+    CHECK_THAT(text, !ContainsSubstring("when"));
+    CHECK_THAT(text, ContainsSubstring("cell_leakage_power : 0.002;"));
+
+    std::istringstream in(text);
+    const Library library = load_library(parse_liberty(in, "written.lib"), "written.lib");
+    REQUIRE(library.refused.empty());
+    const LibertyCell& read = cell(library, "agave__tiehilo_1");
+    CHECK(pin(read, "HI").function == "1");
+    CHECK(pin(read, "LO").function == "0");
+
+    const std::string verilog = verilog_model(read, library, {});
+    CHECK_THAT(verilog, ContainsSubstring("assign HI = 1'b1;"));
+    CHECK_THAT(verilog, ContainsSubstring("assign LO = 1'b0;"));
+    CHECK_THAT(verilog, !ContainsSubstring("specify"));
+}

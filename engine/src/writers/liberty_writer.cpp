@@ -184,12 +184,14 @@ void cell_group(std::ostringstream& out, const CellModel& model, const Grid& g)
         for (const auto& [when, power] : model.leakage)
             sum += power;
         out << "        cell_leakage_power : " << number(sum / model.leakage.size()) << ";\n";
-        for (const auto& [when, power] : model.leakage)
-            out << "        leakage_power () {\n"
-                << "            when : \"" << when << "\";\n"
-                << "            value : " << number(power) << ";\n"
+        for (const auto& [when, power] : model.leakage) {
+            out << "        leakage_power () {\n";
+            if (!when.empty())
+                out << "            when : \"" << when << "\";\n";
+            out << "            value : " << number(power) << ";\n"
                 << "            related_pg_pin : \"VPWR\";\n"
                 << "        }\n";
+        }
     }
     if (cell.state && cell.state->kind == StateKind::flip_flop)
         out << "        ff (\"IQ\", \"IQN\") {\n"

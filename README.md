@@ -8,8 +8,9 @@ command. Balanced rise and fall delays are the first design rule, because
 duty-cycle distortion is the defect that the library exists to prevent.
 
 This release holds the row template, the layout engine, the inverters inv_1
-and inv_2, nand2_1, aoi21_1, clkbuf_4, dfxtp_1, the tap and the fill cells,
-the P/N sweep and the balance bench. The rest of the plan stands on the
+and inv_2, nand2_1, aoi21_1, clkbuf_4, the data buffer buf_2, dfxtp_1, the
+tie cell tiehilo_1, the tap and the fill cells, the P/N sweep and the
+balance bench. The rest of the plan stands on the
 pending list, `signoff/pending`.
 
 ## Commands
@@ -224,6 +225,8 @@ areas as its `area_um2` figures.
 | `agave__nand2_1` | Y = !(A & B) | 5 | 2.40 x 4.07 | series nmos, pmos set for each input |
 | `agave__aoi21_1` | Y = !((A1 & A2) \| B1) | 13 | 6.24 x 4.07 | every device but MNB1 in two fingers |
 | `agave__clkbuf_4` | X = A | 10 | 4.80 x 4.07 | two inverting stages, the second in four fingers, inner net `mid` labelled |
+| `agave__buf_2` | X = A | 7 | 3.36 x 4.07 | two inverting stages, the second in two fingers, inner net `mid` labelled, columns and pins found by the engine |
+| `agave__tiehilo_1` | HI = 1, LO = 0 | 4 | 1.92 x 4.07 | cross-coupled pair, one split column (`doc/cells.rst`) |
 | `agave__dfxtp_1` | Q = D at CLK rise | 26 | 12.48 x 4.07 | transmission-gate master-slave flip-flop, columns and pins found by the engine (`doc/cells.rst`) |
 | `agave__tap_1` | well and substrate ties | 2 | 0.96 x 4.07 | |
 | `agave__fill_1`, `_2`, `_4`, `_8` | none | 1, 2, 4, 8 | 0.48, 0.96, 1.92, 3.84 x 4.07 | |
