@@ -1,6 +1,9 @@
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <filesystem>
+#include <map>
 #include <fstream>
 #include <regex>
 #include <sstream>
@@ -11,6 +14,7 @@
 
 using namespace agave;
 using namespace agave::testing;
+using Catch::Matchers::ContainsSubstring;
 
 namespace {
 
@@ -20,6 +24,46 @@ BuiltCell build_case(const std::string& name)
 {
     std::filesystem::current_path(root());
     return build_cell("tests/cases/" + name + ".toml", row_template());
+}
+
+// the rects of each PIN and of OBS, by layer, as the LEF gives them
+using LefShapes = std::map<std::string, std::map<std::string, std::vector<Rect>>>;
+
+LefShapes lef_shapes(const std::string& lef)
+{
+    LefShapes out;
+    std::string section;
+    std::string layer;
+    std::istringstream lines(lef);
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string word;
+        words >> word;
+        if (word == "PIN") {
+            words >> section;
+        } else if (word == "OBS") {
+            section = "OBS";
+        } else if (word == "LAYER") {
+            words >> layer;
+        } else if (word == "RECT") {
+            double x1 = 0, y1 = 0, x2 = 0, y2 = 0;
+            REQUIRE(words >> x1 >> y1 >> x2 >> y2);
+            out[section][layer].push_back({um(x1), um(y1), um(x2), um(y2)});
+        }
+    }
+    return out;
+}
+
+std::vector<Rect> distinct(std::vector<Rect> rects)
+{
+    std::sort(rects.begin(), rects.end());
+    rects.erase(std::unique(rects.begin(), rects.end()), rects.end());
+    return rects;
+}
+
+std::string rect_line(const Rect& r)
+{
+    return "RECT " + format_um(r.x1) + " " + format_um(r.y1) + " " + format_um(r.x2) + " " + format_um(r.y2) + " ;";
 }
 
 }  // namespace
@@ -105,4 +149,98 @@ TEST_CASE("a probed node between series devices is contacted so that it can carr
 {
     const std::string mag = build_case("probe_stack").mag;
     CHECK(mag.find(" 0 FreeSans 200 0 0 0 n1\n") != std::string::npos);
+}
+
+TEST_CASE("the mcons of a pin's net are in the pin's PORT and nowhere else in the LEF")
+{
+    const BuiltCell built = build_case("inv_fingers");
+    const std::vector<Rect> cuts = built.layout.rects(Layer::mcon, "A");
+    REQUIRE(!cuts.empty());
+
+    const std::string& lef = built.lef;
+    const size_t begin = lef.find("  PIN A\n");
+    const size_t end = lef.find("  END A\n");
+    REQUIRE(begin != std::string::npos);
+    REQUIRE(end != std::string::npos);
+    const std::string pin = lef.substr(begin, end - begin);
+    const size_t mcon = pin.find("      LAYER mcon ;\n");
+    REQUIRE(mcon != std::string::npos);
+    const std::string layer = pin.substr(mcon, pin.find("      LAYER ", mcon + 1) - mcon);
+    for (const Rect& cut : cuts) {
+        CHECK_THAT(layer, ContainsSubstring("        " + rect_line(cut) + "\n"));
+        CHECK(lef.find(rect_line(cut), end) == std::string::npos);
+    }
+}
+
+TEST_CASE("every li1, mcon and met1 shape is in the LEF once, under its net's PIN or under OBS")
+{
+    for (const char* name : {"inv_fingers", "probe_buf", "probe_stack"}) {
+        INFO(name);
+        const BuiltCell built = build_case(name);
+        const LefShapes lef = lef_shapes(built.lef);
+        const std::vector<std::string> ports = built.cell.ports();
+
+        std::map<std::string, std::map<std::string, std::vector<Rect>>> drawn;
+        for (const Shape& s : built.layout.shapes) {
+            const char* layer = s.layer == Layer::li1 ? "li1" : s.layer == Layer::mcon ? "mcon" : s.layer == Layer::met1 ? "met1" : nullptr;
+            if (!layer)
+                continue;
+            const bool port = std::find(ports.begin(), ports.end(), s.net) != ports.end();
+            drawn[port ? s.net : "OBS"][layer].push_back(s.rect);
+        }
+        REQUIRE(drawn.count("VGND"));
+        REQUIRE(drawn.count("OBS") == !built.cell.nets.empty());
+
+        for (const auto& [section, layers] : drawn) {
+            INFO(section);
+            REQUIRE(lef.count(section));
+            for (const auto& [layer, rects] : layers) {
+                INFO(layer);
+                REQUIRE(lef.at(section).count(layer));
+                const std::vector<Rect>& written = lef.at(section).at(layer);
+                if (std::string(layer) == "mcon") {
+                    CHECK(written.size() == distinct(written).size());
+                    CHECK(distinct(written) == distinct(rects));
+                } else {
+                    CHECK(merge(written) == merge(rects));
+                }
+            }
+        }
+        for (const auto& [section, layers] : lef)
+            for (const auto& [layer, rects] : layers)
+                if (layer != "pwell" && layer != "nwell")
+                    CHECK(drawn.count(section));
+    }
+}
+
+TEST_CASE("the rails keep their met1 rail with SHAPE ABUTMENT and carry their li1 rail and rail mcons")
+{
+    const BuiltCell built = build_case("probe_buf");
+    const Template& t = row_template();
+    const LefShapes lef = lef_shapes(built.lef);
+    for (const Rail& rail : rails(t)) {
+        INFO(rail.net);
+        const auto& port = lef.at(rail.net);
+        const std::vector<Rect>& met1 = port.at("met1");
+        CHECK(std::count(met1.begin(), met1.end(), rail_met1(t, rail, built.layout.width)) == 1);
+        const std::vector<Rect>& li1 = port.at("li1");
+        CHECK(std::count(li1.begin(), li1.end(), rail_li1(t, rail, built.layout.width)) == 1);
+        for (const Rect& cut : rail_mcons(t, rail, built.layout.width)) {
+            const std::vector<Rect>& cuts = port.at("mcon");
+            CHECK(std::count(cuts.begin(), cuts.end(), cut) == 1);
+        }
+        CHECK_THAT(built.lef, ContainsSubstring("  PIN " + rail.net + "\n    DIRECTION INOUT ;\n    USE " +
+                                                (is_ground(rail.net) ? "GROUND" : "POWER") +
+                                                " ;\n    SHAPE ABUTMENT ;\n    PORT\n"));
+    }
+}
+
+TEST_CASE("a folded inverter's LEF gives its gate area to the input and its drain area to the output")
+{
+    // two fingers of 0.50 by 0.50 and two of 1.30 by 0.50
+    const std::string lef = build_case("inv_fingers").lef;
+    CHECK_THAT(lef, ContainsSubstring("  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n"
+                                      "    ANTENNAGATEAREA 1.800000 ;\n    PORT\n"));
+    CHECK_THAT(lef, ContainsSubstring("  PIN Y\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n    ANTENNADIFFAREA "));
+    CHECK(lef.find("ANTENNADIFFAREA", lef.find("  PIN A\n")) > lef.find("  END A\n"));
 }

@@ -1,6 +1,8 @@
 #include <algorithm>
 #include <set>
+#include <stdexcept>
 
+#include "agave/antenna.hpp"
 #include "agave/supplies.hpp"
 #include "agave/writers.hpp"
 
@@ -8,14 +10,77 @@ namespace agave {
 
 namespace {
 
+struct Conductors {
+    std::vector<Rect> li1;
+    std::vector<Rect> mcon;
+    std::vector<Rect> met1;
+
+    void add(const Shape& s)
+    {
+        if (s.layer == Layer::li1)
+            li1.push_back(s.rect);
+        else if (s.layer == Layer::mcon)
+            mcon.push_back(s.rect);
+        else if (s.layer == Layer::met1)
+            met1.push_back(s.rect);
+    }
+};
+
+void rect_line(std::ostream& out, const Rect& r)
+{
+    out << "        RECT " << format_um(r.x1) << " " << format_um(r.y1) << " " << format_um(r.x2) << " "
+        << format_um(r.y2) << " ;\n";
+}
+
 void rects(std::ostream& out, const char* layer, const std::vector<Rect>& list)
 {
     if (list.empty())
         return;
     out << "      LAYER " << layer << " ;\n";
     for (const Rect& r : merge(list))
-        out << "        RECT " << format_um(r.x1) << " " << format_um(r.y1) << " " << format_um(r.x2) << " "
-            << format_um(r.y2) << " ;\n";
+        rect_line(out, r);
+}
+
+// Cuts are written one by one, since merged cuts would read as one wide cut.
+// A cut drawn twice at one place is written once.
+void cuts(std::ostream& out, const char* layer, std::vector<Rect> list)
+{
+    if (list.empty())
+        return;
+    std::sort(list.begin(), list.end());
+    list.erase(std::unique(list.begin(), list.end()), list.end());
+    out << "      LAYER " << layer << " ;\n";
+    for (const Rect& r : list)
+        rect_line(out, r);
+}
+
+void write_conductors(std::ostream& out, const Conductors& c)
+{
+    rects(out, "li1", c.li1);
+    cuts(out, "mcon", c.mcon);
+    rects(out, "met1", c.met1);
+}
+
+Conductors conductors_of(const Layout& layout, const std::string& net)
+{
+    Conductors c;
+    for (const Shape& s : layout.shapes)
+        if (s.net == net)
+            c.add(s);
+    return c;
+}
+
+// ANTENNAGATEAREA and ANTENNADIFFAREA of the areas that the pin's net reaches
+void antenna(std::ostream& out, const AntennaAreas& areas, const std::string& cell, const std::string& pin)
+{
+    const auto gate = areas.gate.find(pin);
+    const auto diffusion = areas.diffusion.find(pin);
+    if (gate == areas.gate.end() && diffusion == areas.diffusion.end())
+        throw std::logic_error(cell + ": pin " + pin + " reaches no gate and no diffusion");
+    if (gate != areas.gate.end())
+        out << "    ANTENNAGATEAREA " << format_area(gate->second) << " ;\n";
+    if (diffusion != areas.diffusion.end())
+        out << "    ANTENNADIFFAREA " << format_area(diffusion->second) << " ;\n";
 }
 
 }  // namespace
@@ -40,55 +105,42 @@ void write_lef(std::ostream& out, const Layout& layout, const Cell& cell, const 
     out << "  SYMMETRY X Y ;\n";
     out << "  SITE " << t.site << " ;\n";
 
-    std::set<std::string> signal;
-    for (const std::string& port : cell.ports()) {
+    const AntennaAreas areas = antenna_areas(layout);
+    const std::vector<std::string> ports = cell.ports();
+    for (const std::string& port : ports) {
         out << "  PIN " << port << "\n";
-        const Pin* pin = cell.pin(port);
-        if (pin) {
-            signal.insert(port);
+        if (const Pin* pin = cell.pin(port)) {
             out << "    DIRECTION " << (pin->direction == Direction::input ? "INPUT" : "OUTPUT") << " ;\n";
             out << "    USE SIGNAL ;\n";
+            antenna(out, areas, cell.name, port);
             out << "    PORT\n";
-            rects(out, "li1", layout.rects(Layer::li1, port));
-            rects(out, "met1", layout.rects(Layer::met1, port));
+            write_conductors(out, conductors_of(layout, port));
         } else {
             out << "    DIRECTION INOUT ;\n";
             out << "    USE " << (is_ground(port) ? "GROUND" : "POWER") << " ;\n";
             if (is_rail(port))
                 out << "    SHAPE ABUTMENT ;\n";
             out << "    PORT\n";
-            if (is_rail(port)) {
-                for (const Rail& rail : rails(t))
-                    if (rail.net == port)
-                        rects(out, "met1", {rail_met1(t, rail, layout.width)});
-            } else if (port == kSubstrate) {
+            if (is_rail(port))
+                write_conductors(out, conductors_of(layout, port));
+            else if (port == kSubstrate)
                 rects(out, "pwell", layout.rects(Layer::pwell));
-            } else {
+            else
                 rects(out, "nwell", layout.rects(Layer::nwell));
-            }
         }
         out << "    END\n";
         out << "  END " << port << "\n";
     }
 
-    std::vector<Rect> rail_rects;
-    for (const Rail& rail : rails(t))
-        rail_rects.push_back(rail_met1(t, rail, layout.width));
-    std::vector<Rect> li;
-    std::vector<Rect> met1;
-    for (const Shape& s : layout.shapes) {
-        if (signal.count(s.net))
-            continue;
-        if (s.layer == Layer::li1)
-            li.push_back(s.rect);
-        const bool rail = is_rail(s.net) && std::find(rail_rects.begin(), rail_rects.end(), s.rect) != rail_rects.end();
-        if (s.layer == Layer::met1 && !rail)
-            met1.push_back(s.rect);
-    }
-    if (!li.empty() || !met1.empty()) {
+    // the inner nets
+    const std::set<std::string> named(ports.begin(), ports.end());
+    Conductors inner;
+    for (const Shape& s : layout.shapes)
+        if (!named.count(s.net))
+            inner.add(s);
+    if (!inner.li1.empty() || !inner.mcon.empty() || !inner.met1.empty()) {
         out << "  OBS\n";
-        rects(out, "li1", li);
-        rects(out, "met1", met1);
+        write_conductors(out, inner);
         out << "  END\n";
     }
     out << "END " << cell.name << "\n";

@@ -12,6 +12,7 @@ MACRO case__probe_buf
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.025000 ;
     PORT
       LAYER li1 ;
         RECT 0.635 1.200 0.805 1.305 ;
@@ -24,6 +25,17 @@ MACRO case__probe_buf
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.170 2.880 0.170 ;
+        RECT 0.300 0.170 0.470 0.990 ;
+        RECT 1.630 0.170 1.800 0.990 ;
+      LAYER mcon ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+        RECT 0.635 -0.085 0.805 0.085 ;
+        RECT 1.115 -0.085 1.285 0.085 ;
+        RECT 1.595 -0.085 1.765 0.085 ;
+        RECT 2.075 -0.085 2.245 0.085 ;
+        RECT 2.555 -0.085 2.725 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 2.880 0.240 ;
     END
@@ -49,6 +61,17 @@ MACRO case__probe_buf
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.300 2.295 0.470 3.900 ;
+        RECT 1.630 2.295 1.800 3.900 ;
+        RECT 0.000 3.900 2.880 4.240 ;
+      LAYER mcon ;
+        RECT 0.155 3.985 0.325 4.155 ;
+        RECT 0.635 3.985 0.805 4.155 ;
+        RECT 1.115 3.985 1.285 4.155 ;
+        RECT 1.595 3.985 1.765 4.155 ;
+        RECT 2.075 3.985 2.245 4.155 ;
+        RECT 2.555 3.985 2.725 4.155 ;
       LAYER met1 ;
         RECT 0.000 3.830 2.880 4.310 ;
     END
@@ -56,6 +79,7 @@ MACRO case__probe_buf
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.543250 ;
     PORT
       LAYER li1 ;
         RECT 2.410 0.660 2.580 0.820 ;
@@ -67,16 +91,10 @@ MACRO case__probe_buf
   END X
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.170 2.880 0.170 ;
-        RECT 0.300 0.170 0.470 0.990 ;
-        RECT 1.630 0.170 1.800 0.990 ;
         RECT 1.080 0.660 1.250 1.465 ;
         RECT 2.020 1.305 2.190 1.465 ;
         RECT 1.080 1.465 2.190 1.635 ;
         RECT 1.080 1.635 1.250 3.645 ;
-        RECT 0.300 2.295 0.470 3.900 ;
-        RECT 1.630 2.295 1.800 3.900 ;
-        RECT 0.000 3.900 2.880 4.240 ;
   END
 END case__probe_buf
 END LIBRARY
