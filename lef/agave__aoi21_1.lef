@@ -12,6 +12,7 @@ MACRO agave__aoi21_1
   PIN A1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 2.350000 ;
     PORT
       LAYER li1 ;
         RECT 2.075 1.300 2.245 1.305 ;
@@ -24,6 +25,7 @@ MACRO agave__aoi21_1
   PIN A2
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 2.400000 ;
     PORT
       LAYER li1 ;
         RECT 0.635 1.300 0.805 1.465 ;
@@ -35,6 +37,9 @@ MACRO agave__aoi21_1
         RECT 0.635 1.635 0.805 1.640 ;
         RECT 1.015 1.635 1.670 1.750 ;
         RECT 2.960 1.635 3.130 1.750 ;
+      LAYER mcon ;
+        RECT 1.500 1.580 1.670 1.750 ;
+        RECT 2.960 1.580 3.130 1.750 ;
       LAYER met1 ;
         RECT 1.440 1.550 1.730 1.595 ;
         RECT 2.900 1.550 3.190 1.595 ;
@@ -46,6 +51,7 @@ MACRO agave__aoi21_1
   PIN B1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.470000 ;
     PORT
       LAYER li1 ;
         RECT 4.955 1.300 5.125 1.305 ;
@@ -60,6 +66,24 @@ MACRO agave__aoi21_1
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.170 6.240 0.170 ;
+        RECT 0.625 0.170 0.795 0.965 ;
+        RECT 3.855 0.170 4.025 0.965 ;
+      LAYER mcon ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+        RECT 0.635 -0.085 0.805 0.085 ;
+        RECT 1.115 -0.085 1.285 0.085 ;
+        RECT 1.595 -0.085 1.765 0.085 ;
+        RECT 2.075 -0.085 2.245 0.085 ;
+        RECT 2.555 -0.085 2.725 0.085 ;
+        RECT 3.035 -0.085 3.205 0.085 ;
+        RECT 3.515 -0.085 3.685 0.085 ;
+        RECT 3.995 -0.085 4.165 0.085 ;
+        RECT 4.475 -0.085 4.645 0.085 ;
+        RECT 4.955 -0.085 5.125 0.085 ;
+        RECT 5.435 -0.085 5.605 0.085 ;
+        RECT 5.915 -0.085 6.085 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 6.240 0.240 ;
     END
@@ -85,6 +109,24 @@ MACRO agave__aoi21_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 1.425 1.975 1.595 3.900 ;
+        RECT 3.030 1.975 3.200 3.900 ;
+        RECT 0.000 3.900 6.240 4.240 ;
+      LAYER mcon ;
+        RECT 0.155 3.985 0.325 4.155 ;
+        RECT 0.635 3.985 0.805 4.155 ;
+        RECT 1.115 3.985 1.285 4.155 ;
+        RECT 1.595 3.985 1.765 4.155 ;
+        RECT 2.075 3.985 2.245 4.155 ;
+        RECT 2.555 3.985 2.725 4.155 ;
+        RECT 3.035 3.985 3.205 4.155 ;
+        RECT 3.515 3.985 3.685 4.155 ;
+        RECT 3.995 3.985 4.165 4.155 ;
+        RECT 4.475 3.985 4.645 4.155 ;
+        RECT 4.955 3.985 5.125 4.155 ;
+        RECT 5.435 3.985 5.605 4.155 ;
+        RECT 5.915 3.985 6.085 4.155 ;
       LAYER met1 ;
         RECT 0.000 3.830 6.240 4.310 ;
     END
@@ -92,6 +134,7 @@ MACRO agave__aoi21_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.633100 ;
     PORT
       LAYER li1 ;
         RECT 4.660 0.655 4.830 0.840 ;
@@ -102,6 +145,9 @@ MACRO agave__aoi21_1
         RECT 5.915 1.010 6.085 2.100 ;
         RECT 4.660 2.100 6.085 2.270 ;
         RECT 4.660 2.270 4.830 3.625 ;
+      LAYER mcon ;
+        RECT 2.690 0.840 2.860 1.010 ;
+        RECT 4.195 0.840 4.365 1.010 ;
       LAYER met1 ;
         RECT 2.630 0.810 2.920 0.855 ;
         RECT 4.135 0.810 4.425 0.855 ;
@@ -112,18 +158,13 @@ MACRO agave__aoi21_1
   END Y
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.170 6.240 0.170 ;
-        RECT 0.625 0.170 0.795 0.965 ;
-        RECT 3.855 0.170 4.025 0.965 ;
         RECT 2.690 0.440 3.200 0.610 ;
         RECT 1.890 0.470 2.060 0.635 ;
         RECT 3.030 0.610 3.200 0.965 ;
         RECT 1.425 0.635 2.060 0.805 ;
         RECT 1.425 0.805 1.595 0.965 ;
         RECT 0.625 1.925 0.795 3.430 ;
-        RECT 1.425 1.975 1.595 3.900 ;
         RECT 2.230 1.975 2.400 3.430 ;
-        RECT 3.030 1.975 3.200 3.900 ;
         RECT 3.855 2.615 4.025 3.430 ;
         RECT 5.440 2.615 5.610 3.430 ;
         RECT 0.625 3.430 1.255 3.600 ;
@@ -134,7 +175,15 @@ MACRO agave__aoi21_1
         RECT 2.230 3.600 2.400 3.665 ;
         RECT 3.855 3.600 4.025 3.625 ;
         RECT 5.440 3.600 5.610 3.625 ;
-        RECT 0.000 3.900 6.240 4.240 ;
+      LAYER mcon ;
+        RECT 2.690 0.440 2.860 0.610 ;
+        RECT 1.890 0.470 2.060 0.640 ;
+        RECT 1.085 3.430 1.255 3.600 ;
+        RECT 1.765 3.430 1.935 3.600 ;
+        RECT 2.690 3.430 2.860 3.600 ;
+        RECT 3.370 3.430 3.540 3.600 ;
+        RECT 4.320 3.430 4.490 3.600 ;
+        RECT 5.000 3.430 5.170 3.600 ;
       LAYER met1 ;
         RECT 2.660 0.380 2.890 0.485 ;
         RECT 1.830 0.440 2.120 0.485 ;

@@ -14,6 +14,10 @@ MACRO agave__fill_1
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.170 0.480 0.170 ;
+      LAYER mcon ;
+        RECT 0.155 -0.085 0.325 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.480 0.240 ;
     END
@@ -23,14 +27,13 @@ MACRO agave__fill_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 3.900 0.480 4.240 ;
+      LAYER mcon ;
+        RECT 0.155 3.985 0.325 4.155 ;
       LAYER met1 ;
         RECT 0.000 3.830 0.480 4.310 ;
     END
   END VPWR
-  OBS
-      LAYER li1 ;
-        RECT 0.000 -0.170 0.480 0.170 ;
-        RECT 0.000 3.900 0.480 4.240 ;
-  END
 END agave__fill_1
 END LIBRARY

@@ -14,6 +14,11 @@ MACRO agave__fill_2
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.170 0.960 0.170 ;
+      LAYER mcon ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+        RECT 0.635 -0.085 0.805 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.960 0.240 ;
     END
@@ -23,14 +28,14 @@ MACRO agave__fill_2
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 3.900 0.960 4.240 ;
+      LAYER mcon ;
+        RECT 0.155 3.985 0.325 4.155 ;
+        RECT 0.635 3.985 0.805 4.155 ;
       LAYER met1 ;
         RECT 0.000 3.830 0.960 4.310 ;
     END
   END VPWR
-  OBS
-      LAYER li1 ;
-        RECT 0.000 -0.170 0.960 0.170 ;
-        RECT 0.000 3.900 0.960 4.240 ;
-  END
 END agave__fill_2
 END LIBRARY

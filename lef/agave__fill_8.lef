@@ -14,6 +14,17 @@ MACRO agave__fill_8
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.170 3.840 0.170 ;
+      LAYER mcon ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+        RECT 0.635 -0.085 0.805 0.085 ;
+        RECT 1.115 -0.085 1.285 0.085 ;
+        RECT 1.595 -0.085 1.765 0.085 ;
+        RECT 2.075 -0.085 2.245 0.085 ;
+        RECT 2.555 -0.085 2.725 0.085 ;
+        RECT 3.035 -0.085 3.205 0.085 ;
+        RECT 3.515 -0.085 3.685 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 3.840 0.240 ;
     END
@@ -23,14 +34,20 @@ MACRO agave__fill_8
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 3.900 3.840 4.240 ;
+      LAYER mcon ;
+        RECT 0.155 3.985 0.325 4.155 ;
+        RECT 0.635 3.985 0.805 4.155 ;
+        RECT 1.115 3.985 1.285 4.155 ;
+        RECT 1.595 3.985 1.765 4.155 ;
+        RECT 2.075 3.985 2.245 4.155 ;
+        RECT 2.555 3.985 2.725 4.155 ;
+        RECT 3.035 3.985 3.205 4.155 ;
+        RECT 3.515 3.985 3.685 4.155 ;
       LAYER met1 ;
         RECT 0.000 3.830 3.840 4.310 ;
     END
   END VPWR
-  OBS
-      LAYER li1 ;
-        RECT 0.000 -0.170 3.840 0.170 ;
-        RECT 0.000 3.900 3.840 4.240 ;
-  END
 END agave__fill_8
 END LIBRARY

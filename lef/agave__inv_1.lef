@@ -12,6 +12,7 @@ MACRO agave__inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.995000 ;
     PORT
       LAYER li1 ;
         RECT 0.635 1.200 0.805 2.270 ;
@@ -22,6 +23,13 @@ MACRO agave__inv_1
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.170 1.440 0.170 ;
+        RECT 0.245 0.170 0.415 0.925 ;
+      LAYER mcon ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+        RECT 0.635 -0.085 0.805 0.085 ;
+        RECT 1.115 -0.085 1.285 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.440 0.240 ;
     END
@@ -47,6 +55,13 @@ MACRO agave__inv_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.245 2.260 0.415 3.900 ;
+        RECT 0.000 3.900 1.440 4.240 ;
+      LAYER mcon ;
+        RECT 0.155 3.985 0.325 4.155 ;
+        RECT 0.635 3.985 0.805 4.155 ;
+        RECT 1.115 3.985 1.285 4.155 ;
       LAYER met1 ;
         RECT 0.000 3.830 1.440 4.310 ;
     END
@@ -54,6 +69,7 @@ MACRO agave__inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.527350 ;
     PORT
       LAYER li1 ;
         RECT 1.025 0.595 1.195 0.755 ;
@@ -63,12 +79,5 @@ MACRO agave__inv_1
         RECT 1.025 2.430 1.195 3.610 ;
     END
   END Y
-  OBS
-      LAYER li1 ;
-        RECT 0.000 -0.170 1.440 0.170 ;
-        RECT 0.245 0.170 0.415 0.925 ;
-        RECT 0.245 2.260 0.415 3.900 ;
-        RECT 0.000 3.900 1.440 4.240 ;
-  END
 END agave__inv_1
 END LIBRARY

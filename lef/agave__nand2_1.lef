@@ -12,6 +12,7 @@ MACRO agave__nand2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.205000 ;
     PORT
       LAYER li1 ;
         RECT 0.635 1.200 0.805 1.305 ;
@@ -22,6 +23,7 @@ MACRO agave__nand2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 0.955000 ;
     PORT
       LAYER li1 ;
         RECT 1.595 1.200 1.765 1.305 ;
@@ -34,6 +36,15 @@ MACRO agave__nand2_1
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.000 -0.170 2.400 0.170 ;
+        RECT 0.310 0.170 0.480 1.020 ;
+      LAYER mcon ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+        RECT 0.635 -0.085 0.805 0.085 ;
+        RECT 1.115 -0.085 1.285 0.085 ;
+        RECT 1.595 -0.085 1.765 0.085 ;
+        RECT 2.075 -0.085 2.245 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 2.400 0.240 ;
     END
@@ -59,6 +70,16 @@ MACRO agave__nand2_1
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER li1 ;
+        RECT 0.310 1.975 0.480 3.900 ;
+        RECT 1.915 2.565 2.085 3.900 ;
+        RECT 0.000 3.900 2.400 4.240 ;
+      LAYER mcon ;
+        RECT 0.155 3.985 0.325 4.155 ;
+        RECT 0.635 3.985 0.805 4.155 ;
+        RECT 1.115 3.985 1.285 4.155 ;
+        RECT 1.595 3.985 1.765 4.155 ;
+        RECT 2.075 3.985 2.245 4.155 ;
       LAYER met1 ;
         RECT 0.000 3.830 2.400 4.310 ;
     END
@@ -66,6 +87,7 @@ MACRO agave__nand2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.709150 ;
     PORT
       LAYER li1 ;
         RECT 1.915 0.690 2.085 0.850 ;
@@ -75,13 +97,5 @@ MACRO agave__nand2_1
         RECT 1.110 2.735 1.280 3.575 ;
     END
   END Y
-  OBS
-      LAYER li1 ;
-        RECT 0.000 -0.170 2.400 0.170 ;
-        RECT 0.310 0.170 0.480 1.020 ;
-        RECT 0.310 1.975 0.480 3.900 ;
-        RECT 1.915 2.565 2.085 3.900 ;
-        RECT 0.000 3.900 2.400 4.240 ;
-  END
 END agave__nand2_1
 END LIBRARY
