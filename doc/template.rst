@@ -272,6 +272,23 @@ rule. This fills a notch between two pieces of one net that pass closer than
 the rule, such as a via pad under a wire that turns just above it, which the
 decks count as a spacing fault. A gap of exactly the rule is left open.
 
+Cell abstract
+-------------
+
+``agave layout`` writes each cell's LEF abstract from its layout. Every li1,
+mcon and met1 shape lies in the PORT of the pin on whose net it is drawn, or
+in OBS where it is on an inner net, so that the block's router sees the
+cell's mcons as well as its wires. VGND and VPWR keep SHAPE ABUTMENT for
+their met1 rail, and their PORT also holds the li1 rail, the rail mcons and
+the rest of those nets.
+
+A signal pin carries ANTENNAGATEAREA, the poly over diffusion on its net,
+and ANTENNADIFFAREA, the diffusion outside poly whose contacts are on its
+net, in um2 with six decimals. Each is written where it is not zero, so an
+input that reaches only the diffusion of a transmission gate carries a
+diffusion area alone. A diffusion whose contacts are on two nets, or a pin
+that reaches neither a gate nor a diffusion, fails the cell.
+
 Couplings
 ---------
 

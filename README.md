@@ -182,6 +182,11 @@ net that still cannot be routed after the template's count of rip-ups fails
 the cell with the cell and net named, and a route that takes more met1 tracks
 than the cell's `met1_tracks` fails it with the count named.
 
+The LEF abstract holds every li1, mcon and met1 shape, in the PORT of the
+pin whose net it is on, the rails included, and in OBS otherwise. Each signal
+pin carries the gate and diffusion areas that its net reaches in the layout
+as ANTENNAGATEAREA and ANTENNADIFFAREA (`doc/template.rst`).
+
 ## Cell sources
 
 A cell source is a TOML file in `cells/`.
