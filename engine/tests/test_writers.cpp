@@ -182,7 +182,10 @@ TEST_CASE("every li1, mcon and met1 shape is in the LEF once, under its net's PI
 
         std::map<std::string, std::map<std::string, std::vector<Rect>>> drawn;
         for (const Shape& s : built.layout.shapes) {
-            const char* layer = s.layer == Layer::li1 ? "li1" : s.layer == Layer::mcon ? "mcon" : s.layer == Layer::met1 ? "met1" : nullptr;
+            const char* layer = s.layer == Layer::li1    ? "li1"
+                                : s.layer == Layer::mcon ? "mcon"
+                                : s.layer == Layer::met1 ? "met1"
+                                                         : nullptr;
             if (!layer)
                 continue;
             const bool port = std::find(ports.begin(), ports.end(), s.net) != ports.end();
