@@ -105,8 +105,8 @@ list, ``signoff/pending``.
    * - E4
      - The block flow looks the tie cell up in the Liberty, but tiehilo_1 was planned after the block.
      - medium
-     - tiehilo_1 is to be built with the block.
-     - Not built. Pending as ``plan:cell:agave__tiehilo_1`` and ``plan:block:pwm``.
+     - tiehilo_1 is built before the block, with its Liberty entry at both corners.
+     - ``signoff run signoff/agave.toml --only lock,drc,lvs,pex,lef,abutment,original,logic,liberty,arcs,rebuilt,spec`` passes every item of agave__tiehilo_1. Its use by the flow stays pending as ``plan:block:pwm``.
    * - E5
      - Pin stripes cross every gate pad, so a pin needs li.1 plus li.3 to every other net's gate pad, and most tracks of a long chain are not legal.
      - medium
