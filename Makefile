@@ -27,7 +27,8 @@ cells: $(STAMP)
 $(STAMP): $(AGAVE) $(TEMPLATE) $(CELLS)
 	@rm -f $@
 	status=0; \
-	$(AGAVE) template --template $(TEMPLATE) --lef build/lef/agave_site.lef --tracks build/tracks.info || status=1; \
+	$(AGAVE) template --template $(TEMPLATE) --lef build/lef/agave_site.lef --tracks build/tracks.info \
+	  --make-tracks build/make_tracks.tcl || status=1; \
 	$(AGAVE) cdl --template $(TEMPLATE) --out build/cdl $(CELLS) || status=1; \
 	$(AGAVE) layout --template $(TEMPLATE) --mag build/mag --lef build/lef $(CELLS) || status=1; \
 	if [ $$status -ne 0 ]; then exit 1; fi
@@ -38,6 +39,7 @@ views: cells
 	cp build/cdl/*.cdl cdl/
 	cp build/lef/*.lef lef/
 	cp build/tracks.info spec/tracks.info
+	cp build/make_tracks.tcl platform/make_tracks.tcl
 
 # Verilog models from the typical Liberty just built, into build/verilog,
 # which sign-off's rebuilt compares with verilog/

@@ -29,8 +29,19 @@ Signal pins are vertical li1 stripes centred on the lines
 ``tracks.li1_offset + k * tracks.li1_pitch``, where ``k`` is the pin's track
 in the cell source. met1 tracks run in both directions at
 ``tracks.met1_pitch`` from ``tracks.met1_offset``. Nine of the eleven
-horizontal met1 tracks of a row are clear of the rails. ``agave template``
-writes ``spec/tracks.info`` from these keys for the block flow.
+horizontal met1 tracks of a row are clear of the rails.
+
+Above met1 the block is routed on the tracks of the kit's hd library.
+``tracks.met2_pitch`` to ``tracks.met5_pitch`` and their offsets are the
+PITCH and OFFSET of each layer in the kit's technology LEF,
+``sky130_fd_sc_hd__nom.tlef``, and apply in both directions. Each offset lies
+from zero to below its pitch. The command test ``tests/test_tracks.py`` reads
+that LEF and requires the template to equal it.
+
+``agave template`` writes ``spec/tracks.info`` and the block's track script
+``platform/make_tracks.tcl`` from these keys. The script gives li1 the site
+pitch across the row and the met1 pitch along it, met1 its own pitch in both
+directions, and each layer above the pitch of the technology LEF.
 
 Inner met1 runs only on these tracks. For each pin, the met1 track nearest
 its centre is kept free over the pin for the block's router, and the status

@@ -45,7 +45,8 @@ def test_bad_template_is_refused_and_writes_nothing(agave, tmp_path, case):
     template.write_text(text)
     before = files_under(tmp_path)
 
-    site = run(agave, "template", "--lef", "out/agave_site.lef", "--tracks", "out/tracks.info", cwd=work)
+    site = run(agave, "template", "--lef", "out/agave_site.lef", "--tracks", "out/tracks.info",
+               "--make-tracks", "out/make_tracks.tcl", cwd=work)
     layout = run(agave, "layout", "--mag", "out/mag", "--lef", "out/lef", "cells/inv_1.toml", cwd=work)
     cdl = run(agave, "cdl", "--out", "out/cdl", "cells/inv_1.toml", cwd=work)
 

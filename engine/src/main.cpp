@@ -27,7 +27,7 @@ namespace {
 const char* const kUsage =
     "usage: agave cdl [--template FILE] --out DIR CELL.toml ...\n"
     "       agave layout [--template FILE] [--time] --mag DIR --lef DIR CELL.toml ...\n"
-    "       agave template [--template FILE] --lef FILE --tracks FILE\n"
+    "       agave template [--template FILE] --lef FILE --tracks FILE --make-tracks FILE\n"
     "       agave sweep --out DIR NGSPICE.out\n"
     "       agave verilog --lib FILE --out DIR [CELL.toml ...]\n"
     "       agave char --corner NAME --out FILE [--limits FILE] [--grid FILE] [--netlists DIR] CELL.toml ...\n";
@@ -43,6 +43,7 @@ struct Options {
     std::string mag;
     std::string lef;
     std::string tracks;
+    std::string make_tracks;
     std::string lib;
     std::string corner;
     std::string limits = "signoff/agave.limits.toml";
@@ -72,6 +73,8 @@ Options parse(int argc, char** argv)
             o.lef = value();
         else if (arg == "--tracks")
             o.tracks = value();
+        else if (arg == "--make-tracks")
+            o.make_tracks = value();
         else if (arg == "--lib")
             o.lib = value();
         else if (arg == "--corner")
@@ -338,21 +341,24 @@ int run_layout(const Options& o)
 
 int run_template(const Options& o)
 {
-    if (o.lef.empty() || o.tracks.empty())
-        throw UsageError("template needs --lef and --tracks");
+    if (o.lef.empty() || o.tracks.empty() || o.make_tracks.empty())
+        throw UsageError("template needs --lef, --tracks and --make-tracks");
+    const std::vector<fs::path> paths = {o.lef, o.tracks, o.make_tracks};
     try {
         const Template t = load_template(o.template_path);
         std::ostringstream lef;
         std::ostringstream tracks;
+        std::ostringstream script;
         write_site_lef(lef, t, o.template_path);
         write_tracks(tracks, t, o.template_path);
-        for (const fs::path& p : {fs::path(o.lef), fs::path(o.tracks)})
+        write_make_tracks(script, t, o.template_path);
+        for (const fs::path& p : paths)
             if (p.has_parent_path())
                 fs::create_directories(p.parent_path());
-        save_together({{o.lef, lef.str()}, {o.tracks, tracks.str()}});
+        save_together({{o.lef, lef.str()}, {o.tracks, tracks.str()}, {o.make_tracks, script.str()}});
     } catch (const std::exception& error) {
         std::string left;
-        for (const fs::path& p : {fs::path(o.lef), fs::path(o.tracks)}) {
+        for (const fs::path& p : paths) {
             std::error_code ignored;
             if (fs::is_regular_file(p) && recorded_source(p) != "" && !fs::remove(p, ignored))
                 left += "; " + p.string() + " could not be removed";
@@ -360,7 +366,7 @@ int run_template(const Options& o)
         std::cout << "template: failed: " << error.what() << left << "\n";
         return 1;
     }
-    std::cout << "template: site and tracks written\n";
+    std::cout << "template: site, tracks and track script written\n";
     return 0;
 }
 

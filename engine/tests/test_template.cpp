@@ -112,6 +112,30 @@ TEST_CASE("every template limit passes at the limit and fails one grid step past
     }
 }
 
+TEST_CASE("tracks above met1 have a positive pitch and an offset within it")
+{
+    const Template& t = row_template();
+    REQUIRE(t.upper_tracks.size() == 4);
+    CHECK(t.upper_tracks.front().layer == "met2");
+    CHECK(t.upper_tracks.back().layer == "met5");
+
+    Template last = t;
+    last.upper_tracks[2].offset = last.upper_tracks[2].pitch - t.grid;
+    CHECK_NOTHROW(check_template(last));
+    last.upper_tracks[2].offset += t.grid;
+    CHECK_THROWS_WITH(check_template(last), ContainsSubstring("tracks.met4_offset lies outside one tracks.met4_pitch"));
+
+    Template first = t;
+    first.upper_tracks[0].offset = 0;
+    CHECK_NOTHROW(check_template(first));
+    first.upper_tracks[0].offset = -t.grid;
+    CHECK_THROWS_WITH(check_template(first), ContainsSubstring("tracks.met2_offset lies outside"));
+
+    Template flat = t;
+    flat.upper_tracks[3].pitch = 0;
+    CHECK_THROWS_WITH(check_template(flat), ContainsSubstring("tracks.met5_pitch must be positive"));
+}
+
 TEST_CASE("a template value of zero that a division or loop needs is refused")
 {
     const std::vector<std::pair<const char*, std::function<void(Template&)>>> zeros = {
@@ -204,4 +228,10 @@ TEST_CASE("template keys and rules are checked by name")
     CHECK_THAT(load_edited("symmetry = \"Y\"", "symmetry = \"X\""), ContainsSubstring("row.symmetry \"X\" is not Y"));
     CHECK_THAT(load_edited("overhang = 0.19", "overhang = nan"), ContainsSubstring("well.overhang is not a finite number"));
     CHECK_THAT(load_edited("site = \"agave_site\"", "site = \"agave site\""), ContainsSubstring("row.site \"agave site\""));
+}
+
+TEST_CASE("a template without the upper tracks is refused")
+{
+    CHECK_THAT(load_edited("met2_pitch = 0.46\n", ""), ContainsSubstring("tracks.met2_pitch is missing"));
+    CHECK_THAT(load_edited("met5_offset = 1.70\n", ""), ContainsSubstring("tracks.met5_offset is missing"));
 }

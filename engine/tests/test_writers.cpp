@@ -106,3 +106,17 @@ TEST_CASE("a probed node between series devices is contacted so that it can carr
     const std::string mag = build_case("probe_stack").mag;
     CHECK(mag.find(" 0 FreeSans 200 0 0 0 n1\n") != std::string::npos);
 }
+
+TEST_CASE("the track script gives li1 the site pitch across and the met1 pitch along the row")
+{
+    std::ostringstream out;
+    write_make_tracks(out, row_template(), "spec/template.toml");
+    CHECK(out.str() ==
+          "# track script written by agave from spec/template.toml\n"
+          "make_tracks li1 -x_offset 0.240 -x_pitch 0.480 -y_offset 0.185 -y_pitch 0.370\n"
+          "make_tracks met1 -x_offset 0.185 -x_pitch 0.370 -y_offset 0.185 -y_pitch 0.370\n"
+          "make_tracks met2 -x_offset 0.230 -x_pitch 0.460 -y_offset 0.230 -y_pitch 0.460\n"
+          "make_tracks met3 -x_offset 0.340 -x_pitch 0.680 -y_offset 0.340 -y_pitch 0.680\n"
+          "make_tracks met4 -x_offset 0.460 -x_pitch 0.920 -y_offset 0.460 -y_pitch 0.920\n"
+          "make_tracks met5 -x_offset 1.700 -x_pitch 3.400 -y_offset 1.700 -y_pitch 3.400\n");
+}

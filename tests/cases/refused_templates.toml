@@ -79,3 +79,15 @@ id = "well_line_under_nwell_8"
 edit = ["line = 1.50", "line = 0.995"]
 key = "well.line"
 reason = "closer than nwell.8"
+
+[[case]]
+id = "met2_pitch_missing"
+edit = ["met2_pitch = 0.46\n", ""]
+key = "tracks.met2_pitch"
+reason = "is missing"
+
+[[case]]
+id = "met4_offset_past_pitch"
+edit = ["met4_offset = 0.46", "met4_offset = 0.92"]
+key = "tracks.met4_offset"
+reason = "lies outside one tracks.met4_pitch"

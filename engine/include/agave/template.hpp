@@ -8,6 +8,13 @@
 
 namespace agave {
 
+// tracks of a layer above met1, at one pitch in both directions
+struct LayerTracks {
+    std::string layer;
+    Coord pitch = 0;
+    Coord offset = 0;
+};
+
 struct Template {
     std::string source;
 
@@ -21,6 +28,7 @@ struct Template {
     Coord li1_offset = 0;
     Coord met1_pitch = 0;
     Coord met1_offset = 0;
+    std::vector<LayerTracks> upper_tracks;
 
     Coord rail_met1_width = 0;
     Coord rail_li1_width = 0;

@@ -73,7 +73,8 @@ Template load_template(const std::string& path)
 
     in.refuse_unknown({"row", "tracks", "rails", "well", "bands", "markers", "tap", "router", "rules"});
     in.refuse_unknown("row", {"height", "site", "site_width", "class", "symmetry"});
-    in.refuse_unknown("tracks", {"li1_pitch", "li1_offset", "met1_pitch", "met1_offset"});
+    in.refuse_unknown("tracks", {"li1_pitch", "li1_offset", "met1_pitch", "met1_offset", "met2_pitch", "met2_offset",
+                                 "met3_pitch", "met3_offset", "met4_pitch", "met4_offset", "met5_pitch", "met5_offset"});
     in.refuse_unknown("rails", {"met1_width", "li1_width", "mcon_pitch", "mcon_offset"});
     in.refuse_unknown("well", {"line", "top", "overhang"});
     in.refuse_unknown("bands", {"nmos_bottom", "nmos_top", "pmos_bottom", "pmos_top", "gate_contact", "side_margin",
@@ -99,6 +100,10 @@ Template load_template(const std::string& path)
     t.met1_pitch = in.length("tracks.met1_pitch");
     t.met1_offset = in.length("tracks.met1_offset");
 
+    for (const char* layer : {"met2", "met3", "met4", "met5"}) {
+        const std::string key = std::string("tracks.") + layer;
+        t.upper_tracks.push_back({layer, in.length(key + "_pitch"), in.length(key + "_offset")});
+    }
     t.rail_met1_width = in.length("rails.met1_width");
     t.rail_li1_width = in.length("rails.li1_width");
     t.rail_mcon_pitch = in.length("rails.mcon_pitch");
@@ -173,6 +178,11 @@ void check_template(const Template& t)
     require(t.rail_met1_width >= t.rule("m1.1"), t, "rails.met1_width is under m1.1");
     require(t.rail_li1_width >= t.rule("li.1"), t, "rails.li1_width is under li.1");
 
+    for (const LayerTracks& tracks : t.upper_tracks) {
+        const std::string key = "tracks." + tracks.layer;
+        require(tracks.pitch > 0, t, key + "_pitch must be positive");
+        require(tracks.offset >= 0 && tracks.offset < tracks.pitch, t, key + "_offset lies outside one " + key + "_pitch");
+    }
     // couplings that abutment and flipping rely on
     require(t.li1_pitch == t.site_width, t, "tracks.li1_pitch differs from row.site_width");
     require(2 * t.li1_offset == t.site_width, t, "tracks.li1_offset is not half of row.site_width");

@@ -22,4 +22,24 @@ void write_tracks(std::ostream& out, const Template& t, const std::string& sourc
     out << "met1 Y " << format_um(t.met1_offset) << " " << format_um(t.met1_pitch) << "\n";
 }
 
+namespace {
+
+void make_tracks(std::ostream& out, const std::string& layer, Coord x_offset, Coord x_pitch, Coord y_offset,
+                 Coord y_pitch)
+{
+    out << "make_tracks " << layer << " -x_offset " << format_um(x_offset) << " -x_pitch " << format_um(x_pitch)
+        << " -y_offset " << format_um(y_offset) << " -y_pitch " << format_um(y_pitch) << "\n";
+}
+
+}  // namespace
+
+void write_make_tracks(std::ostream& out, const Template& t, const std::string& source)
+{
+    out << "# track script written by agave from " << source << "\n";
+    make_tracks(out, "li1", t.li1_offset, t.li1_pitch, t.met1_offset, t.met1_pitch);
+    make_tracks(out, "met1", t.met1_offset, t.met1_pitch, t.met1_offset, t.met1_pitch);
+    for (const LayerTracks& tracks : t.upper_tracks)
+        make_tracks(out, tracks.layer, tracks.offset, tracks.pitch, tracks.offset, tracks.pitch);
+}
+
 }  // namespace agave
