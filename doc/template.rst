@@ -216,6 +216,15 @@ edges. Their contacts sit under the li1 rails, halfway between the rail
 mcons, which share the li1 plane. Logic cells have no ties, and sign-off
 places each between taps.
 
+In the block, taps stand in a checkerboard at ``tap.distance``, so that n
+diffusion lies within 15 um of a p+ tie (LU.2) and p diffusion within 15 um
+of an n+ tie (LU.3). Taps of one row then stand ``tap.row_pitch`` apart,
+which must be the whole sites that fit in twice the distance, 58 sites in
+this template. A row cell must fit between two taps of a row, so a cell
+source's ``sites`` lies from 1 to the sites of the pitch less ``tap.sites``,
+56 sites or 26.88 um here. A pitch that leaves no site beside the tap is an
+error.
+
 Routing grid and clearance
 --------------------------
 

@@ -55,6 +55,19 @@ def test_bad_template_is_refused_and_writes_nothing(agave, tmp_path, case):
     assert files_under(tmp_path) == before
 
 
+def test_a_cell_as_wide_as_the_tap_pitch_allows_is_built(agave, tmp_path):
+    work = project_copy(tmp_path, [])
+    base = (CASES / "probe_stack.toml").read_text()
+    (work / "cells" / "wide.toml").write_text(edited(base, ["sites = 5", "sites = 56"]))
+
+    layout = run(agave, "layout", "--mag", "out/mag", "--lef", "out/lef", "cells/wide.toml", cwd=work)
+    cdl = run(agave, "cdl", "--out", "out/cdl", "cells/wide.toml", cwd=work)
+
+    assert layout.returncode == 0, layout.stdout
+    assert "26.880 x 4.070 um" in layout.stdout, layout.stdout
+    assert cdl.returncode == 0, cdl.stdout
+
+
 def test_failing_name_deletes_nothing_outside_the_folders(agave, tmp_path):
     work = project_copy(tmp_path, [])
     victim = work / "victim.mag"

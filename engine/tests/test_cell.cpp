@@ -90,7 +90,7 @@ TEST_CASE("a value that is not finite or wraps an integer is refused before use"
         {"w = 0.60", "w = nan", "device MNA: w is not a finite number"},
         {"l = 0.50", "l = inf", "device MNA: l is not a finite number"},
         {"w = 0.60", "w = 1e9", "device MNA: w = 1000000000.000000 um is outside"},
-        {"sites = 5", "sites = 4294967299", "sites = 4294967299 is outside 1 to 64"},
+        {"sites = 5", "sites = 4294967299", "sites = 4294967299 is outside 1 to 56"},
         {"sites = 5", "sites = 1e8", "sites is not a whole number"},
         {"track = 3", "track = 4294967297", "pin 2: track = 4294967297 is outside 0 to 4"},
         {"nf = 1", "nf = 4294967297", "device MNA: nf = 4294967297 is outside 1 to 16"},
@@ -100,9 +100,9 @@ TEST_CASE("a value that is not finite or wraps an integer is refused before use"
 
 TEST_CASE("counts pass at their limits and fail one past them")
 {
-    check_accepted({{"sites = 5", "sites = 64"}, {"track = 3", "track = 4"}, {"track = 1", "track = 0"}});
+    check_accepted({{"sites = 5", "sites = 56"}, {"track = 3", "track = 4"}, {"track = 1", "track = 0"}});
     check_refused({
-        {"sites = 5", "sites = 65", "sites = 65 is outside 1 to 64"},
+        {"sites = 5", "sites = 57", ":4: sites = 57 is outside 1 to 56, the most that fit between taps 27.840 um apart"},
         {"track = 3", "track = 5", "pin 2: track = 5 is outside 0 to 4"},
         {"track = 1", "track = -1", "pin 1: track = -1 is outside 0 to 4"},
         {"nf = 1", "nf = 0", "nf = 0 is outside 1 to 16"},
@@ -115,11 +115,28 @@ TEST_CASE("counts pass at their limits and fail one past them")
 
     const std::string fill = "name = \"case__fill\"\nkind = \"fill\"\nsites = ";
     CHECK(load_text(fill + "1\n") == "");
-    CHECK_THAT(load_text(fill + "0\n"), ContainsSubstring("sites = 0 is outside 1 to 64"));
+    CHECK_THAT(load_text(fill + "0\n"), ContainsSubstring("sites = 0 is outside 1 to 56"));
     const std::string tap = "name = \"case__tap\"\nkind = \"tap\"\nsites = ";
     CHECK(load_text(tap + std::to_string(row_template().tap_sites) + "\n") == "");
     CHECK_THAT(load_text(tap + std::to_string(row_template().tap_sites + 1) + "\n"),
                ContainsSubstring("sites must be 2 for a tap"));
+}
+
+TEST_CASE("a row cell fits between two taps of a row")
+{
+    const Template& t = row_template();
+    CHECK(t.most_row_sites() == 56);
+    CHECK((t.most_row_sites() + t.tap_sites) * t.site_width == t.tap_row_pitch);
+
+    // the limit follows the template's pitch
+    Template wider = t;
+    wider.tap_row_pitch += t.site_width;
+    wider.tap_distance = wider.tap_row_pitch / 2;
+    REQUIRE_NOTHROW(check_template(wider));
+    const auto path = std::filesystem::temp_directory_path() / "agave_case.toml";
+    std::ofstream(path) << replaced(stack(), "sites = 5", "sites = 57");
+    CHECK_NOTHROW(load_cell(path.string(), wider));
+    CHECK_THROWS_WITH(load_cell(path.string(), t), ContainsSubstring("sites = 57 is outside 1 to 56"));
 }
 
 TEST_CASE("a met1 budget passes from zero to the free tracks and fails one past them")

@@ -112,6 +112,38 @@ TEST_CASE("every template limit passes at the limit and fails one grid step past
     }
 }
 
+TEST_CASE("the in-row tap pitch is the whole sites in twice the tap distance")
+{
+    const Template& t = row_template();
+    CHECK(t.tap_row_pitch == um(27.84));
+    CHECK(t.most_row_sites() == 56);
+
+    for (Coord step : {t.site_width, -t.site_width}) {
+        Template off = t;
+        off.tap_row_pitch += step;
+        CHECK_THROWS_WITH(check_template(off), ContainsSubstring("tap.row_pitch is not the 27.840 um"));
+    }
+
+    // twice the distance reaches the 59th site one grid step later
+    Template nearer = t;
+    nearer.tap_distance = 59 * t.site_width / 2 - t.grid;
+    CHECK_NOTHROW(check_template(nearer));
+    Template farther = t;
+    farther.tap_distance = 59 * t.site_width / 2;
+    CHECK_THROWS_WITH(check_template(farther), ContainsSubstring("tap.row_pitch is not the 28.320 um"));
+    farther.tap_row_pitch = 59 * t.site_width;
+    CHECK_NOTHROW(check_template(farther));
+
+    // a pitch of the tap and one site passes, of the tap alone fails
+    Template tight = t;
+    tight.tap_distance = (t.tap_sites + 1) * t.site_width / 2;
+    tight.tap_row_pitch = (t.tap_sites + 1) * t.site_width;
+    CHECK_NOTHROW(check_template(tight));
+    tight.tap_distance = t.tap_sites * t.site_width / 2;
+    tight.tap_row_pitch = t.tap_sites * t.site_width;
+    CHECK_THROWS_WITH(check_template(tight), ContainsSubstring("tap.row_pitch leaves no site beside the tap"));
+}
+
 TEST_CASE("tracks above met1 have a positive pitch and an offset within it")
 {
     const Template& t = row_template();
@@ -230,8 +262,12 @@ TEST_CASE("template keys and rules are checked by name")
     CHECK_THAT(load_edited("site = \"agave_site\"", "site = \"agave site\""), ContainsSubstring("row.site \"agave site\""));
 }
 
-TEST_CASE("a template without the upper tracks is refused")
+TEST_CASE("a template without the tap pitch or the upper tracks is refused")
 {
+    CHECK_THAT(load_edited("distance = 14.00\n", ""), ContainsSubstring("tap.distance is missing"));
+    CHECK_THAT(load_edited("row_pitch = 27.84\n", ""), ContainsSubstring("tap.row_pitch is missing"));
     CHECK_THAT(load_edited("met2_pitch = 0.46\n", ""), ContainsSubstring("tracks.met2_pitch is missing"));
     CHECK_THAT(load_edited("met5_offset = 1.70\n", ""), ContainsSubstring("tracks.met5_offset is missing"));
+    CHECK_THAT(load_edited("row_pitch = 27.84", "row_pitch = 28.32"),
+               ContainsSubstring("template_case.toml: tap.row_pitch is not the 27.840 um"));
 }

@@ -36,7 +36,13 @@ reason = "is not a name"
 id = "sites_wraps"
 edit = ["sites = 5", "sites = 4294967299"]
 key = "sites"
-reason = "= 4294967299 is outside 1 to 64"
+reason = "= 4294967299 is outside 1 to 56"
+
+[[case]]
+id = "sites_past_the_tap_pitch"
+edit = ["sites = 5", "sites = 57"]
+key = "sites"
+reason = "= 57 is outside 1 to 56, the most that fit between taps 27.840 um apart"
 
 [[case]]
 id = "sites_huge_real"

@@ -91,3 +91,27 @@ id = "met4_offset_past_pitch"
 edit = ["met4_offset = 0.46", "met4_offset = 0.92"]
 key = "tracks.met4_offset"
 reason = "lies outside one tracks.met4_pitch"
+
+[[case]]
+id = "tap_distance_missing"
+edit = ["distance = 14.00\n", ""]
+key = "tap.distance"
+reason = "is missing"
+
+[[case]]
+id = "tap_row_pitch_missing"
+edit = ["row_pitch = 27.84\n", ""]
+key = "tap.row_pitch"
+reason = "is missing"
+
+[[case]]
+id = "tap_row_pitch_one_site_over"
+edit = ["row_pitch = 27.84", "row_pitch = 28.32"]
+key = "tap.row_pitch"
+reason = "is not the 27.840 um of whole sites in twice tap.distance"
+
+[[case]]
+id = "tap_row_pitch_one_site_under"
+edit = ["row_pitch = 27.84", "row_pitch = 27.36"]
+key = "tap.row_pitch"
+reason = "is not the 27.840 um of whole sites in twice tap.distance"

@@ -100,8 +100,7 @@ struct Cell {
 extern const char* const kNmosModel;
 extern const char* const kPmosModel;
 
-// limits of a cell source, checked before any arithmetic
-constexpr long kMostSites = 64;
+// the most fingers of a device, checked before any arithmetic
 constexpr long kMostFingers = 16;
 
 // Reads and checks a cell source. Throws naming the file, the line, the key

@@ -70,6 +70,8 @@ struct Template {
     Coord ptap_top = 0;
     Coord ntap_bottom = 0;
     Coord ntap_top = 0;
+    Coord tap_distance = 0;
+    Coord tap_row_pitch = 0;
 
     Coord grid = 0;
     int retries = 0;
@@ -82,6 +84,9 @@ struct Template {
     Coord li1_track_x(int track) const { return li1_offset + track * li1_pitch; }
     Coord nmos_band() const { return nmos_top - nmos_bottom; }
     Coord pmos_band() const { return pmos_top - pmos_bottom; }
+
+    // the widest row cell in sites, which fits between two taps of a row
+    int most_row_sites() const { return tap_row_pitch / site_width - tap_sites; }
 };
 
 // the horizontal met1 tracks of a row whose wire keeps m1.2 from both rails

@@ -25,7 +25,8 @@ public:
 
     Coord length(const std::string& key) const;
     Coord length(const std::string& key, Coord least, Coord most) const;
-    long count(const std::string& key, long least, long most) const;
+    // why, where given, follows the range in the message
+    long count(const std::string& key, long least, long most, const std::string& why = "") const;
     std::string text(const std::string& key) const;
     std::string name(const std::string& key) const;
     bool has(const std::string& key) const;

@@ -161,7 +161,9 @@ private:
         cell_.name = in_.name("name");
         cell_.kind = one_of<CellKind>(in_, "kind",
                                       {{"logic", CellKind::logic}, {"tap", CellKind::tap}, {"fill", CellKind::fill}});
-        cell_.sites = static_cast<int>(in_.count("sites", 1, kMostSites));
+        cell_.sites = static_cast<int>(in_.count("sites", 1, t_.most_row_sites(),
+                                                 "the most that fit between taps " + format_um(t_.tap_row_pitch) +
+                                                     " um apart"));
         if (cell_.kind == CellKind::tap && cell_.sites != t_.tap_sites)
             in_.fail("sites", "must be " + std::to_string(t_.tap_sites) + " for a tap in this template");
         for (const std::string& s : cell_.supplies())

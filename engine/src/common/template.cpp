@@ -82,7 +82,8 @@ Template load_template(const std::string& path)
     in.refuse_unknown("markers", {"hvi_overhang", "hvi_bottom", "hvi_top", "hvntm_bottom", "hvntm_top", "nsdm_bottom",
                                   "nsdm_top", "psdm_bottom", "psdm_top", "tap_psdm_bottom", "tap_psdm_top",
                                   "tap_nsdm_bottom", "tap_nsdm_top", "pwell_bottom", "pwell_top"});
-    in.refuse_unknown("tap", {"sites", "inset", "ptap_bottom", "ptap_top", "ntap_bottom", "ntap_top"});
+    in.refuse_unknown("tap", {"sites", "inset", "ptap_bottom", "ptap_top", "ntap_bottom", "ntap_top", "distance",
+                              "row_pitch"});
     in.refuse_unknown("router", {"grid", "retries"});
 
     t.row_height = in.length("row.height");
@@ -99,11 +100,11 @@ Template load_template(const std::string& path)
     t.li1_offset = in.length("tracks.li1_offset");
     t.met1_pitch = in.length("tracks.met1_pitch");
     t.met1_offset = in.length("tracks.met1_offset");
-
     for (const char* layer : {"met2", "met3", "met4", "met5"}) {
         const std::string key = std::string("tracks.") + layer;
         t.upper_tracks.push_back({layer, in.length(key + "_pitch"), in.length(key + "_offset")});
     }
+
     t.rail_met1_width = in.length("rails.met1_width");
     t.rail_li1_width = in.length("rails.li1_width");
     t.rail_mcon_pitch = in.length("rails.mcon_pitch");
@@ -144,6 +145,8 @@ Template load_template(const std::string& path)
     t.ptap_top = in.length("tap.ptap_top");
     t.ntap_bottom = in.length("tap.ntap_bottom");
     t.ntap_top = in.length("tap.ntap_top");
+    t.tap_distance = in.length("tap.distance");
+    t.tap_row_pitch = in.length("tap.row_pitch");
 
     t.grid = in.length("router.grid");
     t.retries = static_cast<int>(in.count("router.retries", 0, 100));
@@ -175,14 +178,14 @@ void check_template(const Template& t)
     require(t.site_width > 0, t, "row.site_width must be positive");
     require(t.grid > 0, t, "router.grid must be positive");
     require(t.met1_pitch > 0, t, "tracks.met1_pitch must be positive");
-    require(t.rail_met1_width >= t.rule("m1.1"), t, "rails.met1_width is under m1.1");
-    require(t.rail_li1_width >= t.rule("li.1"), t, "rails.li1_width is under li.1");
-
     for (const LayerTracks& tracks : t.upper_tracks) {
         const std::string key = "tracks." + tracks.layer;
         require(tracks.pitch > 0, t, key + "_pitch must be positive");
         require(tracks.offset >= 0 && tracks.offset < tracks.pitch, t, key + "_offset lies outside one " + key + "_pitch");
     }
+    require(t.rail_met1_width >= t.rule("m1.1"), t, "rails.met1_width is under m1.1");
+    require(t.rail_li1_width >= t.rule("li.1"), t, "rails.li1_width is under li.1");
+
     // couplings that abutment and flipping rely on
     require(t.li1_pitch == t.site_width, t, "tracks.li1_pitch differs from row.site_width");
     require(2 * t.li1_offset == t.site_width, t, "tracks.li1_offset is not half of row.site_width");
@@ -250,6 +253,12 @@ void check_template(const Template& t)
             "markers.psdm_top puts the psdm of flipped rows closer than psdm.1 across the VPWR rail");
     require(t.psdm_top <= 2 * t.row_height - t.tap_nsdm_top, t,
             "markers.psdm_top overlaps the tap nsdm of the flipped row");
+
+    // tap pitch within a row
+    const Coord whole_sites = 2 * t.tap_distance / t.site_width * t.site_width;
+    require(t.tap_row_pitch == whole_sites, t,
+            "tap.row_pitch is not the " + format_um(whole_sites) + " um of whole sites in twice tap.distance");
+    require(t.most_row_sites() >= 1, t, "tap.row_pitch leaves no site beside the tap");
 
     // ties of the tap
     require_band(t.ptap_bottom, t.ptap_top, t, "tap.ptap");

@@ -105,7 +105,7 @@ Coord Reader::length(const std::string& key, Coord least, Coord most) const
     return value;
 }
 
-long Reader::count(const std::string& key, long least, long most) const
+long Reader::count(const std::string& key, long least, long most, const std::string& why) const
 {
     auto node = at(key);
     if (!node)
@@ -115,7 +115,7 @@ long Reader::count(const std::string& key, long least, long most) const
         fail(key, "is not a whole number");
     if (*value < least || *value > most)
         fail(key, "= " + std::to_string(*value) + " is outside " + std::to_string(least) + " to " +
-                      std::to_string(most));
+                      std::to_string(most) + (why.empty() ? "" : ", " + why));
     return static_cast<long>(*value);
 }
 

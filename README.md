@@ -191,7 +191,7 @@ A cell source is a TOML file in `cells/`.
 |---|---|---|
 | `name` | full cell name, such as `agave__inv_1` | a name |
 | `kind` | `logic`, `tap` or `fill` | |
-| `sites` | width in `agave_site` sites | 1 to 64, and `tap.sites` of the template for a tap |
+| `sites` | width in `agave_site` sites | 1 to the sites between two taps of a row (56, `doc/template.rst`), and `tap.sites` of the template for a tap |
 | `nets`, `probes` | inner nets, and the inner nets that benches probe, which are labelled on li1 | names |
 | `clocks` | optional pins or inner nets that the router routes first | names |
 | `met1_tracks` | the most horizontal met1 tracks that the router may take in the cell | 0 to the template's free tracks, 9 |
