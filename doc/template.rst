@@ -29,8 +29,19 @@ Signal pins are vertical li1 stripes centred on the lines
 ``tracks.li1_offset + k * tracks.li1_pitch``, where ``k`` is the pin's track
 in the cell source. met1 tracks run in both directions at
 ``tracks.met1_pitch`` from ``tracks.met1_offset``. Nine of the eleven
-horizontal met1 tracks of a row are clear of the rails. ``agave template``
-writes ``spec/tracks.info`` from these keys for the block flow.
+horizontal met1 tracks of a row are clear of the rails.
+
+Above met1 the block is routed on the tracks of the kit's hd library.
+``tracks.met2_pitch`` to ``tracks.met5_pitch`` and their offsets are the
+PITCH and OFFSET of each layer in the kit's technology LEF,
+``sky130_fd_sc_hd__nom.tlef``, and apply in both directions. Each offset lies
+from zero to below its pitch. The command test ``tests/test_tracks.py`` reads
+that LEF and requires the template to equal it.
+
+``agave template`` writes ``spec/tracks.info`` and the block's track script
+``platform/make_tracks.tcl`` from these keys. The script gives li1 the site
+pitch across the row and the met1 pitch along it, met1 its own pitch in both
+directions, and each layer above the pitch of the technology LEF.
 
 Inner met1 runs only on these tracks. For each pin, the met1 track nearest
 its centre is kept free over the pin for the block's router, and the status
@@ -204,6 +215,15 @@ only. Its p+ tie straddles the VGND edge from ``tap.ptap_bottom`` to
 edges. Their contacts sit under the li1 rails, halfway between the rail
 mcons, which share the li1 plane. Logic cells have no ties, and sign-off
 places each between taps.
+
+In the block, taps stand in a checkerboard at ``tap.distance``, so that n
+diffusion lies within 15 um of a p+ tie (LU.2) and p diffusion within 15 um
+of an n+ tie (LU.3). Taps of one row then stand ``tap.row_pitch`` apart,
+which must be the whole sites that fit in twice the distance, 58 sites in
+this template. A row cell must fit between two taps of a row, so a cell
+source's ``sites`` lies from 1 to the sites of the pitch less ``tap.sites``,
+56 sites or 26.88 um here. A pitch that leaves no site beside the tap is an
+error.
 
 Routing grid and clearance
 --------------------------
