@@ -107,7 +107,7 @@ test:
 
 ctest: $(STAMP)
 	cmake --build build/engine -j $(JOBS) --target engine_tests
-	ctest --test-dir build/engine --output-on-failure
+	ctest --test-dir build/engine --output-on-failure -j $(JOBS)
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q -rxX tests

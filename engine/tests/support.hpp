@@ -1,9 +1,12 @@
 #pragma once
 
+#include <filesystem>
 #include <fstream>
 #include <iterator>
 #include <stdexcept>
 #include <string>
+
+#include <unistd.h>
 
 #include "agave/layout.hpp"
 #include "agave/supplies.hpp"
@@ -41,6 +44,13 @@ inline std::string read(const std::string& path)
     if (!file)
         throw std::runtime_error(path + ": cannot be read");
     return {std::istreambuf_iterator<char>(file), std::istreambuf_iterator<char>()};
+}
+
+// A file in the temporary folder named for this process, because ctest -j
+// runs the test cases as processes side by side.
+inline std::filesystem::path scratch(const std::string& name)
+{
+    return std::filesystem::temp_directory_path() / (std::to_string(getpid()) + "_" + name);
 }
 
 inline Coord um(double value) { return to_dbu(value, "test"); }

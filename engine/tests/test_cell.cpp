@@ -15,7 +15,7 @@ namespace {
 
 std::string load_text(const std::string& text)
 {
-    const auto path = std::filesystem::temp_directory_path() / "agave_case.toml";
+    const auto path = scratch("agave_case.toml");
     std::ofstream(path) << text;
     try {
         load_cell(path.string(), row_template());
@@ -133,7 +133,7 @@ TEST_CASE("a row cell fits between two taps of a row")
     wider.tap_row_pitch += t.site_width;
     wider.tap_distance = wider.tap_row_pitch / 2;
     REQUIRE_NOTHROW(check_template(wider));
-    const auto path = std::filesystem::temp_directory_path() / "agave_case.toml";
+    const auto path = scratch("agave_case.toml");
     std::ofstream(path) << replaced(stack(), "sites = 5", "sites = 57");
     CHECK_NOTHROW(load_cell(path.string(), wider));
     CHECK_THROWS_WITH(load_cell(path.string(), t), ContainsSubstring("sites = 57 is outside 1 to 56"));
@@ -154,7 +154,7 @@ TEST_CASE("a met1 budget passes from zero to the free tracks and fails one past 
     });
     CHECK_THAT(load_text(replaced(stack(), "sites = 5", over)), ContainsSubstring("agave_case.toml:5: met1_tracks"));
 
-    const auto path = std::filesystem::temp_directory_path() / "agave_case.toml";
+    const auto path = scratch("agave_case.toml");
     std::ofstream(path) << replaced(stack(), "sites = 5", "sites = 5\nmet1_tracks = 3");
     CHECK(load_cell(path.string(), row_template()).met1_tracks == 3);
     std::ofstream(path) << stack();
@@ -171,7 +171,7 @@ TEST_CASE("clocks name pins or inner nets once")
         {"probes = [\"n1\"]", "probes = [\"n1\"]\nclocks = [\"A\", \"A\"]", "clocks names A twice"},
         {"probes = [\"n1\"]", "probes = [\"n1\"]\nclocks = \"A\"", "clocks must be a list of names"},
     });
-    const auto path = std::filesystem::temp_directory_path() / "agave_case.toml";
+    const auto path = scratch("agave_case.toml");
     std::ofstream(path) << replaced(stack(), "probes = [\"n1\"]", "probes = [\"n1\"]\nclocks = [\"B\"]");
     CHECK(load_cell(path.string(), row_template()).clocks == std::vector<std::string>{"B"});
     CHECK_THAT(load_text("name = \"case__fill\"\nkind = \"fill\"\nsites = 1\nclocks = []\n"),
@@ -295,7 +295,7 @@ TEST_CASE("a column takes its gates from its devices, and a given gate must matc
     CHECK_THAT(load_text(replaced(split, "[[column]]\ngate = \"A\"\n", "[[column]]\ngate = \"B\"\n")),
                ContainsSubstring("column 1 nmos: device names MNA, whose gate is A, not B"));
 
-    const auto path = std::filesystem::temp_directory_path() / "agave_split.toml";
+    const auto path = scratch("agave_split.toml");
     std::ofstream(path) << bare;
     const Cell cell = load_cell(path.string(), row_template());
     CHECK(cell.split(cell.columns[0]));

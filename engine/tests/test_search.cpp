@@ -21,7 +21,7 @@ namespace {
 
 std::string write(const std::string& name, const std::string& text)
 {
-    const auto path = std::filesystem::temp_directory_path() / name;
+    const auto path = scratch(name);
     std::ofstream(path) << text;
     return path.string();
 }

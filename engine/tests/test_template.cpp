@@ -207,7 +207,7 @@ std::string load_edited(const std::string& from, const std::string& to)
     const auto at = text.find(from);
     REQUIRE(at != std::string::npos);
     text.replace(at, from.size(), to);
-    const auto path = std::filesystem::temp_directory_path() / "agave_template_case.toml";
+    const auto path = scratch("agave_template_case.toml");
     std::ofstream(path) << text;
     try {
         load_template(path.string());
