@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 This table keeps the findings of the design review of the AGAVE plan, R1 to
-R11 and R4b, the cases of a second reading of the plan, C1 and C2, and the
-findings E1 to E5 of the review of the engine-growth change, with the fix,
+R11 and R4b, the cases of a second reading of the plan, C1 and C2, the
+findings E1 to E5 of the review of the engine-growth change and B1 to B5 of
+the review of the block change, with the fix,
 or the reason for none, and the test or run that covers each. A
 finding whose part is not built yet names the part and stays on the pending
 list, ``signoff/pending``.
@@ -112,3 +113,28 @@ list, ``signoff/pending``.
      - medium
      - A pin left without a track takes one whose stripe keeps li.3 to every other net's li1 within its height, shortened to the gap between the contact stacks where a full stripe does not fit, and a placement that leaves a pin no track is rejected.
      - ``a pin stripe keeps li.1 plus li.3 to another net's gate pad`` accepts a stripe exactly 0.34 um from another net's pad and refuses one 5 nm closer, and ``tests/cases/no_pin_track.toml`` fails naming the cell and the pin. The searched nand2 and aoi21 cases pass sign-off drc and lvs in ``make probe``. Closed.
+   * - B1
+     - The flow buffers ports unless a driver or its net is dont_touch, so once buf_2 exists it stands between the output driver and ``pwm``, and the distortion bench judges a path that the block does not have.
+     - high
+     - The output drivers and their nets are dont_touch, the flow runs with ``DONT_BUFFER_PORTS=1``, and the clock check fails when the cells of an output path differ from the bench's.
+     - Not built. Pending as ``plan:block:pwm`` and ``plan:bench:dcd``.
+   * - B2
+     - A bench that prints rise minus fall passes a late fall of any size under a row with a maximum only, and a signed worst over two outputs picks the wrong one.
+     - high
+     - The distortion bench prints the worst absolute difference over both outputs and keeps the signed values apart.
+     - Not built. Pending as ``plan:bench:dcd`` and ``agave:spec:duty_distortion``.
+   * - B3
+     - On a balanced path a distortion read at twice its value still agrees with the bench within 20 ps, and the falling bias of the tables can put a correct library past 20 ps.
+     - medium
+     - The agreement is also taken on a copy of the path with a deliberately unbalanced driver, and a miss is listed with its figures.
+     - Not built. Pending as ``plan:check:opensta_agreement``.
+   * - B4
+     - Stage shares measured on 8 cores grow about fourfold on 2 cores, and a width search that routes a few placements at each of many widths costs over a minute on one failing cell in every CI run and fault copy.
+     - medium
+     - Shares are 2-core wall times, and each cell's search routes at most a fixed count of placements over all widths.
+     - The closing note of each issue gives the 2-core stage times of ``.ci/run``. The engine's width choice is not built and is pending as ``plan:engine:width_choice``.
+   * - B5
+     - With taps 27.84 um apart within a row, a row cell wider than about 27 sites cannot be placed between taps.
+     - medium
+     - The template states the tap distance and the in-row tap pitch, and the cell loader refuses a row cell wider than the pitch less the tap.
+     - ``a row cell fits between two taps of a row`` accepts 56 sites and refuses 57, ``the in-row tap pitch is the whole sites in twice the tap distance`` refuses a pitch one site over and one site under, and by command ``tests/test_refuse.py`` builds a 56-site cell and ``tests/cases/refused_cells.toml`` refuses a 57-site one. The block's placement is pending as ``plan:block:pwm``.
