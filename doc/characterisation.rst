@@ -200,6 +200,6 @@ Run time
 
 ``make bench-char`` characterises both corners as two processes and prints
 each corner's wall time and count of transient runs. A run on an 8-core
-machine with nothing else running printed 135 s and 2392 runs at tt and
-126 s and 2307 runs at ss. Of the runs at tt, 1015 are dfxtp_1's, since the
-combinational cells alone took 1377.
+machine with nothing else running printed 135 s and 2540 runs at tt and
+121 s and 2447 runs at ss, buf_2 and tiehilo_1 included. Of the runs at tt,
+1015 are dfxtp_1's.

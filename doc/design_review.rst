@@ -77,7 +77,7 @@ list, ``signoff/pending``.
      - The CI shares left no reserve, and 7 x 7 constraint tables need too many bisections.
      - medium
      - Shares leave 15 minutes in reserve, CI prints each stage's time, and constraint tables are to be 3 x 3.
-     - ``.ci/run`` prints each stage's time. ``make bench-char`` characterised both corners as two processes in 135 s and 126 s on an 8-core machine, dfxtp_1 included, within the 10-minute share. The flip-flop's setup and hold tables are 3 x 3 over three of the seven slews, and every search halves its bracket a fixed 13 times. Closed.
+     - ``.ci/run`` prints each stage's time. ``make bench-char`` characterised both corners as two processes in 135 s and 121 s on an 8-core machine, dfxtp_1, buf_2 and tiehilo_1 included, within the 10-minute share. The flip-flop's setup and hold tables are 3 x 3 over three of the seven slews, and every search halves its bracket a fixed 13 times. Closed.
    * - C1
      - The distortion bench prints rise minus fall arrival, a signed number, and the locked row has only a maximum, so an output that falls 250 ps late passes. The OpenSTA figure has the same sign problem.
      - high

@@ -35,7 +35,7 @@ printing the time of each stage.
 `signoff extract`, characterises them at both corners with `agave char`
 (`doc/characterisation.rst`) into `build/lib/`, and writes their Verilog
 models into `build/verilog/` with `agave verilog`. The two corners run as two
-processes of one ngspice session each, which took 135 s at tt and 126 s at ss
+processes of one ngspice session each, which took 135 s at tt and 121 s at ss
 in `make bench-char` on an 8-core machine.
 
 Other targets are `make views`, which copies the built CDL, LEF, track file
