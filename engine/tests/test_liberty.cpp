@@ -63,6 +63,18 @@ void refused(const std::string& text, const std::string& where, const std::strin
     REQUIRE_THROWS_WITH(parse_liberty(in, kCase), StartsWith(kCase + ":" + where + ": ") && ContainsSubstring(reason));
 }
 
+// a typical corner over two slews and two loads, with no cells yet
+CharacterisedLibrary small_library()
+{
+    CharacterisedLibrary library;
+    library.name = "agave__tt_025C_3v30";
+    library.corner = Corner{"tt_025C_3v30", "tt", 3.3, 25};
+    library.grid.source = "spec/characterisation.toml";
+    library.grid.slews_ns = {0.04, 0.4};
+    library.grid.loads_ff = {1, 10};
+    return library;
+}
+
 }  // namespace
 
 TEST_CASE("the case library reads with its cells, pins and tables", "[liberty]")
@@ -578,12 +590,7 @@ TEST_CASE("the written flip-flop reads back with its tables in their places", "[
     source.pins = {{"CLK", Direction::input}, {"D", Direction::input}, {"Q", Direction::output, 0, "IQ"}};
     source.state = State{StateKind::flip_flop, "CLK", "D"};
 
-    CharacterisedLibrary written;
-    written.name = "agave__tt_025C_3v30";
-    written.corner = Corner{"tt_025C_3v30", "tt", 3.3, 25};
-    written.grid.source = "spec/characterisation.toml";
-    written.grid.slews_ns = {0.04, 0.4};
-    written.grid.loads_ff = {1, 10};
+    CharacterisedLibrary written = small_library();
     written.grid.constraint_slews_ns = {0.04, 2};
 
     CellModel flip_flop;
@@ -641,12 +648,7 @@ TEST_CASE("a tie cell is written with one leakage and no condition, and models c
     source.name = "agave__tiehilo_1";
     source.pins = {{"HI", Direction::output, 0, "1"}, {"LO", Direction::output, 0, "0"}};
 
-    CharacterisedLibrary written;
-    written.name = "agave__tt_025C_3v30";
-    written.corner = Corner{"tt_025C_3v30", "tt", 3.3, 25};
-    written.grid.source = "spec/characterisation.toml";
-    written.grid.slews_ns = {0.04, 0.4};
-    written.grid.loads_ff = {1, 10};
+    CharacterisedLibrary written = small_library();
 
     CellModel tie;
     tie.cell = &source;
