@@ -49,8 +49,8 @@ resizer takes a cell named clkbuf as a clock buffer only, and clock tree
 synthesis stops with "no buffers found" where no other buffer exists. Its
 first stage has the devices of inv_1 and its second stage the two fingers of
 inv_2, and the net ``mid`` between them is labelled for the balance bench.
-The engine chooses its columns and pin tracks and lays it out in seven sites
-with one met1 track.
+The engine chooses its columns and pin tracks, and ``agave layout`` lays it
+out in seven sites with one met1 track.
 
 dfxtp_1
 -------

@@ -261,3 +261,19 @@ TEST_CASE("the track script gives li1 the site pitch across and the met1 pitch a
           "make_tracks met4 -x_offset 0.460 -x_pitch 0.920 -y_offset 0.460 -y_pitch 0.920\n"
           "make_tracks met5 -x_offset 1.700 -x_pitch 3.400 -y_offset 1.700 -y_pitch 3.400\n");
 }
+
+TEST_CASE("a met1 strap on VGND that meets the rail leaves the rail one whole rectangle in the LEF")
+{
+    BuiltCell built = build_case("probe_buf");
+    const Template& t = row_template();
+    const Rail ground = rails(t).front();
+    REQUIRE(ground.net == "VGND");
+    const Rect rail = rail_met1(t, ground, built.layout.width);
+    built.layout.shapes.push_back({Layer::met1, {um(0.30), rail.y1 + um(0.10), um(0.44), um(1.00)}, "VGND"});
+
+    std::ostringstream lef;
+    write_lef(lef, built.layout, built.cell, t);
+    const LefShapes shapes = lef_shapes(lef.str());
+    const std::vector<Rect>& met1 = shapes.at("VGND").at("met1");
+    CHECK(std::count(met1.begin(), met1.end(), rail) == 1);
+}
