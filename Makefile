@@ -5,13 +5,13 @@ TEMPLATE := spec/template.toml
 CELLS := $(sort $(wildcard cells/*.toml))
 ENGINE_SOURCES := $(wildcard engine/CMakeLists.txt engine/src/*.cpp engine/src/*/*.cpp engine/include/agave/*.hpp)
 
-.PHONY: all engine cells views verilog models liberty characterise bench-char probe expected test ctest pytest signoff bench-engine study-aoi21 study-aoi21-sizing study-nand2 study-pn clean
+.PHONY: all engine cells views verilog models liberty characterise bench-char platform block probe expected test ctest pytest signoff bench-engine study-aoi21 study-aoi21-sizing study-nand2 study-pn clean
 
 STAMP := build/cells.stamp
 STUDIES ?= build/studies
 PN_SWEEP_REPORT ?= doc/pn_sweep
 
-all: cells liberty verilog
+all: cells liberty verilog block
 
 engine: $(AGAVE)
 
@@ -84,6 +84,47 @@ liberty: build/lib.stamp
 # prints each corner's wall time and count of transient runs
 bench-char: build/extracted.stamp
 	@$(MAKE) --no-print-directory characterise CHAR_OUT=build/bench-char
+
+# The block's platform, assembled from platform/, the kit's technology LEF,
+# RC rules and layer properties, and the built views. Magic writes each
+# cell's GDS from its .mag, as sign-off judges it.
+PLATFORM_DIR := build/platform/agave
+PLATFORM_SOURCES := $(addprefix platform/,config.mk make_tracks.tcl tapcell.tcl pdn.tcl fastroute.tcl agave.lyt write_gds.tcl)
+KIT := $(PDK_ROOT)/sky130A
+
+platform: build/platform.stamp
+
+build/platform.stamp: $(STAMP) build/lib.stamp $(PLATFORM_SOURCES)
+	@rm -f $@
+	rm -rf $(PLATFORM_DIR)
+	mkdir -p $(PLATFORM_DIR)/lef $(PLATFORM_DIR)/lib $(PLATFORM_DIR)/gds
+	cp $(filter-out platform/write_gds.tcl,$(PLATFORM_SOURCES)) $(PLATFORM_DIR)/
+	cp $(KIT)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef $(PLATFORM_DIR)/lef/agave.tlef
+	cp $(KIT)/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre $(PLATFORM_DIR)/rcx_patterns.rules
+	cp $(KIT)/libs.tech/klayout/tech/sky130A.lyp $(PLATFORM_DIR)/agave.lyp
+	cp $(FLOW_HOME)/platforms/sky130hd/setRC.tcl $(PLATFORM_DIR)/setRC.tcl
+	{ sed -n '2,4p' build/lef/agave_site.lef; \
+	  for lef in build/lef/agave_site.lef $(sort $(wildcard build/lef/agave__*.lef)); do \
+	    sed -e '/^#/d' -e '/^VERSION /d' -e '/^BUSBITCHARS /d' -e '/^DIVIDERCHAR /d' -e '/^END LIBRARY/d' $$lef; \
+	  done; echo 'END LIBRARY'; } > $(PLATFORM_DIR)/lef/agave_cells.lef
+	cp build/lib/*.lib $(PLATFORM_DIR)/lib/
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/sky130A.magicrc \
+	  platform/write_gds.tcl build/mag $(PLATFORM_DIR)/gds > build/platform_gds.log 2>&1
+	test $$(ls $(PLATFORM_DIR)/gds | wc -l) -eq $$(ls build/mag/*.mag | wc -l)
+	touch $@
+
+# The PWM block through OpenROAD-flow-scripts, in its own work folder.
+BLOCK_WORK := build/block/pwm
+BLOCK_RESULTS := $(BLOCK_WORK)/results/agave/pwm/base
+BLOCK_SOURCES := $(wildcard block/pwm/*)
+
+block: $(BLOCK_RESULTS)/6_final.gds
+
+$(BLOCK_RESULTS)/6_final.gds: build/platform.stamp $(BLOCK_SOURCES)
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK)
+	$(MAKE) --no-print-directory -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/block/pwm/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(JOBS)
 
 # engine cases that sign-off judges on their own, in a configuration of theirs
 PROBE_CASES := $(addprefix tests/cases/,search_nand2.toml search_aoi21.toml split_tg.toml split_mux2.toml \

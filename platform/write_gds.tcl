@@ -1,0 +1,11 @@
+# Writes the GDS of every .mag in a folder: magic ... write_gds.tcl MAG_DIR GDS_DIR
+set mag_dir [lindex $argv end-1]
+set gds_dir [lindex $argv end]
+addpath $mag_dir
+
+foreach path [lsort [glob -directory $mag_dir *.mag]] {
+  set name [file rootname [file tail $path]]
+  load $name
+  gds write [file join $gds_dir $name.gds]
+}
+quit -noprompt
