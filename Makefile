@@ -140,7 +140,7 @@ expected: $(AGAVE)
 	$(AGAVE) layout --template $(TEMPLATE) --mag tests/cases/expected --lef tests/cases/expected tests/cases/probe_buf.toml
 	$(AGAVE) cdl --template $(TEMPLATE) --out tests/cases/expected tests/cases/probe_stack.toml tests/cases/inv_fingers.toml
 
-test:
+test: all
 	scripts/stage ctest $(MAKE) --no-print-directory ctest
 	scripts/stage pytest $(MAKE) --no-print-directory pytest
 	scripts/stage probe $(MAKE) --no-print-directory probe
