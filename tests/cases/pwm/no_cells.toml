@@ -1,0 +1,2 @@
+[library]
+layout = "build/mag/{cell}.mag"
