@@ -116,7 +116,7 @@ build/platform.stamp: $(STAMP) build/lib.stamp $(PLATFORM_SOURCES)
 # The PWM block through OpenROAD-flow-scripts, in its own work folder.
 BLOCK_WORK := build/block/pwm
 BLOCK_RESULTS := $(BLOCK_WORK)/results/agave/pwm/base
-BLOCK_SOURCES := $(wildcard block/pwm/*)
+BLOCK_SOURCES := $(filter-out %_tb.v,$(wildcard block/pwm/*))
 
 block: $(BLOCK_RESULTS)/6_final.gds
 
