@@ -13,6 +13,7 @@ class Instance(NamedTuple):
     name: str
     module: str
     line: int
+    pins: dict
 
 
 class Token(NamedTuple):
@@ -80,21 +81,29 @@ def closing(part, at, path):
 
 
 def connections(part, path, name):
-    """Checks the named or ordered connections between an instance's parentheses."""
+    """The named connections between an instance's parentheses, pin by pin.
+
+    Ordered connections are checked and give no pins.
+    """
+    pins = {}
     if not part or part[0].kind != ".":
         expression(part, path, f"instance {name}")
-        return
+        return pins
     at = 0
     while at < len(part):
         if part[at].kind != "." or at + 2 >= len(part) or part[at + 1].kind != "name" or part[at + 2].kind != "(":
             raise NetlistError(f"{path}:{part[at].line}: instance {name} has a connection that cannot be read")
         end = closing(part, at + 2, path)
         expression(part[at + 3:end], path, f"pin {part[at + 1].text} of instance {name}")
+        if part[at + 1].text in pins:
+            raise NetlistError(f"{path}:{part[at].line}: instance {name} connects pin {part[at + 1].text} twice")
+        pins[part[at + 1].text] = "".join(token.text for token in part[at + 3:end])
         at = end + 1
         if at < len(part):
             if part[at].kind != "," or at + 1 == len(part):
                 raise NetlistError(f"{path}:{part[at].line}: instance {name} has a connection that cannot be read")
             at += 1
+    return pins
 
 
 def read_instances(path):
@@ -146,8 +155,8 @@ def read_instances(path):
             if len(part) < 4 or head.kind != "name" or part[1].kind != "name" or part[2].kind != "(" \
                     or closing(part, 2, path) != len(part) - 1:
                 raise NetlistError(f"{path}:{head.line}: statement cannot be read as an instance")
-            connections(part[3:-1], path, part[1].text)
-            instances.append(Instance(head.text, part[1].text, module, head.line))
+            pins = connections(part[3:-1], path, part[1].text)
+            instances.append(Instance(head.text, part[1].text, module, head.line, pins))
 
     if module is not None:
         raise NetlistError(f"{path}: module {module} is not ended")
@@ -169,3 +178,29 @@ def foreign_instances(instances, cells):
     """The instances of cells that are not in the library's list."""
     known = set(cells)
     return [instance for instance in instances if instance.cell not in known]
+
+
+def net_pins(instances, net):
+    """Every instance pin connected to a net, as (instance, pin)."""
+    return [(instance, pin) for instance in instances for pin, connected in instance.pins.items() if connected == net]
+
+
+def output_stage(instances, port, driver_input="A"):
+    """The cell that drives an output port and the cell pin that feeds its input.
+
+    The port's net must join only the driver, and the driver's input net only
+    the driver and one other pin, so a second load or a buffer on either net
+    raises NetlistError.
+    """
+    at_port = net_pins(instances, port)
+    if len(at_port) != 1:
+        raise NetlistError(f"port {port} joins {len(at_port)} cell pins, not one")
+    driver = at_port[0][0]
+    feed = driver.pins.get(driver_input)
+    if feed is None:
+        raise NetlistError(f"{driver.name} driving port {port} has no pin {driver_input}")
+    others = [(instance, pin) for instance, pin in net_pins(instances, feed) if instance is not driver]
+    if len(others) != 1:
+        raise NetlistError(f"net {feed} into {driver.name} joins {len(others)} other cell pins, not one")
+    source, pin = others[0]
+    return driver.cell, driver.name, source.cell, pin

@@ -5,7 +5,7 @@ import subprocess
 import pytest
 
 from conftest import CASES, ROOT
-from netlist import NetlistError, foreign_instances, library_cells, read_instances
+from netlist import NetlistError, foreign_instances, library_cells, output_stage, read_instances
 
 BLOCK = ROOT / "block" / "pwm"
 BENCH = BLOCK / "pwm_tb.v"
@@ -117,6 +117,32 @@ def test_netlist_holds_library_cells_only(netlist):
     instances = read_instances(netlist)
     assert instances, f"{netlist} has no instances"
     assert foreign_instances(instances, library_cells(CONFIGURATION)) == []
+
+
+@pytest.mark.parametrize("port", ["pwm", "pwm_n"])
+def test_output_port_is_driven_by_its_driver_straight_from_its_register(port):
+    stage = output_stage(read_instances(FINAL), port)
+    assert stage == ("agave__clkbuf_4", f"{port}_driver", "agave__dfxtp_1", "Q")
+
+
+def test_output_stage_names_a_buffer_before_the_port():
+    stage = output_stage(read_instances(PWM_CASES / "buffered_output.v"), "pwm")
+    assert stage == ("agave__buf_2", "output1", "agave__clkbuf_4", "X")
+
+
+def test_output_stage_refuses_a_register_with_a_second_load():
+    with pytest.raises(NetlistError, match="net pwm_q into pwm_driver joins 2 other cell pins"):
+        output_stage(read_instances(PWM_CASES / "shared_register.v"), "pwm")
+
+
+def test_output_stage_refuses_a_net_that_joins_no_cell():
+    with pytest.raises(NetlistError, match=r"port held\[1\] joins 0 cell pins"):
+        output_stage(read_instances(PWM_CASES / "clean.v"), "held[1]")
+
+
+def test_output_stage_follows_a_bit_of_a_bus():
+    stage = output_stage(read_instances(PWM_CASES / "clean.v"), "q")
+    assert stage == ("agave__buf_2", "_3_", "agave__dfxtp_1", "Q")
 
 
 def test_cell_check_reports_a_foreign_cell():
