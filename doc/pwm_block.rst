@@ -1,0 +1,149 @@
+PWM block
+=========
+
+``agave_pwm`` is the PWM core of the gate driver, built from AGAVE cells
+only. It proves the library in a placed and routed block, and sign-off's
+``routed`` item judges its layout. ``make block`` maps it with Yosys and
+places and routes it with OpenROAD-flow-scripts on the platform that
+``make platform`` assembles in ``build/platform/agave/``.
+
+Design
+------
+
+An 8-bit counter wraps every 256 clocks. The duty input is taken into the
+duty register in the clock in which the counter holds 255, so a period in
+progress keeps its duty. The output register sets ``pwm`` while the count is
+below the held duty, so ``pwm`` is high for ``duty`` clocks of each period,
+never for a duty of 0 and for 255 of 256 clocks at 255. ``pwm_n`` comes from
+a second register on the inverted compare. Reset is synchronous, because
+dfxtp_1 has none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - ``clk``
+     - input
+     - clock, 50 MHz
+   * - ``rst``
+     - input
+     - synchronous reset, active high
+   * - ``duty[7:0]``
+     - input
+     - clocks of ``pwm`` high in each period of 256
+   * - ``pwm``
+     - output
+     - PWM output, low in reset
+   * - ``pwm_n``
+     - output
+     - complement of ``pwm``, high in reset
+
+.. list-table::
+   :header-rows: 1
+
+   * - register
+     - bits
+     - loaded
+   * - ``count``
+     - 8
+     - every clock, cleared in reset
+   * - ``duty_held``
+     - 8
+     - from ``duty`` when ``count`` is 255, cleared in reset
+   * - ``pwm_q``, ``pwm_n_q``
+     - 1 each
+     - every clock, from the compare ``count < duty_held`` and its inverse
+
+Each output register drives its output driver, and the driver drives the
+port, so only one gate-loaded net lies between the clock edge and the port.
+The drivers are clkbuf_4, the library's strongest balanced cell, and drive
+the specified port load of ``block/pwm/limits.sdc``.
+
+Sign-off requires every row cell in the block, and mapping chooses only
+nand2_1, inv_1, aoi21_1 and dfxtp_1 here. The RTL therefore instantiates the
+other cells by name on real logic, each with the attributes ``keep`` for
+Yosys and ``dont_touch`` for OpenROAD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - cell
+     - use
+   * - ``reset_buffer``
+     - agave__buf_2
+     - buffers ``rst`` to the reset logic of every register
+   * - ``reset_tie``
+     - agave__tiehilo_1
+     - the reset values of ``pwm_q`` (LO) and ``pwm_n_q`` (HI)
+   * - ``compare_inverter``
+     - agave__inv_2
+     - the inverted compare into ``pwm_n_q``
+   * - ``pwm_driver``, ``pwm_n_driver``
+     - agave__clkbuf_4
+     - the output drivers
+
+The tap and fill cells are placed by the flow, and clkbuf_4 is also the
+clock tree's buffer.
+
+Output path
+-----------
+
+The flow buffers ports unless a driver or its net is kept, and a buffer
+between a driver and its port would leave the distortion bench judging a path
+that the block does not have (design review B1). The drivers carry
+``dont_touch`` from the RTL. The hook ``block/pwm/dont_touch.tcl``, run before
+the floorplan, marks the net from each output register to its driver and the
+net from the driver to its port, and the flow runs with
+``DONT_BUFFER_PORTS=1``. The registers themselves are not marked, because
+clock tree synthesis must connect their clock pins. ``tests/test_pwm.py``
+requires each port of the final netlist to be driven by its clkbuf_4 straight
+from a dfxtp_1.
+
+Platform
+--------
+
+``platform/`` holds the platform's sources. ``make platform`` copies them
+into ``build/platform/agave/`` with the following parts of the kit, the flow
+and the library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - source
+   * - ``config.mk``, ``fastroute.tcl``, ``agave.lyt``
+     - ``platform/``
+   * - ``make_tracks.tcl``, ``tapcell.tcl``, ``pdn.tcl``
+     - ``platform/``, written by ``agave template`` from ``spec/template.toml``
+   * - ``lef/agave.tlef``
+     - the kit's technology LEF ``sky130_fd_sc_hd__nom.tlef``
+   * - ``lef/agave_cells.lef``
+     - the site LEF and every cell LEF of ``build/lef/``, merged
+   * - ``lib/``
+     - the Liberty files of ``build/lib/`` at both corners
+   * - ``gds/``
+     - each cell's GDS, written by Magic from its .mag (``platform/write_gds.tcl``)
+   * - ``rcx_patterns.rules``
+     - the kit's OpenRCX rules ``rules.openrcx.sky130A.nom.calibre``
+   * - ``agave.lyp``
+     - the kit's KLayout layer properties
+   * - ``setRC.tcl``
+     - the flow's sky130hd platform
+
+Signal routing runs on met1 to met5, and li1 serves pin access only, as on
+the kit's hd platform, because li1 wires laid in empty sites meet the li1
+rails of fill cells placed after routing (li.3). Taps stand in a checkerboard
+at the template's tap distance, which keeps every diffusion within 15 um of a
+tap contact (LU.2 and LU.3 of Magic's full deck). The power grid puts VPWR
+and VGND on the met1 rails, with straps on met4 and met5. The flow skips
+instances marked ``dont_touch`` when it connects supply pins, so
+``pdn.tcl`` lifts the mark while it connects them. The core origin lies on
+whole sites and rows (``CORE_AREA`` in ``block/pwm/config.mk``), so that
+rows, sites and tracks line up.
+
+The layer RC values in ``setRC.tcl`` are those of the kit's hd platform and
+are not fitted to AGAVE's rows. They stand on the pending list as
+``plan:platform:layer_rc``.
