@@ -271,3 +271,56 @@ TEST_CASE("a template without the tap pitch or the upper tracks is refused")
     CHECK_THAT(load_edited("row_pitch = 27.84", "row_pitch = 28.32"),
                ContainsSubstring("template_case.toml: tap.row_pitch is not the 27.840 um"));
 }
+
+TEST_CASE("power straps pass at their limits and fail one grid step past them")
+{
+    const Template& t = row_template();
+    REQUIRE(t.power_straps.size() == 2);
+    CHECK(t.power_straps[0].layer == "met4");
+    CHECK(t.power_straps[1].layer == "met5");
+
+    using Set = std::function<void(PowerStraps&, Coord)>;
+    const Coord grid = t.grid;
+    const std::vector<std::pair<std::string, Set>> limits = {
+        {"_offset lies outside one", [grid](PowerStraps& p, Coord s) { p.offset = p.pitch - grid + s; }},
+        {"_offset lies outside one", [](PowerStraps& p, Coord s) { p.offset = -s; }},
+        {"_width is not below", [grid](PowerStraps& p, Coord s) { p.width = p.pitch - grid + s; }},
+        {"_width must be positive", [grid](PowerStraps& p, Coord s) { p.width = grid - s; }},
+    };
+    for (size_t k = 0; k < t.power_straps.size(); ++k)
+        for (const auto& [message, set] : limits) {
+            const std::string key = "power." + t.power_straps[k].layer;
+            INFO(key + message);
+            Template at = t;
+            set(at.power_straps[k], 0);
+            CHECK_NOTHROW(check_template(at));
+
+            Template past = t;
+            set(past.power_straps[k], grid);
+            CHECK_THROWS_WITH(check_template(past), ContainsSubstring(key + message));
+        }
+
+    for (size_t k = 0; k < t.power_straps.size(); ++k) {
+        Template flat = t;
+        flat.power_straps[k].pitch = 0;
+        CHECK_THROWS_WITH(check_template(flat),
+                          ContainsSubstring("power." + t.power_straps[k].layer + "_pitch must be positive"));
+    }
+}
+
+TEST_CASE("a template with a power strap key missing, unknown or past its check is refused")
+{
+    CHECK_THAT(load_edited("met4_width = 1.60\n", ""), ContainsSubstring("power.met4_width is missing"));
+    CHECK_THAT(load_edited("met4_pitch = 27.60\n", ""), ContainsSubstring("power.met4_pitch is missing"));
+    CHECK_THAT(load_edited("met5_offset = 13.60\n", ""), ContainsSubstring("power.met5_offset is missing"));
+    CHECK_THAT(load_edited("met5_width = 1.60", "met5_width = 1.60\nmet5_spacing = 1.60"),
+               ContainsSubstring("power.met5_spacing is not a known key"));
+    CHECK_THAT(load_edited("[power]", "[power_grid]"), ContainsSubstring("power_grid is not a known key"));
+    CHECK_THAT(load_edited("met4_offset = 13.80", "met4_offset = 27.60"),
+               ContainsSubstring("power.met4_offset lies outside one power.met4_pitch"));
+    CHECK_THAT(load_edited("met5_width = 1.60", "met5_width = 0"), ContainsSubstring("power.met5_width must be positive"));
+    CHECK_THAT(load_edited("met5_width = 1.60", "met5_width = 27.20"),
+               ContainsSubstring("power.met5_width is not below power.met5_pitch"));
+    CHECK_THAT(load_edited("met4_pitch = 27.60", "met4_pitch = 0"), ContainsSubstring("power.met4_pitch must be positive"));
+    CHECK(load_edited("met4_offset = 13.80", "met4_offset = 27.595") == "");
+}

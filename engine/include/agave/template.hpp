@@ -15,6 +15,14 @@ struct LayerTracks {
     Coord offset = 0;
 };
 
+// power straps of the block's grid on a layer above met1
+struct PowerStraps {
+    std::string layer;
+    Coord width = 0;
+    Coord pitch = 0;
+    Coord offset = 0;
+};
+
 struct Template {
     std::string source;
 
@@ -72,6 +80,8 @@ struct Template {
     Coord ntap_top = 0;
     Coord tap_distance = 0;
     Coord tap_row_pitch = 0;
+
+    std::vector<PowerStraps> power_straps;
 
     Coord grid = 0;
     int retries = 0;

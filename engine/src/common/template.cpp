@@ -71,7 +71,8 @@ Template load_template(const std::string& path)
     Template t;
     t.source = path;
 
-    in.refuse_unknown({"row", "tracks", "rails", "well", "bands", "markers", "tap", "router", "rules"});
+    in.refuse_unknown({"row", "tracks", "rails", "well", "bands", "markers", "tap", "power", "router",
+                        "rules"});
     in.refuse_unknown("row", {"height", "site", "site_width", "class", "symmetry"});
     in.refuse_unknown("tracks", {"li1_pitch", "li1_offset", "met1_pitch", "met1_offset", "met2_pitch", "met2_offset",
                                  "met3_pitch", "met3_offset", "met4_pitch", "met4_offset", "met5_pitch", "met5_offset"});
@@ -84,6 +85,7 @@ Template load_template(const std::string& path)
                                   "tap_nsdm_bottom", "tap_nsdm_top", "pwell_bottom", "pwell_top"});
     in.refuse_unknown("tap", {"sites", "inset", "ptap_bottom", "ptap_top", "ntap_bottom", "ntap_top", "distance",
                               "row_pitch"});
+    in.refuse_unknown("power", {"met4_width", "met4_pitch", "met4_offset", "met5_width", "met5_pitch", "met5_offset"});
     in.refuse_unknown("router", {"grid", "retries"});
 
     t.row_height = in.length("row.height");
@@ -147,6 +149,12 @@ Template load_template(const std::string& path)
     t.ntap_top = in.length("tap.ntap_top");
     t.tap_distance = in.length("tap.distance");
     t.tap_row_pitch = in.length("tap.row_pitch");
+
+    for (const char* layer : {"met4", "met5"}) {
+        const std::string key = std::string("power.") + layer;
+        t.power_straps.push_back(
+            {layer, in.length(key + "_width"), in.length(key + "_pitch"), in.length(key + "_offset")});
+    }
 
     t.grid = in.length("router.grid");
     t.retries = static_cast<int>(in.count("router.retries", 0, 100));
@@ -259,6 +267,15 @@ void check_template(const Template& t)
     require(t.tap_row_pitch == whole_sites, t,
             "tap.row_pitch is not the " + format_um(whole_sites) + " um of whole sites in twice tap.distance");
     require(t.most_row_sites() >= 1, t, "tap.row_pitch leaves no site beside the tap");
+
+    // power straps
+    for (const PowerStraps& straps : t.power_straps) {
+        const std::string key = "power." + straps.layer;
+        require(straps.pitch > 0, t, key + "_pitch must be positive");
+        require(straps.width > 0, t, key + "_width must be positive");
+        require(straps.width < straps.pitch, t, key + "_width is not below " + key + "_pitch");
+        require(straps.offset >= 0 && straps.offset < straps.pitch, t, key + "_offset lies outside one " + key + "_pitch");
+    }
 
     // ties of the tap
     require_band(t.ptap_bottom, t.ptap_top, t, "tap.ptap");
