@@ -28,7 +28,7 @@ $(STAMP): $(AGAVE) $(TEMPLATE) $(CELLS)
 	@rm -f $@
 	status=0; \
 	$(AGAVE) template --template $(TEMPLATE) --lef build/lef/agave_site.lef --tracks build/tracks.info \
-	  --make-tracks build/make_tracks.tcl || status=1; \
+	  --make-tracks build/make_tracks.tcl --tapcell build/tapcell.tcl --pdn build/pdn.tcl || status=1; \
 	$(AGAVE) cdl --template $(TEMPLATE) --out build/cdl $(CELLS) || status=1; \
 	$(AGAVE) layout --template $(TEMPLATE) --mag build/mag --lef build/lef $(CELLS) || status=1; \
 	if [ $$status -ne 0 ]; then exit 1; fi
@@ -40,6 +40,8 @@ views: cells
 	cp build/lef/*.lef lef/
 	cp build/tracks.info spec/tracks.info
 	cp build/make_tracks.tcl platform/make_tracks.tcl
+	cp build/tapcell.tcl platform/tapcell.tcl
+	cp build/pdn.tcl platform/pdn.tcl
 
 # Verilog models from the typical Liberty just built, into build/verilog,
 # which sign-off's rebuilt compares with verilog/

@@ -46,7 +46,8 @@ def test_bad_template_is_refused_and_writes_nothing(agave, tmp_path, case):
     before = files_under(tmp_path)
 
     site = run(agave, "template", "--lef", "out/agave_site.lef", "--tracks", "out/tracks.info",
-               "--make-tracks", "out/make_tracks.tcl", cwd=work)
+               "--make-tracks", "out/make_tracks.tcl", "--tapcell", "out/tapcell.tcl", "--pdn", "out/pdn.tcl",
+               cwd=work)
     layout = run(agave, "layout", "--mag", "out/mag", "--lef", "out/lef", "cells/inv_1.toml", cwd=work)
     cdl = run(agave, "cdl", "--out", "out/cdl", "cells/inv_1.toml", cwd=work)
 

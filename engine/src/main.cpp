@@ -27,7 +27,7 @@ namespace {
 const char* const kUsage =
     "usage: agave cdl [--template FILE] --out DIR CELL.toml ...\n"
     "       agave layout [--template FILE] [--time] --mag DIR --lef DIR CELL.toml ...\n"
-    "       agave template [--template FILE] --lef FILE --tracks FILE --make-tracks FILE\n"
+    "       agave template [--template FILE] --lef FILE --tracks FILE --make-tracks FILE --tapcell FILE --pdn FILE\n"
     "       agave sweep --out DIR NGSPICE.out\n"
     "       agave verilog --lib FILE --out DIR [CELL.toml ...]\n"
     "       agave char --corner NAME --out FILE [--limits FILE] [--grid FILE] [--netlists DIR] CELL.toml ...\n";
@@ -44,6 +44,8 @@ struct Options {
     std::string lef;
     std::string tracks;
     std::string make_tracks;
+    std::string tapcell;
+    std::string pdn;
     std::string lib;
     std::string corner;
     std::string limits = "signoff/agave.limits.toml";
@@ -75,6 +77,10 @@ Options parse(int argc, char** argv)
             o.tracks = value();
         else if (arg == "--make-tracks")
             o.make_tracks = value();
+        else if (arg == "--tapcell")
+            o.tapcell = value();
+        else if (arg == "--pdn")
+            o.pdn = value();
         else if (arg == "--lib")
             o.lib = value();
         else if (arg == "--corner")
@@ -341,21 +347,29 @@ int run_layout(const Options& o)
 
 int run_template(const Options& o)
 {
-    if (o.lef.empty() || o.tracks.empty() || o.make_tracks.empty())
-        throw UsageError("template needs --lef, --tracks and --make-tracks");
-    const std::vector<fs::path> paths = {o.lef, o.tracks, o.make_tracks};
+    if (o.lef.empty() || o.tracks.empty() || o.make_tracks.empty() || o.tapcell.empty() || o.pdn.empty())
+        throw UsageError("template needs --lef, --tracks, --make-tracks, --tapcell and --pdn");
+    const std::vector<fs::path> paths = {o.lef, o.tracks, o.make_tracks, o.tapcell, o.pdn};
     try {
         const Template t = load_template(o.template_path);
         std::ostringstream lef;
         std::ostringstream tracks;
         std::ostringstream script;
+        std::ostringstream taps;
+        std::ostringstream grid;
         write_site_lef(lef, t, o.template_path);
         write_tracks(tracks, t, o.template_path);
         write_make_tracks(script, t, o.template_path);
+        write_tapcell(taps, t, o.template_path);
+        write_pdn(grid, t, o.template_path);
         for (const fs::path& p : paths)
             if (p.has_parent_path())
                 fs::create_directories(p.parent_path());
-        save_together({{o.lef, lef.str()}, {o.tracks, tracks.str()}, {o.make_tracks, script.str()}});
+        save_together({{o.lef, lef.str()},
+                       {o.tracks, tracks.str()},
+                       {o.make_tracks, script.str()},
+                       {o.tapcell, taps.str()},
+                       {o.pdn, grid.str()}});
     } catch (const std::exception& error) {
         std::string left;
         for (const fs::path& p : paths) {
@@ -366,7 +380,7 @@ int run_template(const Options& o)
         std::cout << "template: failed: " << error.what() << left << "\n";
         return 1;
     }
-    std::cout << "template: site, tracks and track script written\n";
+    std::cout << "template: site, tracks, track script, tap script and power grid written\n";
     return 0;
 }
 

@@ -262,6 +262,47 @@ TEST_CASE("the track script gives li1 the site pitch across and the met1 pitch a
           "make_tracks met5 -x_offset 1.700 -x_pitch 3.400 -y_offset 1.700 -y_pitch 3.400\n");
 }
 
+TEST_CASE("the tap script and the power grid of the template are the committed platform scripts")
+{
+    std::ostringstream taps;
+    write_tapcell(taps, row_template(), "spec/template.toml");
+    CHECK(taps.str() == read(root() + "/platform/tapcell.tcl"));
+
+    std::ostringstream grid;
+    write_pdn(grid, row_template(), "spec/template.toml");
+    CHECK(grid.str() == read(root() + "/platform/pdn.tcl"));
+}
+
+TEST_CASE("the tap script gives the tap distance to two decimal places, or three where the 5 nm grid needs them")
+{
+    const std::vector<std::pair<double, const char*>> distances = {
+        {14.00, "14.00"}, {14.01, "14.01"}, {14.005, "14.005"}, {13.995, "13.995"}, {7.50, "7.50"}};
+    for (const auto& [distance, text] : distances) {
+        Template t = row_template();
+        t.tap_distance = um(distance);
+        std::ostringstream out;
+        write_tapcell(out, t, "spec/template.toml");
+        CHECK_THAT(out.str(), ContainsSubstring(std::string("tapcell -distance ") + text + " -tapcell_master"));
+    }
+}
+
+TEST_CASE("the power grid takes the followpins width from the rails and each strap from its own keys")
+{
+    Template t = row_template();
+    t.rail_met1_width = um(0.50);
+    t.power_straps[0] = {"met4", um(1.70), um(28.00), um(14.05)};
+    t.power_straps[1] = {"met5", um(1.50), um(26.80), um(13.40)};
+    std::ostringstream out;
+    write_pdn(out, t, "spec/other.toml");
+    const std::string text = out.str();
+    CHECK(text.rfind("# power grid written by agave from spec/other.toml\n", 0) == 0);
+    CHECK_THAT(text, ContainsSubstring("add_pdn_stripe -grid grid -layer met1 -width 0.500 -followpins\n"
+                                       "add_pdn_stripe -grid grid -layer met4 -width 1.700 -pitch 28.000 -offset 14.050\n"
+                                       "add_pdn_stripe -grid grid -layer met5 -width 1.500 -pitch 26.800 -offset 13.400\n"
+                                       "add_pdn_connect -grid grid -layers {met1 met4}\n"
+                                       "add_pdn_connect -grid grid -layers {met4 met5}\n"));
+}
+
 TEST_CASE("a met1 strap on VGND that meets the rail leaves the rail one whole rectangle in the LEF")
 {
     BuiltCell built = build_case("probe_buf");

@@ -19,6 +19,8 @@ void write_cdl(std::ostream& out, const Cell& cell);
 void write_site_lef(std::ostream& out, const Template& t, const std::string& source);
 void write_tracks(std::ostream& out, const Template& t, const std::string& source);
 void write_make_tracks(std::ostream& out, const Template& t, const std::string& source);
+void write_tapcell(std::ostream& out, const Template& t, const std::string& source);
+void write_pdn(std::ostream& out, const Template& t, const std::string& source);
 
 // li1 labels on the probe nets, which benches reach under a layout fault
 void label_probes(Layout& layout, const Cell& cell);

@@ -42,4 +42,50 @@ void write_make_tracks(std::ostream& out, const Template& t, const std::string& 
         make_tracks(out, tracks.layer, tracks.offset, tracks.pitch, tracks.offset, tracks.pitch);
 }
 
+// The tap distance keeps its third decimal place only where the 5 nm grid
+// needs it, so that the script gives it as the template does.
+void write_tapcell(std::ostream& out, const Template& t, const std::string& source)
+{
+    std::string distance = format_um(t.tap_distance);
+    if (distance.back() == '0')
+        distance.pop_back();
+    out << "# tap script written by agave from " << source << "\n";
+    out << "tapcell -distance " << distance << " -tapcell_master $::env(TAP_CELL_NAME)\n";
+}
+
+void write_pdn(std::ostream& out, const Template& t, const std::string& source)
+{
+    out << "# power grid written by agave from " << source << "\n"
+        << "\n"
+        << "# Global connections skip instances marked dont_touch, so the mark is\n"
+        << "# lifted while the supply pins are connected.\n"
+        << "set kept {}\n"
+        << "foreach inst [[ord::get_db_block] getInsts] {\n"
+        << "  if {[$inst isDoNotTouch]} {\n"
+        << "    lappend kept $inst\n"
+        << "    $inst setDoNotTouch 0\n"
+        << "  }\n"
+        << "}\n"
+        << "add_global_connection -net VPWR -pin_pattern {^VPWR$} -power\n"
+        << "add_global_connection -net VPWR -pin_pattern {^VPB$}\n"
+        << "add_global_connection -net VGND -pin_pattern {^VGND$} -ground\n"
+        << "add_global_connection -net VGND -pin_pattern {^VNB$}\n"
+        << "global_connect\n"
+        << "foreach inst $kept {\n"
+        << "  $inst setDoNotTouch 1\n"
+        << "}\n"
+        << "\n"
+        << "set_voltage_domain -name CORE -power VPWR -ground VGND\n"
+        << "define_pdn_grid -name grid -voltage_domains CORE -pins met5\n";
+    out << "add_pdn_stripe -grid grid -layer met1 -width " << format_um(t.rail_met1_width) << " -followpins\n";
+    for (const PowerStraps& straps : t.power_straps)
+        out << "add_pdn_stripe -grid grid -layer " << straps.layer << " -width " << format_um(straps.width)
+            << " -pitch " << format_um(straps.pitch) << " -offset " << format_um(straps.offset) << "\n";
+    std::string below = "met1";
+    for (const PowerStraps& straps : t.power_straps) {
+        out << "add_pdn_connect -grid grid -layers {" << below << " " << straps.layer << "}\n";
+        below = straps.layer;
+    }
+}
+
 }  // namespace agave
