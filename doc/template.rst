@@ -223,7 +223,40 @@ which must be the whole sites that fit in twice the distance, 58 sites in
 this template. A row cell must fit between two taps of a row, so a cell
 source's ``sites`` lies from 1 to the sites of the pitch less ``tap.sites``,
 56 sites or 26.88 um here. A pitch that leaves no site beside the tap is an
-error.
+error. ``agave template`` writes the block's tap script
+``platform/tapcell.tcl``, which places the taps at ``tap.distance``.
+
+Power grid
+----------
+
+``agave template`` writes the block's power grid script
+``platform/pdn.tcl``. The met1 rails of the rows are followed at
+``rails.met1_width``, and straps run on met4 and met5 with the width, pitch
+and offset of the ``[power]`` keys below. Each layer is connected to the one
+beneath it, met4 to the rails and met5 to met4, and the block's supply pins
+are made on met5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - width
+     - pitch
+     - offset
+   * - met4
+     - ``power.met4_width``
+     - ``power.met4_pitch``
+     - ``power.met4_offset``
+   * - met5
+     - ``power.met5_width``
+     - ``power.met5_pitch``
+     - ``power.met5_offset``
+
+Each width and pitch is positive, each width lies below its pitch, and each
+offset lies from zero to below its pitch. The rest of the script is fixed
+text. It connects VPWR and VPB to VPWR and VGND and VNB to VGND, and it
+lifts the dont_touch mark of the instances that carry one while the supply
+pins are connected, because global connections skip such instances.
 
 Routing grid and clearance
 --------------------------

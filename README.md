@@ -104,7 +104,7 @@ row.
 | folder | contents |
 |---|---|
 | `spec/` | `template.toml`, the row template that every cell and tool reads, and `tracks.info`, written from it |
-| `platform/` | `make_tracks.tcl`, the block's track script, written from the template |
+| `platform/` | the block's platform for OpenROAD-flow-scripts, whose `make_tracks.tcl`, `tapcell.tcl` and `pdn.tcl` are written from the template |
 | `cells/` | one source file per cell |
 | `engine/` | the program `agave`, with one source folder for each product: `src/layout` (placer, search and router), `src/writers` (the views), `src/char` (the characteriser) and `src/sweep`, beside `src/common` (template, cell sources and functions), the headers in `include/agave` and the unit tests in `tests` |
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, each written by `agave` and compared with a fresh build by sign-off |
@@ -123,7 +123,7 @@ row.
 |---|---|---|
 | `agave cdl --out DIR CELL.toml ...` | cell sources | `DIR/NAME.cdl`, from the schematic table alone |
 | `agave layout --mag DIR --lef DIR CELL.toml ...` | cell sources and the template | `NAME.mag` in Magic's internal units and `NAME.lef` |
-| `agave template --lef FILE --tracks FILE --make-tracks FILE` | the template | the site LEF, the track file and the block's track script for OpenROAD |
+| `agave template --lef FILE --tracks FILE --make-tracks FILE --tapcell FILE --pdn FILE` | the template | the site LEF, the track file, and the block's track script, tap script and power grid script for OpenROAD |
 | `agave char --corner NAME --out FILE CELL.toml ...` | the netlists of `signoff extract`, the corner of the locked limits, `spec/characterisation.toml` | the Liberty file of one corner |
 | `agave verilog --lib FILE --out DIR [CELL.toml ...]` | a Liberty file that `agave char` writes | `DIR/NAME.v`, a functional model with a specify block whose each delay is the table entry nearest a 0.6 ns input slew and four times the switching input's capacitance. A flip-flop's model stores D at the rising clock edge, and its `$setup`, `$hold` and `$width` checks take the constraint entry nearest 0.6 ns on each pin, setup and hold the larger of D rising and falling. A violation makes the stored state unknown. Icarus Verilog parses these checks and does not run them |
 | `agave sweep --out DIR NGSPICE.out` | the ngspice output of `benches/pn_sweep.sp` | `DIR/results.rst` and `DIR/plot.svg`, with the Wp/Wn where rise and fall times balance, where tpLH and tpHL balance and where power stops falling |
