@@ -71,8 +71,7 @@ Template load_template(const std::string& path)
     Template t;
     t.source = path;
 
-    in.refuse_unknown({"row", "tracks", "rails", "well", "bands", "markers", "tap", "power", "router",
-                        "rules"});
+    in.refuse_unknown({"row", "tracks", "rails", "well", "bands", "markers", "tap", "power", "router", "rules"});
     in.refuse_unknown("row", {"height", "site", "site_width", "class", "symmetry"});
     in.refuse_unknown("tracks", {"li1_pitch", "li1_offset", "met1_pitch", "met1_offset", "met2_pitch", "met2_offset",
                                  "met3_pitch", "met3_offset", "met4_pitch", "met4_offset", "met5_pitch", "met5_offset"});
