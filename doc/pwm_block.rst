@@ -141,8 +141,9 @@ tap contact (LU.2 and LU.3 of Magic's full deck). The power grid puts VPWR
 and VGND on the met1 rails, with straps on met4 and met5. The flow skips
 instances marked ``dont_touch`` when it connects supply pins, so
 ``pdn.tcl`` lifts the mark while it connects them. The core origin lies on
-whole sites and rows (``CORE_AREA`` in ``block/pwm/config.mk``), so that
-rows, sites and tracks line up.
+whole sites and rows, so that rows, sites and tracks line up. The block's
+``CORE_AREA`` is given on them, and OpenROAD's floorplan moves any other
+origin up to the next site and row with the warning IFP-0028.
 
 The layer RC values in ``setRC.tcl`` are those of the kit's hd platform and
 are not fitted to AGAVE's rows. They stand on the pending list as

@@ -1,2 +1,2 @@
 # tap script written by agave from spec/template.toml
-tapcell -distance 14.00 -tapcell_master $::env(TAP_CELL_NAME)
+tapcell -distance 14.000 -tapcell_master $::env(TAP_CELL_NAME)

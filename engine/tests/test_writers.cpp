@@ -273,17 +273,14 @@ TEST_CASE("the tap script and the power grid of the template are the committed p
     CHECK(grid.str() == read(root() + "/platform/pdn.tcl"));
 }
 
-TEST_CASE("the tap script gives the tap distance to two decimal places, or three where the 5 nm grid needs them")
+TEST_CASE("the tap script takes the tap distance from the template")
 {
-    const std::vector<std::pair<double, const char*>> distances = {
-        {14.00, "14.00"}, {14.01, "14.01"}, {14.005, "14.005"}, {13.995, "13.995"}, {7.50, "7.50"}};
-    for (const auto& [distance, text] : distances) {
-        Template t = row_template();
-        t.tap_distance = um(distance);
-        std::ostringstream out;
-        write_tapcell(out, t, "spec/template.toml");
-        CHECK_THAT(out.str(), ContainsSubstring(std::string("tapcell -distance ") + text + " -tapcell_master"));
-    }
+    Template t = row_template();
+    t.tap_distance = um(13.995);
+    std::ostringstream out;
+    write_tapcell(out, t, "spec/other.toml");
+    CHECK(out.str() == "# tap script written by agave from spec/other.toml\n"
+                       "tapcell -distance 13.995 -tapcell_master $::env(TAP_CELL_NAME)\n");
 }
 
 TEST_CASE("the power grid takes the followpins width from the rails and each strap from its own keys")

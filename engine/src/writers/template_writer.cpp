@@ -42,15 +42,10 @@ void write_make_tracks(std::ostream& out, const Template& t, const std::string& 
         make_tracks(out, tracks.layer, tracks.offset, tracks.pitch, tracks.offset, tracks.pitch);
 }
 
-// The tap distance keeps its third decimal place only where the 5 nm grid
-// needs it, so that the script gives it as the template does.
 void write_tapcell(std::ostream& out, const Template& t, const std::string& source)
 {
-    std::string distance = format_um(t.tap_distance);
-    if (distance.back() == '0')
-        distance.pop_back();
     out << "# tap script written by agave from " << source << "\n";
-    out << "tapcell -distance " << distance << " -tapcell_master $::env(TAP_CELL_NAME)\n";
+    out << "tapcell -distance " << format_um(t.tap_distance) << " -tapcell_master $::env(TAP_CELL_NAME)\n";
 }
 
 void write_pdn(std::ostream& out, const Template& t, const std::string& source)
