@@ -31,13 +31,13 @@ list, ``signoff/pending``.
    * - R3
      - Mapping picks one flip-flop and may drop a constant, so dfxtp_lp_1, dfxtp_1 or tiehilo_1 may be missing from the block and ``routed`` fails.
      - high
-     - The block RTL is to instantiate such cells by name with dont_touch, and dfxtp_lp_1 is to be dont_use for mapping.
-     - The PWM block is not built. Pending.
+     - The block RTL instantiates such cells by name on real logic with keep and dont_touch, and dfxtp_lp_1 is dont_use for mapping.
+     - ``block/pwm/pwm.v`` instantiates buf_2, tiehilo_1, inv_2 and the two clkbuf_4 drivers by name, and sign-off ``routed`` finds every row cell in the routed block as now drawn. dfxtp_lp_1 is not built, and its dont_use entry in ``platform/config.mk`` has no cell to act on yet (``plan:cell:agave__dfxtp_lp_1``).
    * - R4
      - A one-site tap between two logic cells leaves hvntm and n diffusion too close to the p+ tie.
      - high
      - ``agave__tap_1`` is two sites wide (``tap.sites``).
-     - Sign-off ``abutment`` passes on inv_1, tap_1 and fill_1. The routed block's ``drc`` is pending.
+     - Sign-off ``abutment`` passes on inv_1, tap_1 and fill_1, and sign-off ``routed`` passes drc in Magic and KLayout on the PWM block, whose taps stand between logic cells. Closed.
    * - R4b
      - With hvntm down to the VGND edge a tap in the flipped row meets the band at a corner (hvntm.1), and short hvi leaves notches at row ends (hvi.2a).
      - high
@@ -57,7 +57,7 @@ list, ``signoff/pending``.
      - Inner met1 between tracks blocks two of the nine free tracks.
      - medium
      - The router runs met1 only on template tracks, keeps the track nearest each pin free, and reports the tracks a cell uses.
-     - The router's via test checks that its met1 lies on a track. Each logic cell states ``met1_tracks``, the router closes the other tracks once a cell has used that many, and the unit test ``a route within the met1 budget passes at the budget and fails one track over it`` holds the budget. In the status lines of ``agave layout`` aoi21_1 uses 4 tracks, dfxtp_1 5, clkbuf_4 and inv_2 one each, each with a free track kept over every pin. The block's routing is pending.
+     - The router's via test checks that its met1 lies on a track. Each logic cell states ``met1_tracks``, the router closes the other tracks once a cell has used that many, and the unit test ``a route within the met1 budget passes at the budget and fails one track over it`` holds the budget. In the status lines of ``agave layout`` aoi21_1 uses 4 tracks, dfxtp_1 5, clkbuf_4 and inv_2 one each, each with a free track kept over every pin. The PWM block routes with no violation in the flow's detailed router and passes sign-off ``routed``. Closed.
    * - R8
      - The PWM edges come from one register, so the distortion is the CLK-to-Q rise minus fall plus the driver, and Liberty errors can hide the whole limit.
      - high
@@ -107,7 +107,7 @@ list, ``signoff/pending``.
      - The block flow looks the tie cell up in the Liberty, but tiehilo_1 was planned after the block.
      - medium
      - tiehilo_1 is built before the block, with its Liberty entry at both corners.
-     - ``signoff run signoff/agave.toml --only lock,drc,lvs,pex,lef,abutment,original,logic,liberty,arcs,rebuilt,spec`` passes every item of agave__tiehilo_1. Its use by the flow stays pending as ``plan:block:pwm``.
+     - ``signoff run signoff/agave.toml --only lock,drc,lvs,pex,lef,abutment,original,logic,liberty,arcs,rebuilt,spec`` passes every item of agave__tiehilo_1, and sign-off ``routed`` finds it in the routed PWM block as now drawn. Closed.
    * - E5
      - Pin stripes cross every gate pad, so a pin needs li.1 plus li.3 to every other net's gate pad, and most tracks of a long chain are not legal.
      - medium
@@ -117,7 +117,7 @@ list, ``signoff/pending``.
      - The flow buffers ports unless a driver or its net is dont_touch, so once buf_2 exists it stands between the output driver and ``pwm``, and the distortion bench judges a path that the block does not have.
      - high
      - The output drivers and their nets are dont_touch, the flow runs with ``DONT_BUFFER_PORTS=1``, and the clock check fails when the cells of an output path differ from the bench's.
-     - Not built. Pending as ``plan:block:pwm`` and ``plan:bench:dcd``.
+     - The drivers carry ``dont_touch`` from the RTL and ``block/pwm/dont_touch.tcl`` marks the nets on each side of them. ``tests/test_pwm.py`` requires each port of the final netlist to be driven by its clkbuf_4 straight from a dfxtp_1, with no other pin on either net, and its reader names a buf_2 put before the port in ``tests/cases/pwm/buffered_output.v``. The clock check's comparison with the bench's cells is pending as ``plan:block:pwm`` and ``plan:bench:dcd``.
    * - B2
      - A bench that prints rise minus fall passes a late fall of any size under a row with a maximum only, and a signed worst over two outputs picks the wrong one.
      - high
@@ -132,9 +132,9 @@ list, ``signoff/pending``.
      - Stage shares measured on 8 cores grow about fourfold on 2 cores, and a width search that routes a few placements at each of many widths costs over a minute on one failing cell in every CI run and fault copy.
      - medium
      - Shares are 2-core wall times, and each cell's search routes at most a fixed count of placements over all widths.
-     - The closing note of each issue gives the 2-core stage times of ``.ci/run``. The engine's width choice is not built and is pending as ``plan:engine:width_choice``.
+     - ``.ci/run`` prints the time of the build, the characterisation, the block and each test stage apart, and the closing note of each issue gives them on 2 cores. The engine's width choice is not built and is pending as ``plan:engine:width_choice``.
    * - B5
      - With taps 27.84 um apart within a row, a row cell wider than about 27 sites cannot be placed between taps.
      - medium
      - The template states the tap distance and the in-row tap pitch, and the cell loader refuses a row cell wider than the pitch less the tap.
-     - ``a row cell fits between two taps of a row`` accepts 56 sites and refuses 57, ``the in-row tap pitch is the whole sites in twice the tap distance`` refuses a pitch one site over and one site under, and by command ``tests/test_refuse.py`` builds a 56-site cell and ``tests/cases/refused_cells.toml`` refuses a 57-site one. The block's placement is pending as ``plan:block:pwm``.
+     - ``a row cell fits between two taps of a row`` accepts 56 sites and refuses 57, ``the in-row tap pitch is the whole sites in twice the tap distance`` refuses a pitch one site over and one site under, and by command ``tests/test_refuse.py`` builds a 56-site cell and ``tests/cases/refused_cells.toml`` refuses a 57-site one. The routed PWM block, with the tap script written from the template's distance, passes sign-off ``routed``, whose drc runs Magic's LU.2 and LU.3. Closed.

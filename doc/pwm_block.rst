@@ -61,10 +61,11 @@ port, so only one gate-loaded net lies between the clock edge and the port.
 The drivers are clkbuf_4, the library's strongest balanced cell, and drive
 the specified port load of ``block/pwm/limits.sdc``.
 
-Sign-off requires every row cell in the block, and mapping chooses only
-nand2_1, inv_1, aoi21_1 and dfxtp_1 here. The RTL therefore instantiates the
-other cells by name on real logic, each with the attributes ``keep`` for
-Yosys and ``dont_touch`` for OpenROAD.
+Sign-off requires every row cell in the block, and mapping cannot promise
+that. Here it chose one inv_2 and two buf_2, which the flow later removed,
+and no clkbuf_4 or tiehilo_1. The RTL therefore instantiates those cells by
+name on real logic, each with the attributes ``keep`` for Yosys and
+``dont_touch`` for OpenROAD.
 
 .. list-table::
    :header-rows: 1
@@ -148,3 +149,77 @@ origin up to the next site and row with the warning IFP-0028.
 The layer RC values in ``setRC.tcl`` are those of the kit's hd platform and
 are not fitted to AGAVE's rows. They stand on the pending list as
 ``plan:platform:layer_rc``.
+
+Results
+-------
+
+The figures below come from ``make block`` and the sign-off that
+``.ci/run`` ran on a clean clone pinned to two cores with
+``taskset -c 0,1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - die
+     - 80.64 by 81.40 um, 6564 um\ :sup:`2`
+   * - core
+     - 71.04 by 73.26 um, 18 rows of 148 sites, 5204 um\ :sup:`2`
+   * - cell area after synthesis
+     - 2659 um\ :sup:`2`, 51% of the core
+   * - cell area when routed, taps and the flow's buffers included
+     - 2942 um\ :sup:`2`, 57% of the core
+   * - instances
+     - 499, 284 of them fill and 50 tap
+   * - wire
+     - 2771 um, with no violation after three passes of the detailed router
+   * - antennas
+     - no net or pin violation in the flow's ``check_antennas``
+   * - sign-off ``routed``
+     - no violation of any rule in Magic's full deck or KLayout's deck, 970
+       devices matched by LVS, every row cell used as now drawn
+   * - flow time
+     - 176 s for ``make block``, of which 51 s global routing and 68 s
+       detailed routing
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - instances
+     - placed by
+   * - agave__nand2_1
+     - 73
+     - mapping
+   * - agave__inv_1
+     - 32
+     - mapping
+   * - agave__aoi21_1
+     - 29
+     - mapping
+   * - agave__dfxtp_1
+     - 18
+     - mapping
+   * - agave__clkbuf_4
+     - 6
+     - the RTL (2 output drivers), clock tree synthesis (3) and the resizer (1)
+   * - agave__buf_2
+     - 3
+     - the RTL (1) and the resizer (2)
+   * - agave__inv_2
+     - 3
+     - the RTL (1), clock tree synthesis as a dummy load (1) and mapping (1)
+   * - agave__tiehilo_1
+     - 1
+     - the RTL
+   * - agave__tap_1
+     - 50
+     - the tap script
+   * - agave__fill_1, _2, _4, _8
+     - 72, 61, 61, 90
+     - the flow's filler placement
+
+The flow checks setup and hold at tt only. The block's clock skew and the
+distortion of its outputs at both corners are judged by the clock check,
+which is pending as ``plan:block:pwm``.

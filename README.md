@@ -9,9 +9,10 @@ duty-cycle distortion is the defect that the library exists to prevent.
 
 This release holds the row template, the layout engine, the inverters inv_1
 and inv_2, nand2_1, aoi21_1, clkbuf_4, the data buffer buf_2, dfxtp_1, the
-tie cell tiehilo_1, the tap and the fill cells, the P/N sweep and the
-balance bench. The rest of the plan stands on the
-pending list, `signoff/pending`.
+tie cell tiehilo_1, the tap and the fill cells, the P/N sweep, the
+balance bench and the PWM block, placed and routed from these cells alone
+(`doc/pwm_block.rst`). The rest of the plan stands on the pending list,
+`signoff/pending`.
 
 ## Commands
 
@@ -19,24 +20,29 @@ On a fresh machine, from the project's root, as root:
 
 | purpose | command |
 |---|---|
-| main job: engine, every cell's views, Liberty at both corners and Verilog | `bash .ci/install && make` |
+| main job: engine, every cell's views, Liberty at both corners, Verilog and the routed PWM block | `bash .ci/install && make` |
 | tests: engine unit tests, command tests and sign-off | `bash .ci/install && make test` |
 
-`make test` runs four stages in turn: the engine unit tests in
+`make test` builds what `make` builds where it is not yet built, then runs
+four stages in turn: the engine unit tests in
 `engine/tests/`, the command tests in `tests/`, `make probe` and sign-off. It
 fails when any stage fails. `make probe` lays out the engine's own cases in
 `tests/cases/` (the searched nand2 and aoi21, the split-column cases and the
 transmission-gate latch) and runs sign-off's drc and lvs on them alone, with
 `tests/cases/engine_probe.toml`. `.ci/run` is what CI runs: it prints the
-pending list, installs the packages and calls `make` and `make test`,
-printing the time of each stage.
+pending list, installs the packages, builds the cells, the Liberty files and
+the block as three stages of `make`, and calls `make test`, printing the time
+of each stage.
 
 `make` lays out the library, extracts the logic cells with
 `signoff extract`, characterises them at both corners with `agave char`
 (`doc/characterisation.rst`) into `build/lib/`, and writes their Verilog
 models into `build/verilog/` with `agave verilog`. The two corners run as two
 processes of one ngspice session each, which took 135 s at tt and 121 s at ss
-in `make bench-char` on an 8-core machine.
+in `make bench-char` on an 8-core machine. It then assembles the block's
+platform in `build/platform/agave/` (`make platform`) and runs
+OpenROAD-flow-scripts on `block/pwm/config.mk` in `build/block/pwm/`
+(`make block`), whose final odb and GDS sign-off's `routed` item judges.
 
 Other targets are `make views`, which copies the built CDL, LEF, track file
 and track script over the committed ones, `make models`, which copies the built Liberty
@@ -84,7 +90,9 @@ they do not fail `make test`.
 | tool | use | source |
 |---|---|---|
 | `signoff` | the project's sign-off: drc, lvs, pex, lef, abutment, original, rebuilt and the specification rows | installed on the machine |
-| Icarus Verilog, Yosys | the command tests read every written Verilog model with `iverilog -g2012` and `yosys read_verilog` | installed on the machine |
+| Icarus Verilog, Yosys | the command tests read every written Verilog model with `iverilog -g2012` and `yosys read_verilog`, and run the PWM block's testbench on its RTL and final netlist | installed on the machine |
+| OpenROAD-flow-scripts, OpenROAD, Yosys | `make block` maps, places and routes the PWM block | installed on the machine in `$FLOW_HOME` |
+| time | the flow times each step with `/usr/bin/time` | Debian `time` |
 | Magic, Netgen, KLayout, ngspice | run by `signoff`; ngspice also runs the studies and the P/N sweep's second simulation | installed on the machine |
 | libngspice | `agave char` runs one ngspice session per corner through it | installed on the machine in `/usr/local/lib` |
 | sky130A | process kit under `$PDK_ROOT` | installed on the machine |
@@ -99,6 +107,19 @@ Only a run of `signoff run signoff/agave.toml` whose last line reads
 failed stands on the pending list. No release is made while the list holds a
 row.
 
+## Block flow
+
+The installed OpenROAD and its flow refuse some forms, and the block uses
+the forms that they accept.
+
+| form refused | form used |
+|---|---|
+| the Verilog attribute `dont_touch = "true"`, which stops `link_design` with the message `stoi` | `dont_touch = 1`, which OpenROAD reads as the instance's dont_touch mark |
+| a list of files in `SC_LEF` ("does not exist") | one merged cell LEF, `lef/agave_cells.lef` |
+| a cell LEF named `agave.lef` beside `agave.tlef`, since OpenROAD names a LEF library after its file and refuses the second `agave` | the merged file's own name |
+| supply connections of instances marked dont_touch, which `global_connect` skips (ODB-0383) | `pdn.tcl` lifts the mark while it connects the supplies |
+| `-bottom_routing_layer` of `detailed_route` (DRT-0509) and `global_route` (STA-0562) | `set_routing_layers` in `platform/fastroute.tcl` |
+
 ## Repository
 
 | folder | contents |
@@ -109,11 +130,11 @@ row.
 | `engine/` | the program `agave`, with one source folder for each product: `src/layout` (placer, search and router), `src/writers` (the views), `src/char` (the characteriser) and `src/sweep`, beside `src/common` (template, cell sources and functions), the headers in `include/agave` and the unit tests in `tests` |
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, each written by `agave` and compared with a fresh build by sign-off |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `block/pwm/` | the locked limits of the PWM block |
+| `block/pwm/` | the PWM block's RTL, testbench, constraints, flow configuration and locked limits |
 | `tests/` | command tests, own cases in `tests/cases/` and planted faults in `tests/faults/` |
 | `benches/` | ngspice benches: the balance bench that sign-off runs, the P/N sweep and its second simulation |
 | `studies/` | decks of short studies that the documents cite |
-| `doc/` | the template manual, the cell circuits, the sizing rules, the P/N sweep report and the design review table |
+| `doc/` | the template manual, the cell circuits, the sizing rules, the P/N sweep report, the PWM block and the design review table |
 
 ## Engine
 
