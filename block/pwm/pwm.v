@@ -3,10 +3,10 @@
 // duty. pwm is high for duty clocks of each period and pwm_n is its
 // complement. Reset is synchronous, because dfxtp_1 has none.
 //
-// Cells that mapping does not choose are instantiated by name on real logic
-// and kept, so that the routed block uses every row cell. The output
-// registers drive the output drivers directly and the drivers drive the
-// ports, which is the path of the distortion bench.
+// Cells that mapping does not reliably choose are instantiated by name on
+// real logic and kept, so that the routed block uses every row cell. The
+// output registers drive the output drivers directly and the drivers drive
+// the ports, which is the path of the distortion bench.
 module agave_pwm (
     input  wire       clk,
     input  wire       rst,
