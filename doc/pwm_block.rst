@@ -154,8 +154,9 @@ Results
 -------
 
 The figures below come from ``make block`` and the sign-off that
-``.ci/run`` ran on a clean clone pinned to two cores with
-``taskset -c 0,1``.
+``.ci/run`` ran on a clean clone of commit 53882a9, pinned to two cores with
+``taskset -c 0,1``. The same run on commit 5137c83 gave the same layout, with
+158 s for ``make block``.
 
 .. list-table::
    :header-rows: 1
