@@ -105,7 +105,7 @@ build/platform.stamp: $(STAMP) build/lib.stamp $(PLATFORM_SOURCES)
 	cp $(KIT)/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre $(PLATFORM_DIR)/rcx_patterns.rules
 	cp $(KIT)/libs.tech/klayout/tech/sky130A.lyp $(PLATFORM_DIR)/agave.lyp
 	cp $(FLOW_HOME)/platforms/sky130hd/setRC.tcl $(PLATFORM_DIR)/setRC.tcl
-	{ sed -n '2,4p' build/lef/agave_site.lef; \
+	{ grep -E '^(VERSION|BUSBITCHARS|DIVIDERCHAR) ' build/lef/agave_site.lef; \
 	  for lef in build/lef/agave_site.lef $(sort $(wildcard build/lef/agave__*.lef)); do \
 	    sed -e '/^#/d' -e '/^VERSION /d' -e '/^BUSBITCHARS /d' -e '/^DIVIDERCHAR /d' -e '/^END LIBRARY/d' $$lef; \
 	  done; echo 'END LIBRARY'; } > $(PLATFORM_DIR)/lef/agave_cells.lef

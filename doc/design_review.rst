@@ -57,7 +57,7 @@ list, ``signoff/pending``.
      - Inner met1 between tracks blocks two of the nine free tracks.
      - medium
      - The router runs met1 only on template tracks, keeps the track nearest each pin free, and reports the tracks a cell uses.
-     - The router's via test checks that its met1 lies on a track. Each logic cell states ``met1_tracks``, the router closes the other tracks once a cell has used that many, and the unit test ``a route within the met1 budget passes at the budget and fails one track over it`` holds the budget. In the status lines of ``agave layout`` aoi21_1 uses 4 tracks, dfxtp_1 5, clkbuf_4 and inv_2 one each, each with a free track kept over every pin. The PWM block routes with no violation in the flow's detailed router and passes sign-off ``routed``. Closed.
+     - The router's via test checks that its met1 lies on a track. Each logic cell states ``met1_tracks``, the router closes the other tracks once a cell has used that many, and the unit test ``a route within the met1 budget passes at the budget and fails one track over it`` holds the budget. In the status lines of ``agave layout`` aoi21_1 uses 4 tracks, dfxtp_1 5, clkbuf_4 and inv_2 one each, each with a free track kept over every pin. In ``make block`` the PWM block routes with no violation in the flow's detailed router, and it passes sign-off ``routed`` (``doc/pwm_block.rst``, Results). Closed.
    * - R8
      - The PWM edges come from one register, so the distortion is the CLK-to-Q rise minus fall plus the driver, and Liberty errors can hide the whole limit.
      - high

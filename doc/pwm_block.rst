@@ -62,7 +62,7 @@ The drivers are clkbuf_4, the library's strongest balanced cell, and drive
 the specified port load of ``block/pwm/limits.sdc``.
 
 Sign-off requires every row cell in the block, and mapping cannot promise
-that. Here it chose one inv_2 and two buf_2, which the flow later removed,
+that. In the runs given under Results it chose one inv_2 and two buf_2, which the flow later removed,
 and no clkbuf_4 or tiehilo_1. The RTL therefore instantiates those cells by
 name on real logic, each with the attributes ``keep`` for Yosys and
 ``dont_touch`` for OpenROAD.

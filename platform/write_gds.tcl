@@ -1,4 +1,3 @@
-# Writes the GDS of every .mag in a folder: magic ... write_gds.tcl MAG_DIR GDS_DIR
 set mag_dir [lindex $argv end-1]
 set gds_dir [lindex $argv end]
 addpath $mag_dir
