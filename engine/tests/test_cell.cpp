@@ -5,6 +5,7 @@
 #include <fstream>
 
 #include "agave/cell.hpp"
+#include "agave/toml_read.hpp"
 #include "support.hpp"
 
 using namespace agave;
@@ -65,6 +66,16 @@ TEST_CASE("the base case loads with its ports in kit order")
     CHECK(cell.name == "case__probe_stack");
     CHECK(cell.ports() == std::vector<std::string>{"A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"});
     CHECK(cell.devices.size() == 4);
+}
+
+TEST_CASE("a port name is an identifier that no Verilog standard reserves")
+{
+    CHECK(is_port_name("wires"));
+    CHECK(is_port_name("A_N"));
+    CHECK_FALSE(is_port_name("wire"));
+    CHECK_FALSE(is_port_name("logic"));
+    CHECK_FALSE(is_port_name("inv 1"));
+    CHECK_FALSE(is_port_name(""));
 }
 
 TEST_CASE("an error names the file, the line, the context and the key")

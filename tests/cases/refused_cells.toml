@@ -131,3 +131,15 @@ id = "garbled_number"
 edit = ["w = 0.60", "w = 0.6.0"]
 key = "bad.toml:33: w = 0.6.0"
 reason = "parsing"
+
+[[case]]
+id = "pin_name_verilog_keyword"
+edit = ['name = "B"', 'name = "wire"']
+key = "pin 2: name"
+reason = "\"wire\" is a Verilog keyword"
+
+[[case]]
+id = "name_systemverilog_keyword"
+edit = ['name = "case__probe_stack"', 'name = "logic"']
+key = "name"
+reason = "\"logic\" is a Verilog keyword"

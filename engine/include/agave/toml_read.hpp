@@ -14,6 +14,12 @@ toml::table parse_toml_file(const std::string& path);
 // letters, digits and underscores, starting with a letter
 bool is_identifier(const std::string& name);
 
+// a reserved word of IEEE 1800-2017 Annex B, which holds those of IEEE 1364-2005
+bool is_verilog_keyword(const std::string& name);
+
+// an identifier that can name a Verilog module or port
+bool is_port_name(const std::string& name);
+
 // Reads dotted keys of one table. Every error names the file, the line where
 // the value stands, the context and the key.
 class Reader {

@@ -4,6 +4,7 @@
 #include <cctype>
 #include <cmath>
 #include <fstream>
+#include <set>
 #include <stdexcept>
 #include <vector>
 
@@ -44,6 +45,44 @@ bool is_identifier(const std::string& name)
         return false;
     return std::all_of(name.begin(), name.end(),
                        [](char c) { return std::isalnum(static_cast<unsigned char>(c)) || c == '_'; });
+}
+
+bool is_verilog_keyword(const std::string& name)
+{
+    static const std::set<std::string> keywords = {
+        "accept_on", "alias", "always", "always_comb", "always_ff", "always_latch", "and", "assert", "assign",
+        "assume", "automatic", "before", "begin", "bind", "bins", "binsof", "bit", "break", "buf", "bufif0", "bufif1",
+        "byte", "case", "casex", "casez", "cell", "chandle", "checker", "class", "clocking", "cmos", "config",
+        "const", "constraint", "context", "continue", "cover", "covergroup", "coverpoint", "cross", "deassign",
+        "default", "defparam", "design", "disable", "dist", "do", "edge", "else", "end", "endcase", "endchecker",
+        "endclass", "endclocking", "endconfig", "endfunction", "endgenerate", "endgroup", "endinterface", "endmodule",
+        "endpackage", "endprimitive", "endprogram", "endproperty", "endspecify", "endsequence", "endtable", "endtask",
+        "enum", "event", "eventually", "expect", "export", "extends", "extern", "final", "first_match", "for",
+        "force", "foreach", "forever", "fork", "forkjoin", "function", "generate", "genvar", "global", "highz0",
+        "highz1", "if", "iff", "ifnone", "ignore_bins", "illegal_bins", "implements", "implies", "import", "incdir",
+        "include", "initial", "inout", "input", "inside", "instance", "int", "integer", "interconnect", "interface",
+        "intersect", "join", "join_any", "join_none", "large", "let", "liblist", "library", "local", "localparam",
+        "logic", "longint", "macromodule", "matches", "medium", "modport", "module", "nand", "negedge", "nettype",
+        "new", "nexttime", "nmos", "nor", "noshowcancelled", "not", "notif0", "notif1", "null", "or", "output",
+        "package", "packed", "parameter", "pmos", "posedge", "primitive", "priority", "program", "property",
+        "protected", "pull0", "pull1", "pulldown", "pullup", "pulsestyle_ondetect", "pulsestyle_onevent", "pure",
+        "rand", "randc", "randcase", "randsequence", "rcmos", "real", "realtime", "ref", "reg", "reject_on",
+        "release", "repeat", "restrict", "return", "rnmos", "rpmos", "rtran", "rtranif0", "rtranif1", "s_always",
+        "s_eventually", "s_nexttime", "s_until", "s_until_with", "scalared", "sequence", "shortint", "shortreal",
+        "showcancelled", "signed", "small", "soft", "solve", "specify", "specparam", "static", "string", "strong",
+        "strong0", "strong1", "struct", "super", "supply0", "supply1", "sync_accept_on", "sync_reject_on", "table",
+        "tagged", "task", "this", "throughout", "time", "timeprecision", "timeunit", "tran", "tranif0", "tranif1",
+        "tri", "tri0", "tri1", "triand", "trior", "trireg", "type", "typedef", "union", "unique", "unique0",
+        "unsigned", "until", "until_with", "untyped", "use", "uwire", "var", "vectored", "virtual", "void", "wait",
+        "wait_order", "wand", "weak", "weak0", "weak1", "while", "wildcard", "wire", "with", "within", "wor", "xnor",
+        "xor"
+    };
+    return keywords.count(name) > 0;
+}
+
+bool is_port_name(const std::string& name)
+{
+    return is_identifier(name) && !is_verilog_keyword(name);
 }
 
 // a key such as "diff/tap.2" is looked up whole before it is taken as a path
