@@ -6,6 +6,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 #include <string>
@@ -422,107 +423,214 @@ int run_sweep(const Options& o)
     return 0;
 }
 
-// the signal pins of a cell source, outputs first as in the kit's models
-std::pair<std::string, std::vector<std::pair<std::string, std::string>>> source_pins(const std::string& path)
+// The Liberty path that the first line of a model records, where agave
+// verilog wrote the model for this cell, or nothing.
+std::optional<std::string> model_source(const fs::path& model, const std::string& name)
 {
+    std::ifstream file(model);
+    std::string line;
+    std::getline(file, line);
+    const std::string head = "// " + name + " written by agave verilog from ";
+    if (line.rfind(head, 0) != 0)
+        return std::nullopt;
+    return line.substr(head.size());
+}
+
+// Removes the older model of a cell that failed, where agave verilog wrote
+// it. Returns what could not be removed.
+std::string remove_model(const fs::path& folder, const std::string& name)
+{
+    if (!is_port_name(name))
+        return "";
+    const fs::path model = folder / (name + ".v");
+    std::error_code error;
+    if (!fs::is_regular_file(model, error) || !model_source(model, name))
+        return "";
+    return fs::remove(model, error) ? "" : "; " + model.string() + " could not be removed";
+}
+
+// Removes the older models that agave verilog wrote from this Liberty file,
+// whose cells all fail when the file is refused.
+std::string remove_models_of(const fs::path& folder, const std::string& lib)
+{
+    std::string left;
+    std::error_code error;
+    for (const auto& entry : fs::directory_iterator(folder, error)) {
+        const fs::path& p = entry.path();
+        const std::string name = p.stem().string();
+        if (p.extension() != ".v" || !is_port_name(name) || !entry.is_regular_file(error))
+            continue;
+        const std::optional<std::string> source = model_source(p, name);
+        if (source && same_file(*source, lib))
+            left += remove_model(folder, name);
+    }
+    return left;
+}
+
+// The Liberty cell that a source names, with the source's signal pins in its
+// order, outputs first as in the kit's models. The source and the cell have
+// the same pins in the same directions.
+std::pair<const LibertyCell*, std::vector<std::string>> source_pins(const std::string& path, const Library& library)
+{
+    std::error_code ignored;
+    if (fs::is_directory(path, ignored))
+        throw std::runtime_error(path + ": is a folder, not a cell source");
     const toml::table doc = parse_toml_file(path);
-    const std::string name = doc["name"].value_or(std::string());
-    if (!is_identifier(name))
-        throw std::runtime_error(path + ": name is missing or not an identifier");
-    std::vector<std::pair<std::string, std::string>> outputs;
-    std::vector<std::pair<std::string, std::string>> inputs;
+    const Reader in(doc, path);
+    const std::string name = in.name("name");
+    if (is_verilog_keyword(name))
+        in.fail("name", "\"" + name + "\" is a Verilog keyword");
+    const auto cell = std::find_if(library.cells.begin(), library.cells.end(),
+                                   [&](const LibertyCell& c) { return c.name == name; });
+    if (cell == library.cells.end()) {
+        for (const RefusedCell& refused : library.refused)
+            if (refused.name == name)
+                throw std::runtime_error(refused.message);
+        in.fail("name", name + " is not a cell of " + library.path);
+    }
+    const std::string where = " of cell " + name + " at " + library.path + ":" + std::to_string(cell->line);
+
+    std::vector<std::string> outputs;
+    std::vector<std::string> inputs;
+    std::set<std::string> seen;
+    int index = 0;
     if (const toml::array* pins = doc["pin"].as_array())
         for (const toml::node& node : *pins) {
-            const std::string pin = node.at_path("name").value_or(std::string());
-            const std::string direction = node.at_path("direction").value_or(std::string());
-            (direction == "output" ? outputs : inputs).emplace_back(pin, direction);
+            const std::string context = "pin " + std::to_string(++index);
+            if (!node.is_table())
+                throw std::runtime_error(path + ":" + std::to_string(node.source().begin.line) + ": " + context +
+                                         " is not a table");
+            const Reader pin(*node.as_table(), path, context);
+            const std::string pin_name = pin.text("name");
+            const std::string direction = pin.text("direction");
+            const auto match = std::find_if(cell->pins.begin(), cell->pins.end(),
+                                            [&](const LibertyPin& p) { return p.name == pin_name; });
+            if (match == cell->pins.end())
+                pin.fail("name", "\"" + pin_name + "\" is no pin" + where);
+            if (!seen.insert(pin_name).second)
+                pin.fail("name", pin_name + " is given twice");
+            if (direction != match->direction)
+                pin.fail("direction", "\"" + direction + "\" differs from the " + match->direction + " of pin " +
+                                          pin_name + where);
+            (direction == "output" ? outputs : inputs).push_back(pin_name);
         }
+    for (const LibertyPin& pin : cell->pins)
+        if (!seen.count(pin.name))
+            throw std::runtime_error(path + ": pin " + pin.name + where + " is not among the source's pins");
     outputs.insert(outputs.end(), inputs.begin(), inputs.end());
-    return {name, outputs};
+    return {&*cell, outputs};
+}
+
+// A cell whose model is ready to be written, or that failed with the reason
+// in message.
+struct Outcome {
+    std::string label;
+    std::string name;
+    std::string message;
+    std::string model;
+};
+
+// the status line of a written model
+std::string written_status(const LibertyCell& cell)
+{
+    size_t arcs = 0;
+    size_t checks = 0;
+    for (const LibertyPin& pin : cell.pins) {
+        arcs += pin.arcs.size();
+        for (const TimingCheck& check : pin.checks)
+            checks += check.type == "min_pulse_width" ? 2 : 1;
+    }
+    std::string status = "verilog written, " + std::to_string(arcs) + " arcs";
+    if (checks)
+        status += ", " + std::to_string(checks) + " timing checks";
+    return status;
 }
 
 // Writes every cell of the Liberty file, or the cells of the named sources
-// with their ports in the sources' order. A cell that cannot be modelled is
-// reported and the others are written.
+// with their ports in the sources' order. Every cell is checked and modelled
+// before the first file is touched. A cell that cannot be modelled is
+// reported and its older model removed, and the others are written.
 int run_verilog(const Options& o)
 {
     if (o.lib.empty() || o.out.empty())
         throw UsageError("verilog needs --lib and --out");
+    const fs::path folder = o.out;
+
     Library library;
     try {
         library = load_library(read_liberty(o.lib), o.lib);
     } catch (const std::exception& error) {
-        std::cout << "verilog: failed: " << error.what() << "\n";
+        std::string left = remove_models_of(folder, o.lib);
+        for (const std::string& path : o.cells)
+            left += remove_model(folder, source_name(path));
+        std::cout << "verilog: failed: " << error.what() << left << "\n";
         return 1;
     }
 
-    int failed = 0;
-    auto report_failure = [&](const std::string& label, const std::string& reason) {
-        std::cout << label << ": failed: " << reason << "\n";
-        ++failed;
-    };
-
+    // the cells to model, with their port orders
+    std::vector<Outcome> outcomes;
     std::vector<std::pair<const LibertyCell*, std::vector<std::string>>> chosen;
     if (o.cells.empty()) {
-        for (const std::string& refused : library.refused)
-            report_failure("verilog", refused);
+        for (const RefusedCell& refused : library.refused)
+            outcomes.push_back({is_port_name(refused.name) ? refused.name : "verilog", refused.name, refused.message});
         for (const LibertyCell& cell : library.cells)
             chosen.push_back({&cell, {}});
     }
+    std::map<std::string, std::string> first_source;
     for (const std::string& path : o.cells) {
         try {
-            const auto [name, pins] = source_pins(path);
-            const auto cell = std::find_if(library.cells.begin(), library.cells.end(),
-                                           [&](const LibertyCell& c) { return c.name == name; });
-            if (cell == library.cells.end()) {
-                std::string reason = name + " is not a cell of " + o.lib;
-                for (const std::string& refused : library.refused)
-                    if (refused.rfind(name + ": ", 0) == 0)
-                        reason = refused.substr(name.size() + 2);
-                throw std::runtime_error(reason);
-            }
-            std::vector<std::pair<std::string, std::string>> liberty;
-            for (const LibertyPin& pin : cell->pins)
-                liberty.emplace_back(pin.name, pin.direction);
-            auto sorted = [](std::vector<std::pair<std::string, std::string>> v) {
-                std::sort(v.begin(), v.end());
-                return v;
-            };
-            if (sorted(pins) != sorted(liberty))
-                throw std::runtime_error("the pins of " + name + " differ between " + path + " and " + o.lib);
-            std::vector<std::string> order;
-            for (const auto& pin : pins)
-                order.push_back(pin.first);
-            chosen.push_back({&*cell, order});
+            const auto [cell, order] = source_pins(path, library);
+            const auto [first, added] = first_source.emplace(cell->name, path);
+            if (!added)
+                throw std::runtime_error(path + ": cell " + cell->name + " is written from " + first->second +
+                                         " in this run already");
+            chosen.push_back({cell, order});
         } catch (const std::exception& error) {
-            report_failure(path, error.what());
+            outcomes.push_back({path, source_name(path), error.what()});
         }
     }
 
-    std::error_code ignored;
-    fs::create_directories(o.out, ignored);
-    if (!fs::is_directory(o.out)) {
-        std::cout << "verilog: failed: " << o.out << " is not a folder that models can be written to\n";
-        return 1;
-    }
+    std::set<std::string> ready;
     for (const auto& [cell, order] : chosen) {
         try {
-            const std::string text = verilog_model(*cell, library, order);
-            save_together({{fs::path(o.out) / (cell->name + ".v"), text}});
-            size_t arcs = 0;
-            size_t checks = 0;
-            for (const LibertyPin& pin : cell->pins) {
-                arcs += pin.arcs.size();
-                for (const TimingCheck& check : pin.checks)
-                    checks += check.type == "min_pulse_width" ? 2 : 1;
-            }
-            std::cout << cell->name << ": verilog written, " << arcs << " arcs";
-            if (checks)
-                std::cout << ", " << checks << " timing checks";
-            std::cout << "\n";
+            outcomes.push_back({cell->name, cell->name, written_status(*cell), verilog_model(*cell, library, order)});
+            ready.insert(cell->name);
         } catch (const std::exception& error) {
-            report_failure(cell->name, error.what());
+            outcomes.push_back({cell->name, cell->name, error.what()});
         }
+    }
+
+    if (!ready.empty()) {
+        std::error_code ignored;
+        fs::create_directories(folder, ignored);
+        if (!fs::is_directory(folder)) {
+            std::cout << "verilog: failed: " << o.out << " is not a folder that models can be written to\n";
+            return 1;
+        }
+    }
+    int failed = 0;
+    for (Outcome& outcome : outcomes) {
+        const fs::path model = folder / (outcome.name + ".v");
+        if (!outcome.model.empty()) {
+            std::error_code ignored;
+            if (fs::exists(model, ignored) && !fs::is_regular_file(model, ignored)) {
+                outcome.message = model.string() + ": exists and is not a file";
+            } else {
+                try {
+                    save_together({{model, outcome.model}});
+                    std::cout << outcome.name << ": " << outcome.message << "\n";
+                    continue;
+                } catch (const std::exception& error) {
+                    outcome.message = model.string() + ": cannot be written, " + error.what();
+                }
+            }
+            ready.erase(outcome.name);
+        }
+
+        // a cell failed here may still be written from its first source
+        const std::string left = ready.count(outcome.name) ? "" : remove_model(folder, outcome.name);
+        std::cout << outcome.label << ": failed: " << outcome.message << left << "\n";
+        ++failed;
     }
     return failed ? 1 : 0;
 }

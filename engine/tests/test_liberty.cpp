@@ -185,7 +185,7 @@ TEST_CASE("a garbled or truncated file is refused with its line", "[liberty]")
     }
     SECTION("an extra closing brace")
     {
-        const std::string pin = "pin (A) {\n            direction : input ;\n            capacitance : 0.0025 ;\n        }";
+        const std::string pin = "max_transition : 2.0 ;\n        }";
         const std::string text_with = replaced(text, pin, pin + "\n        }");
         refused(text_with, std::to_string(line_of(text_with, "cell (agave_case__nand2_1)")),
                 "text after the end of the library group");
@@ -223,21 +223,23 @@ TEST_CASE("a table of the wrong size leaves its cell out with the line", "[liber
     {
         const Library library = case_library(replaced(text, row, "\"0.5000, 0.5200, 0.5400\""));
         REQUIRE(library.refused.size() == 1);
-        CHECK_THAT(library.refused[0], StartsWith("agave_case__inv_1: " + kCase + ":" + std::to_string(values_line)));
-        CHECK_THAT(library.refused[0], ContainsSubstring("a row of 3 values for 4 index_2 entries"));
+        CHECK(library.refused[0].name == "agave_case__inv_1");
+        CHECK(library.refused[0].message == kCase + ":" + std::to_string(values_line) +
+                                                ": cell agave_case__inv_1: cell_rise has a row of 3 values for 4 "
+                                                "index_2 entries");
         CHECK(library.cells.size() == 3);
     }
     SECTION("a row too many")
     {
         const Library library = case_library(replaced(text, row, row + ", \"0.6, 0.6, 0.6, 0.6\""));
         REQUIRE(library.refused.size() == 1);
-        CHECK_THAT(library.refused[0], ContainsSubstring("5 rows of values for 4 index_1 entries"));
+        CHECK_THAT(library.refused[0].message, ContainsSubstring("5 rows of values for 4 index_1 entries"));
     }
     SECTION("a value that is not a number")
     {
         const Library library = case_library(replaced(text, row, "\"0.5000, 0.52x0, 0.5400, 0.5600\""));
         REQUIRE(library.refused.size() == 1);
-        CHECK_THAT(library.refused[0], ContainsSubstring("\"0.52x0\" is not a number"));
+        CHECK_THAT(library.refused[0].message, ContainsSubstring("\"0.52x0\" is not a number"));
     }
 }
 
@@ -250,6 +252,284 @@ TEST_CASE("a header without slew thresholds is refused", "[liberty]")
 TEST_CASE("a missing file is refused by name", "[liberty]")
 {
     REQUIRE_THROWS_WITH(read_liberty("no/such.lib"), "no/such.lib: cannot be read");
+}
+
+TEST_CASE("a folder or a file that cannot be read is refused by name", "[liberty]")
+{
+    REQUIRE_THROWS_WITH(read_liberty(testing::root() + "/tests/cases"),
+                        testing::root() + "/tests/cases: is a folder, not a Liberty file");
+    REQUIRE_THROWS_WITH(read_liberty("/proc/self/mem"), StartsWith("/proc/self/mem: cannot be read (") &&
+                                                            ContainsSubstring("Input/output error"));
+}
+
+TEST_CASE("the case library reads with the pin limits and transition tables", "[liberty]")
+{
+    const Library library = case_library(case_text());
+    CHECK(library.default_max_capacitance == 0.05);
+    CHECK(library.default_max_transition == 2.0);
+
+    const LibertyCell& inv = cell(library, "agave_case__inv_1");
+    const LibertyPin& a = inv.pins[0];
+    CHECK(a.rise_capacitance == 0.0024);
+    CHECK(a.fall_capacitance == 0.0025);
+    CHECK(a.max_transition == 2.0);
+    CHECK(!a.max_capacitance);
+
+    const LibertyPin& y = inv.pins[1];
+    CHECK(y.max_capacitance == 0.05);
+    CHECK(y.max_transition == 2.0);
+    REQUIRE(y.arcs[0].rise_transition);
+    REQUIRE(y.arcs[0].fall_transition);
+    CHECK(y.arcs[0].rise_transition->values[1][2] == 0.36);
+    CHECK(y.arcs[0].fall_transition->values[2][1] == 0.31);
+    CHECK(!cell(library, "agave_case__nand2_1").pins[2].arcs[0].rise_transition);
+}
+
+TEST_CASE("a form feed or vertical tab between tokens is white space", "[liberty]")
+{
+    std::string text = case_text();
+    text = replaced(text, "area : 4.8840 ;", "area\f:\v4.8840\f;");
+    text = replaced(text, "\"0.2000, 0.2200, 0.2400, 0.2600\", \\\n",
+                    "\"0.2000, 0.2200, 0.2400, 0.2600\",\v\\\f\n");
+    text = replaced(text, "cell (agave_case__nand2_1)", "cell\v(agave_case__nand2_1)\f");
+    const Library library = case_library(text);
+    CHECK(library.refused.empty());
+    CHECK(library.cells.size() == 4);
+    CHECK(cell(library, "agave_case__inv_1").area == 4.884);
+    CHECK(cell(library, "agave_case__inv_1").pins[1].arcs[0].rise.values[1][0] == 0.3);
+
+    // a form feed alone between the tokens of a whole file
+    std::istringstream in("library\f(x)\f{\fa\f:\f1\f;\f}\f\v");
+    CHECK(parse_liberty(in, kCase).attributes.size() == 1);
+}
+
+namespace {
+
+// a library group holding groups nested to the depth given, counting the library
+std::string nested(int depth)
+{
+    std::string text = "library (x) {\n";
+    for (int k = 1; k < depth; ++k)
+        text += "g () {\n";
+    return text + std::string(depth, '}') + "\n";
+}
+
+}  // namespace
+
+TEST_CASE("groups nested to the bound are read and one deeper is refused with its line", "[liberty]")
+{
+    std::istringstream deepest(nested(kLibertyDepth));
+    CHECK_NOTHROW(parse_liberty(deepest, kCase));
+
+    refused(nested(kLibertyDepth + 1), std::to_string(kLibertyDepth + 1),
+            "group g opened here lies 65 groups deep, past the 64 that are read");
+
+    // deep enough to overflow the stack if nothing bounded the depth
+    refused(nested(30000), std::to_string(kLibertyDepth + 1), "lies 65 groups deep");
+}
+
+namespace {
+
+// the message of the one cell that the edit leaves out, and the others read
+std::string refusal(const std::string& text, const std::string& name)
+{
+    const Library library = case_library(text);
+    REQUIRE(library.refused.size() == 1);
+    CHECK(library.refused[0].name == name);
+    CHECK(library.cells.size() == 3);
+    return library.refused[0].message;
+}
+
+std::string at(const std::string& text, const std::string& part)
+{
+    return kCase + ":" + std::to_string(line_of(text, part)) + ": ";
+}
+
+}  // namespace
+
+TEST_CASE("a cell given twice is left out at both places with both lines", "[liberty]")
+{
+    const std::string text = case_text();
+    const size_t start = text.find("    cell (agave_case__inv_1)");
+    const size_t end = text.find("    cell (agave_case__nand2_1)");
+    const std::string twice = text.substr(0, end) + text.substr(start, end - start) + text.substr(end);
+
+    const Library library = case_library(twice);
+    REQUIRE(library.refused.size() == 1);
+    CHECK(library.refused[0].name == "agave_case__inv_1");
+    // the second place starts where the nand2 cell started
+    CHECK(library.refused[0].message == at(text, "cell (agave_case__nand2_1)") +
+                                            "cell agave_case__inv_1 is given again, first at line " +
+                                            std::to_string(line_of(text, "cell (agave_case__inv_1)")));
+    CHECK(library.cells.size() == 3);
+    for (const LibertyCell& c : library.cells)
+        CHECK(c.name != "agave_case__inv_1");
+}
+
+
+TEST_CASE("a cell or pin whose name is no port name, or a pin given twice, is left out with its line",
+          "[liberty]")
+{
+    const std::string text = case_text();
+    const std::string inv = "cell (agave_case__inv_1)";
+    const std::string inv_a = "pin (A) {\n            direction : input ;\n            capacitance : 0.0025 ;\n"
+                              "            rise_capacitance";
+
+    SECTION("a cell two folders up")
+    {
+        CHECK(refusal(replaced(text, inv, "cell (\"../../escaped\")"), "../../escaped") ==
+              at(text, inv) + "cell \"../../escaped\" is not a name of letters, digits and underscores starting "
+                              "with a letter");
+    }
+    SECTION("a cell named by an absolute path")
+    {
+        CHECK(refusal(replaced(text, inv, "cell (\"/tmp/agave_escaped\")"), "/tmp/agave_escaped") ==
+              at(text, inv) + "cell \"/tmp/agave_escaped\" is not a name of letters, digits and underscores "
+                              "starting with a letter");
+    }
+    SECTION("a cell name holding a space")
+    {
+        CHECK_THAT(refusal(replaced(text, inv, "cell (\"inv 1\")"), "inv 1"),
+                   StartsWith(at(text, inv) + "cell \"inv 1\" is not a name"));
+    }
+    SECTION("a cell named by a keyword")
+    {
+        CHECK(refusal(replaced(text, inv, "cell (module)"), "module") ==
+              at(text, inv) + "cell \"module\" is a Verilog keyword");
+    }
+    SECTION("a pin named by a keyword")
+    {
+        CHECK(refusal(replaced(text, inv_a, replaced(inv_a, "pin (A)", "pin (wire)")), "agave_case__inv_1") ==
+              at(text, inv_a) + "cell agave_case__inv_1: pin \"wire\" is a Verilog keyword");
+    }
+    SECTION("a pin name holding a space")
+    {
+        CHECK_THAT(refusal(replaced(text, inv_a, replaced(inv_a, "pin (A)", "pin (\"A B\")")), "agave_case__inv_1"),
+                   StartsWith(at(text, inv_a) + "cell agave_case__inv_1: pin \"A B\" is not a name"));
+    }
+    SECTION("a pin given twice")
+    {
+        const std::string nand2_a = "cell (agave_case__nand2_1) {\n        area : 5.8608 ;\n        pin (A) {";
+        const std::string nand2_b = "pin (B) {";
+        const std::string edited = replaced(text, nand2_b, "pin (A) {");
+        CHECK(refusal(edited, "agave_case__nand2_1") ==
+              at(text, nand2_b) + "cell agave_case__nand2_1: pin A is given again, first at line " +
+                  std::to_string(line_of(text, nand2_a) + 2));
+    }
+}
+
+TEST_CASE("a library whose name is no port name is refused with its line", "[liberty]")
+{
+    const std::string text = case_text();
+    REQUIRE_THROWS_WITH(case_library(replaced(text, "library (agave_case)", "library (\"agave case\")")),
+                        at(text, "library (agave_case)") +
+                            "library \"agave case\" is not a name of letters, digits and underscores starting with "
+                            "a letter");
+    REQUIRE_THROWS_WITH(case_library(replaced(text, "library (agave_case)", "library (library)")),
+                        at(text, "library (agave_case)") + "library \"library\" is a Verilog keyword");
+}
+
+TEST_CASE("a negative delay, transition or capacitance leaves its cell out with its line", "[liberty]")
+{
+    const std::string text = case_text();
+    // the fault lies on the line of before, or on the one after where the
+    // edit adds a line
+    const auto refuses = [&](const std::string& before, const std::string& after, const std::string& reason,
+                             int below = 0) {
+        CHECK(refusal(replaced(text, before, after), "agave_case__inv_1") ==
+              kCase + ":" + std::to_string(line_of(text, before) + below) + ": cell agave_case__inv_1: " + reason);
+    };
+
+    SECTION("a delay of cell_rise")
+    {
+        refuses("values (\"0.2000, 0.2200", "values (\"0.2000, -0.0001",
+                "cell_rise holds -0.0001, and a delay is not negative");
+    }
+    SECTION("a delay of cell_fall")
+    {
+        refuses("values (\"0.1500, 0.1800", "values (\"0.1500, -0.18",
+                "cell_fall holds -0.18, and a delay is not negative");
+    }
+    SECTION("a rise_transition")
+    {
+        refuses("values (\"0.1100, 0.1900", "values (\"-0.1100, 0.1900",
+                "rise_transition holds -0.11, and a transition is not negative");
+    }
+    SECTION("a fall_transition")
+    {
+        refuses("values (\"0.0900, 0.1500", "values (\"0.0900, -0.1500",
+                "fall_transition holds -0.15, and a transition is not negative");
+    }
+    SECTION("a pin capacitance")
+    {
+        refuses("capacitance : 0.0025 ;\n            rise", "capacitance : -0.0025 ;\n            rise",
+                "pin A: capacitance -0.0025 is negative");
+    }
+    SECTION("a rise_capacitance")
+    {
+        refuses("rise_capacitance : 0.0024 ;", "rise_capacitance : -0.0024 ;",
+                "pin A: rise_capacitance -0.0024 is negative");
+    }
+    SECTION("a fall_capacitance")
+    {
+        refuses("fall_capacitance : 0.0025 ;", "fall_capacitance : -1e-9 ;",
+                "pin A: fall_capacitance -1e-09 is negative");
+    }
+    SECTION("a max_capacitance")
+    {
+        refuses("            max_capacitance : 0.05 ;", "            max_capacitance : -0.05 ;",
+                "pin Y: max_capacitance -0.05 is negative");
+    }
+    SECTION("a max_transition")
+    {
+        refuses("max_transition : 2.0 ;\n        }", "max_transition : -2.0 ;\n        }",
+                "pin A: max_transition -2 is negative");
+    }
+    SECTION("a slew index of the table")
+    {
+        const std::string values = "cell_rise (delay_4x4) {\n                    values (\"0.2000";
+        refuses(values, "cell_rise (delay_4x4) {\n                    index_1 (\"-0.05, 0.55, 0.8, 2.0\") ;\n"
+                        "                    values (\"0.2000",
+                "index_1 starts at -0.05, and a transition is not negative", 1);
+    }
+    SECTION("a load index of the table")
+    {
+        const std::string values = "cell_rise (delay_4x4) {\n                    values (\"0.2000";
+        refuses(values, "cell_rise (delay_4x4) {\n                    index_2 (\"-0.002, 0.008, 0.0135, 0.05\") ;\n"
+                        "                    values (\"0.2000",
+                "index_2 starts at -0.002, and a capacitance is not negative", 1);
+    }
+}
+
+TEST_CASE("zero delays, transitions and capacitances are read", "[liberty]")
+{
+    std::string text = case_text();
+    text = replaced(text, "values (\"0.2000, 0.2200", "values (\"0, 0.2200");
+    text = replaced(text, "values (\"0.1100, 0.1900", "values (\"0, 0.1900");
+    text = replaced(text, "rise_capacitance : 0.0024 ;", "rise_capacitance : 0 ;");
+    text = replaced(text, "            max_capacitance : 0.05 ;", "            max_capacitance : 0 ;");
+    text = replaced(text, "index_1 (\"0.05, 0.55, 0.8, 2.0\") ;", "index_1 (\"0, 0.55, 0.8, 2.0\") ;");
+    text = replaced(text, "index_2 (\"0.002, 0.008, 0.0135, 0.05\") ;", "index_2 (\"0, 0.008, 0.0135, 0.05\") ;");
+    const Library library = case_library(text);
+    CHECK(library.refused.empty());
+    const LibertyPin& y = cell(library, "agave_case__inv_1").pins[1];
+    CHECK(y.arcs[0].rise.values[0][0] == 0);
+    CHECK(y.arcs[0].rise.slews[0] == 0);
+    CHECK(y.arcs[0].rise.loads[0] == 0);
+    CHECK(y.max_capacitance == 0);
+}
+
+TEST_CASE("a header with a negative limit or a capacitance unit that is not positive is refused", "[liberty]")
+{
+    const std::string text = case_text();
+    const auto refuses = [&](const std::string& before, const std::string& after, const std::string& reason) {
+        REQUIRE_THROWS_WITH(case_library(replaced(text, before, after)), at(text, before) + reason);
+    };
+    refuses("default_max_capacitance : 0.05 ;", "default_max_capacitance : -0.05 ;",
+            "default_max_capacitance -0.05 is negative");
+    refuses("default_max_transition : 2.0 ;", "default_max_transition : -2 ;", "default_max_transition -2 is negative");
+    refuses("capacitive_load_unit (1, pf)", "capacitive_load_unit (-1, pf)", "capacitive_load_unit -1 is not positive");
+    refuses("capacitive_load_unit (1, pf)", "capacitive_load_unit (0, pf)", "capacitive_load_unit 0 is not positive");
 }
 
 namespace {
@@ -298,8 +578,10 @@ void flip_flop_refused(const std::string& text, int line, const std::string& rea
     const Library library = sample_library(text);
     CHECK(library.cells.empty());
     REQUIRE(library.refused.size() == 1);
-    CHECK_THAT(library.refused[0], StartsWith(kFlipFlop + ": " + kSample + ":" + std::to_string(line) + ": "));
-    CHECK_THAT(library.refused[0], ContainsSubstring(reason));
+    CHECK(library.refused[0].name == kFlipFlop);
+    CHECK_THAT(library.refused[0].message,
+               StartsWith(kSample + ":" + std::to_string(line) + ": cell " + kFlipFlop + ": ") &&
+                   ContainsSubstring(reason));
 }
 
 // the text with every a written as b and every b as a
@@ -541,26 +823,28 @@ TEST_CASE("a flip-flop whose checks are missing or doubled, or a cell with check
 
     SECTION("no hold")
     {
-        refuses(without_hold(text), "agave__dfxtp_1 has no hold_rising check");
+        refuses(without_hold(text), kSample + ":" + std::to_string(line_of(text, "cell (\"agave__dfxtp_1\")")) +
+                                        ": cell agave__dfxtp_1: the cell has no hold_rising check");
     }
     SECTION("two setups")
     {
         refuses(replaced(text, "timing_type : hold_rising;", "timing_type : setup_rising;"),
-                "the setup_rising check at line " + std::to_string(line_of(text, "timing_type : hold_rising;") - 2) +
-                    " is the second of its type");
+                kSample + ":" + std::to_string(line_of(text, "timing_type : hold_rising;") - 2) +
+                    ": cell agave__dfxtp_1: the setup_rising check is the second of its type");
     }
     SECTION("a clock that is no input")
     {
         refuses(replaced(text, "clocked_on : \"CLK\";", "clocked_on : \"!CLK\";"),
-                "clocked_on \"!CLK\" of the ff group at line " + std::to_string(line_of(text, "ff (\"IQ\"")) +
-                    " is not an input pin");
+                kSample + ":" + std::to_string(line_of(text, "ff (\"IQ\"")) +
+                    ": cell agave__dfxtp_1: clocked_on \"!CLK\" of the ff group is not an input pin");
     }
     SECTION("a latch")
     {
         const Library library = sample_library(replaced(text, "ff (\"IQ\", \"IQN\")", "latch (\"IQ\", \"IQN\")"));
         REQUIRE_THROWS_WITH(verilog_model(cell(library, kFlipFlop), library, {}),
-                            "agave__dfxtp_1 is a latch or a state table, and only flip-flops and combinational cells "
-                            "are modelled");
+                            kSample + ":" + std::to_string(line_of(text, "cell (\"agave__dfxtp_1\")")) +
+                                ": cell agave__dfxtp_1: a latch or a state table is not modelled, only flip-flops and "
+                                "combinational cells");
     }
     SECTION("checks without an ff group")
     {
@@ -578,9 +862,8 @@ TEST_CASE("a rising_edge arc in a combinational cell is not modelled", "[liberty
                                       "timing_type : rising_edge ;\n                cell_rise (delay_4x4)");
     const Library library = case_library(text);
     REQUIRE_THROWS_WITH(verilog_model(cell(library, "agave_case__inv_1"), library, {}),
-                        "agave_case__inv_1: the rising_edge arc at line " +
-                            std::to_string(line_of(text, "timing_type : rising_edge ;") - 2) +
-                            " stands in a cell without an ff group");
+                        kCase + ":" + std::to_string(line_of(text, "timing_type : rising_edge ;") - 2) +
+                            ": cell agave_case__inv_1: the rising_edge arc stands in a cell without an ff group");
 }
 
 TEST_CASE("the written flip-flop reads back with its tables in their places", "[liberty][ff]")
@@ -671,4 +954,126 @@ TEST_CASE("a tie cell is written with one leakage and no condition, and models c
     CHECK_THAT(verilog, ContainsSubstring("assign HI = 1'b1;"));
     CHECK_THAT(verilog, ContainsSubstring("assign LO = 1'b0;"));
     CHECK_THAT(verilog, !ContainsSubstring("specify"));
+}
+
+TEST_CASE("an ff state that is no port name leaves the flip-flop out with its line", "[liberty][ff]")
+{
+    const std::string text = sample_text();
+    const std::string ff = "ff (\"IQ\", \"IQN\")";
+    flip_flop_refused(replaced(text, ff, "ff (\"reg\", \"IQN\")"), line_of(text, ff),
+                      "the state \"reg\" is a Verilog keyword");
+    flip_flop_refused(replaced(text, ff, "ff (\"I Q\", \"IQN\")"), line_of(text, ff),
+                      "the state \"I Q\" is not a name of letters, digits and underscores");
+}
+
+TEST_CASE("a pin or state that takes a name the model declares is not modelled", "[liberty][verilog]")
+{
+    const std::string text = case_text();
+    const std::string inv_a = "pin (A) {\n            direction : input ;\n            capacitance : 0.0025 ;\n"
+                              "            rise_capacitance";
+    std::string supply = replaced(text, inv_a, replaced(inv_a, "pin (A)", "pin (VPB)"));
+    supply = replaced(supply, "function : \"!A\"", "function : \"!VPB\"");
+    supply = replaced(supply, "related_pin : \"A\"", "related_pin : \"VPB\"");
+    const Library library = case_library(supply);
+    REQUIRE_THROWS_WITH(verilog_model(cell(library, "agave_case__inv_1"), library, {}),
+                        at(text, inv_a) + "cell agave_case__inv_1: pin VPB has a name that the model declares");
+
+    const std::string sample = sample_text();
+    const std::string ff = "ff (\"IQ\", \"IQN\")";
+    const Library notifier = sample_library(exchanged(sample, "\"D\"", "\"notifier\""));
+    REQUIRE_THROWS_WITH(verilog_model(cell(notifier, kFlipFlop), notifier, {}),
+                        ContainsSubstring(": cell agave__dfxtp_1: pin notifier has a name that the model declares"));
+
+    std::string state = replaced(sample, ff, "ff (\"D\", \"IQN\")");
+    state = replaced(state, "function : \"IQ\";", "function : \"D\";");
+    const Library clash = sample_library(state);
+    REQUIRE_THROWS_WITH(verilog_model(cell(clash, kFlipFlop), clash, {}),
+                        ContainsSubstring(": cell agave__dfxtp_1: pin D has the name of the ff group's state"));
+
+    const Library supply_state = sample_library(replaced(sample, ff, "ff (\"VGND\", \"IQN\")"));
+    REQUIRE_THROWS_WITH(verilog_model(cell(supply_state, kFlipFlop), supply_state, {}),
+                        kSample + ":" + std::to_string(line_of(sample, ff)) +
+                            ": cell agave__dfxtp_1: the state VGND has a name that the model declares");
+}
+
+TEST_CASE("the ports follow the order given, which holds every pin once", "[liberty][verilog]")
+{
+    const std::string text = case_text();
+    const Library library = case_library(text);
+    const LibertyCell& nand2 = cell(library, "agave_case__nand2_1");
+    CHECK_THAT(verilog_model(nand2, library, {"Y", "B", "A"}),
+               ContainsSubstring("module agave_case__nand2_1 (Y, B, A);\n    output Y;\n    input B;\n    input A;\n"));
+    CHECK_THAT(verilog_model(nand2, library, {}), ContainsSubstring("module agave_case__nand2_1 (Y, A, B);"));
+
+    const std::string where = at(text, "cell (agave_case__nand2_1)") + "cell agave_case__nand2_1: ";
+    REQUIRE_THROWS_WITH(verilog_model(nand2, library, {"Y", "B", "C"}), where + "port C is no pin of the cell");
+    REQUIRE_THROWS_WITH(verilog_model(nand2, library, {"Y", "B", "B"}), where + "port B is given twice");
+    REQUIRE_THROWS_WITH(verilog_model(nand2, library, {"Y", "B"}),
+                        kCase + ":" + std::to_string(line_of(text, "cell (agave_case__nand2_1)") + 2) +
+                            ": cell agave_case__nand2_1: pin A is not among the ports");
+}
+
+TEST_CASE("the written pins read back with their capacitances, limits and tables", "[liberty]")
+{
+    Cell source;
+    source.name = "agave__inv_1";
+    source.pins = {{"A", Direction::input}, {"Y", Direction::output, 0, "!A"}};
+
+    // loads of 1 and 10 fF make a largest load of 0.01 pF
+    CharacterisedLibrary written = small_library();
+    CellModel inv;
+    inv.cell = &source;
+    inv.area = 4.88;
+    Arc arc;
+    arc.input = "A";
+    arc.output = "Y";
+    arc.cell_rise.values = {0.21, 0.33, 0.45, 0.57};
+    arc.cell_fall.values = {0.14, 0.26, 0.38, 0.50};
+    arc.rise_transition.values = {0.11, 0.52, 0.23, 0.64};
+    arc.fall_transition.values = {0.09, 0.41, 0.17, 0.53};
+    arc.rise_power.values = {0.1, 0.2, 0.3, 0.4};
+    arc.fall_power.values = {0.1, 0.2, 0.3, 0.4};
+    inv.arcs = {arc};
+    inv.rise_capacitance = {{"A", 0.0021}};
+    inv.fall_capacitance = {{"A", 0.0023}};
+    written.cells = {inv};
+
+    std::istringstream in(write_liberty(written));
+    const Library library = load_library(parse_liberty(in, "written.lib"), "written.lib");
+    REQUIRE(library.refused.empty());
+    CHECK(library.default_max_capacitance == 0.01);
+    CHECK(library.default_max_transition == 0.4);
+
+    const LibertyCell& read = cell(library, "agave__inv_1");
+    CHECK(read.area == 4.88);
+    const LibertyPin& a = pin(read, "A");
+    CHECK(a.direction == "input");
+    CHECK(a.capacitance == 0.0023);
+    CHECK(a.rise_capacitance == 0.0021);
+    CHECK(a.fall_capacitance == 0.0023);
+    CHECK(a.max_transition == 0.4);
+
+    const LibertyPin& y = pin(read, "Y");
+    CHECK(y.direction == "output");
+    CHECK(y.function == "!A");
+    CHECK(y.max_capacitance == 0.01);
+    CHECK(y.max_transition == 0.4);
+    REQUIRE(y.arcs.size() == 1);
+    CHECK(y.arcs[0].sense == "negative_unate");
+    CHECK(y.arcs[0].rise.loads == std::vector<double>{0.001, 0.01});
+    CHECK(y.arcs[0].rise.values[1][0] == 0.45);
+    CHECK(y.arcs[0].fall.values[0][1] == 0.26);
+    REQUIRE(y.arcs[0].rise_transition);
+    REQUIRE(y.arcs[0].fall_transition);
+    CHECK(y.arcs[0].rise_transition->values[0][1] == 0.52);
+    CHECK(y.arcs[0].fall_transition->values[1][0] == 0.17);
+}
+
+TEST_CASE("an arc with two transition tables of one edge leaves its cell out with the line", "[liberty]")
+{
+    const std::string text = case_text();
+    const std::string fall = "fall_transition (delay_4x4) {";
+    const std::string edited = replaced(text, fall, "rise_transition (delay_4x4) {");
+    CHECK(refusal(edited, "agave_case__inv_1") ==
+          at(text, fall) + "cell agave_case__inv_1: the arc from A to Y has more than one rise_transition table");
 }

@@ -28,10 +28,13 @@ struct LibertyGroup {
     std::string label() const;
 };
 
+// groups nested deeper than this are refused, which bounds the reader's stack
+constexpr int kLibertyDepth = 64;
+
 // Reads the Liberty that the project writes: one library group holding
 // groups, simple and complex attributes, C comments and backslash line
-// continuations. A file that breaks this form is refused with its path and
-// the line of the fault.
+// continuations. A form feed or vertical tab is white space. A file that
+// breaks this form is refused with its path and the line of the fault.
 LibertyGroup parse_liberty(std::istream& in, const std::string& path);
 LibertyGroup read_liberty(const std::string& path);
 
@@ -45,6 +48,7 @@ struct DelayTable {
 };
 
 // A combinational arc, or a rising_edge arc from the clock of a flip-flop.
+// The transition tables are optional.
 struct TimingArc {
     std::string related_pin;
     std::string type = "combinational";
@@ -52,6 +56,8 @@ struct TimingArc {
     std::string when;
     DelayTable rise;
     DelayTable fall;
+    std::optional<DelayTable> rise_transition;
+    std::optional<DelayTable> fall_transition;
     int line = 0;
 };
 
@@ -75,13 +81,20 @@ struct TimingCheck {
     int line = 0;
 };
 
+// Capacitances are in pF and transitions in ns. An input has a capacitance,
+// and the other figures are read where they are given.
 struct LibertyPin {
     std::string name;
     std::string direction;
     std::string function;
     double capacitance = 0;
+    std::optional<double> rise_capacitance;
+    std::optional<double> fall_capacitance;
+    std::optional<double> max_capacitance;
+    std::optional<double> max_transition;
     std::vector<TimingArc> arcs;
     std::vector<TimingCheck> checks;
+    int line = 0;
 };
 
 // The ff group of a cell, as ff ("IQ", "IQN") names its state and complement.
@@ -102,19 +115,32 @@ struct LibertyCell {
     int line = 0;
 };
 
+// A cell left out of the library, with a message that names the file, the
+// line and the cell.
+struct RefusedCell {
+    std::string name;
+    std::string message;
+};
+
 struct Library {
     std::string name;
     std::string path;
     double slew_lower_pct = 0;
     double slew_upper_pct = 0;
     double slew_derate = 1;
+    std::optional<double> default_max_capacitance;
+    std::optional<double> default_max_transition;
     std::vector<LibertyCell> cells;
-    std::vector<std::string> refused;
+    std::vector<RefusedCell> refused;
 };
 
-// The cells of a Liberty file with their pins, functions, delay tables, ff
-// groups and constraint tables. A header or table fault refuses the file, and
-// a cell whose own groups are faulty is left out with its reason in refused.
+// The cells of a Liberty file with their pins, functions, delay and
+// transition tables, ff groups and constraint tables. A header or template
+// fault refuses the file, and so does a library name that is no port name.
+// A cell whose own groups are faulty is left out with its reason in refused,
+// as is a cell or pin whose name is no port name, a pin given twice, a
+// negative delay, transition or capacitance, and both places of a cell given
+// twice.
 Library load_library(const LibertyGroup& root, const std::string& path);
 
 // the point of a table that a Verilog delay is taken from
@@ -144,6 +170,9 @@ struct ConstraintPoint {
 // 0 for a pulse width table. A tie takes the lower.
 ConstraintPoint constraint_point(const ConstraintTable& table, double slew);
 
+// The model of a cell, with its ports in port_order, or outputs first when
+// port_order is empty. A cell that cannot be modelled is refused with the
+// library's path, the line and the cell.
 std::string verilog_model(const LibertyCell& cell, const Library& library, const std::vector<std::string>& port_order);
 
 }  // namespace agave

@@ -1,11 +1,14 @@
 #include "agave/liberty.hpp"
 
 #include <cmath>
+#include <filesystem>
 #include <fstream>
 #include <iterator>
 #include <map>
 #include <sstream>
 #include <stdexcept>
+
+#include "agave/toml_read.hpp"
 
 namespace agave {
 
@@ -17,9 +20,39 @@ struct Token {
     int line = 0;
 };
 
+// A fault at a line of the file. The reason is kept apart so that a cell's
+// name can be put between the line and the reason.
+class LibertyError : public std::runtime_error {
+public:
+    LibertyError(const std::string& path, int line, const std::string& reason)
+        : std::runtime_error(path + ":" + std::to_string(line) + ": " + reason), line(line), reason(reason)
+    {
+    }
+
+    int line;
+    std::string reason;
+};
+
 [[noreturn]] void fail_at(const std::string& path, int line, const std::string& reason)
 {
-    throw std::runtime_error(path + ":" + std::to_string(line) + ": " + reason);
+    throw LibertyError(path, line, reason);
+}
+
+// White space within a line. The word scan below stops at exactly these, so
+// that every token takes at least one character.
+bool is_space(char c)
+{
+    return c == ' ' || c == '\t' || c == '\r' || c == '\f' || c == '\v';
+}
+
+// why a name cannot name a Verilog module or port, or nothing
+std::string name_fault(const std::string& name)
+{
+    if (!is_identifier(name))
+        return "\"" + name + "\" is not a name of letters, digits and underscores starting with a letter";
+    if (is_verilog_keyword(name))
+        return "\"" + name + "\" is a Verilog keyword";
+    return "";
 }
 
 bool is_mark(char c)
@@ -34,7 +67,7 @@ size_t continuation(const std::string& s, size_t at)
     if (s[at] != '\\')
         return 0;
     size_t k = at + 1;
-    while (k < s.size() && (s[k] == ' ' || s[k] == '\t' || s[k] == '\r'))
+    while (k < s.size() && is_space(s[k]))
         ++k;
     return k < s.size() && s[k] == '\n' ? k + 1 - at : 0;
 }
@@ -49,7 +82,7 @@ std::vector<Token> tokenize(const std::string& s, const std::string& path)
         if (c == '\n') {
             ++line;
             ++at;
-        } else if (c == ' ' || c == '\t' || c == '\r') {
+        } else if (is_space(c)) {
             ++at;
         } else if (c == '\\') {
             const size_t skip = continuation(s, at);
@@ -89,8 +122,8 @@ std::vector<Token> tokenize(const std::string& s, const std::string& path)
             ++at;
         } else {
             Token token{Token::word, "", line};
-            while (at < s.size() && !is_mark(s[at]) && s[at] != '"' && s[at] != '\\' &&
-                   !std::isspace(static_cast<unsigned char>(s[at])) && s.compare(at, 2, "/*") != 0)
+            while (at < s.size() && !is_mark(s[at]) && s[at] != '"' && s[at] != '\\' && s[at] != '\n' &&
+                   !is_space(s[at]) && s.compare(at, 2, "/*") != 0)
                 token.value += s[at++];
             tokens.push_back(token);
         }
@@ -109,15 +142,18 @@ public:
         if (first.kind != Token::word || first.value != "library")
             fail_at(path_, first.line, "a Liberty file starts with a library group");
         ++at_;
-        LibertyGroup library = group_after_name("library", first.line);
+        LibertyGroup library = group_after_name("library", first.line, 1);
         if (tokens_[at_].kind != Token::end)
             fail_at(path_, tokens_[at_].line, "text after the end of the library group");
         return library;
     }
 
 private:
-    LibertyGroup group_after_name(const std::string& kind, int line)
+    LibertyGroup group_after_name(const std::string& kind, int line, int depth)
     {
+        if (depth > kLibertyDepth)
+            fail_at(path_, line, "group " + kind + " opened here lies " + std::to_string(depth) +
+                                     " groups deep, past the " + std::to_string(kLibertyDepth) + " that are read");
         LibertyGroup group;
         group.kind = kind;
         group.line = line;
@@ -132,11 +168,11 @@ private:
                 ++at_;
                 return group;
             }
-            statement(group);
+            statement(group, depth);
         }
     }
 
-    void statement(LibertyGroup& group)
+    void statement(LibertyGroup& group, int depth)
     {
         const Token name = tokens_[at_];
         if (name.kind != Token::word)
@@ -160,7 +196,7 @@ private:
             const Token& after = tokens_[at_];
             if (after.kind == Token::mark && after.value == "{") {
                 at_ = start;
-                group.groups.push_back(group_after_name(name.value, name.line));
+                group.groups.push_back(group_after_name(name.value, name.line, depth + 1));
                 return;
             }
             expect_semicolon(name.value, tokens_[at_ - 1].line);
@@ -274,6 +310,26 @@ double simple_number(const LibertyGroup& g, const std::string& name, const std::
     return number(simple(g, name, path), name, path, required(g, name, path).line);
 }
 
+std::string figure(double value)
+{
+    std::ostringstream text;
+    text << value;
+    return text.str();
+}
+
+// an attribute that may be left out and is not negative, with context
+// leading the message
+std::optional<double> optional_figure(const LibertyGroup& g, const std::string& name, const std::string& context,
+                                      const std::string& path)
+{
+    if (!g.attribute(name))
+        return std::nullopt;
+    const double value = simple_number(g, name, path);
+    if (value < 0)
+        fail_at(path, g.attribute(name)->line, context + name + " " + figure(value) + " is negative");
+    return value;
+}
+
 // time_unit in ns
 double time_scale(const LibertyGroup& library, const std::string& path)
 {
@@ -292,6 +348,8 @@ double capacitance_scale(const LibertyGroup& library, const std::string& path)
     if (a.values.size() != 2)
         fail_at(path, a.line, "capacitive_load_unit takes a number and pf or ff");
     const double count = number(a.values[0], a.name, path, a.line);
+    if (!(count > 0))
+        fail_at(path, a.line, "capacitive_load_unit " + figure(count) + " is not positive");
     if (a.values[1] == "pf")
         return count;
     if (a.values[1] == "ff")
@@ -306,11 +364,14 @@ struct Template {
     const LibertyAttribute* index_2 = nullptr;
 };
 
-std::vector<double> rising(const LibertyAttribute& a, const std::string& path)
+// the entries of an index, rising from zero or more; what names the quantity
+std::vector<double> rising(const LibertyAttribute& a, const std::string& what, const std::string& path)
 {
     std::vector<double> values = number_list(a, path);
     if (values.empty())
         fail_at(path, a.line, a.name + " is empty");
+    if (values.front() < 0)
+        fail_at(path, a.line, a.name + " starts at " + figure(values.front()) + ", and a " + what + " is not negative");
     for (size_t k = 1; k < values.size(); ++k)
         if (!(values[k] > values[k - 1]))
             fail_at(path, a.line, a.name + " does not rise at its entry " + std::to_string(k + 1));
@@ -341,8 +402,10 @@ std::vector<std::vector<double>> value_rows(const LibertyGroup& g, size_t first,
     return rows;
 }
 
+// A table of delays or of transitions, which quantity names. Neither is
+// negative.
 DelayTable delay_table(const LibertyGroup& g, const std::map<std::string, Template>& templates, const Scales& scale,
-                       const std::string& path)
+                       const std::string& quantity, const std::string& path)
 {
     if (g.names.size() != 1)
         fail_at(path, g.line, g.kind + " names no template");
@@ -355,14 +418,19 @@ DelayTable delay_table(const LibertyGroup& g, const std::map<std::string, Templa
     const LibertyAttribute* second = g.attribute("index_2") ? g.attribute("index_2") : t.index_2;
     if (!first || !second)
         fail_at(path, g.line, g.kind + " has no index_1 or index_2, nor does its template");
-    const std::vector<double> index_1 = rising(*first, path);
-    const std::vector<double> index_2 = rising(*second, path);
+    const bool slew_first = t.variable_1 == "input_net_transition";
+    const std::vector<double> index_1 = rising(*first, slew_first ? "transition" : "capacitance", path);
+    const std::vector<double> index_2 = rising(*second, slew_first ? "capacitance" : "transition", path);
 
     const std::vector<std::vector<double>> rows = value_rows(g, index_1.size(), index_2.size(), path);
+    for (const std::vector<double>& row : rows)
+        for (double value : row)
+            if (value < 0)
+                fail_at(path, g.attribute("values")->line,
+                        g.kind + " holds " + figure(value) + ", and a " + quantity + " is not negative");
 
     DelayTable table;
     table.line = g.line;
-    const bool slew_first = t.variable_1 == "input_net_transition";
     table.slews = slew_first ? index_1 : index_2;
     table.loads = slew_first ? index_2 : index_1;
     for (double& s : table.slews)
@@ -407,7 +475,7 @@ ConstraintTable constraint_table(const LibertyGroup& g, const std::map<std::stri
     const LibertyAttribute* second = g.attribute("index_2") ? g.attribute("index_2") : t.index_2;
     if (!first || (!width && !second))
         fail_at(path, g.line, g.kind + " lacks an index, as does its template");
-    const std::vector<double> index_1 = rising(*first, path);
+    const std::vector<double> index_1 = rising(*first, "transition", path);
 
     ConstraintTable table;
     table.line = g.line;
@@ -424,7 +492,7 @@ ConstraintTable constraint_table(const LibertyGroup& g, const std::map<std::stri
         for (double value : row)
             table.values.push_back({value * time});
     } else {
-        const std::vector<double> index_2 = rising(*second, path);
+        const std::vector<double> index_2 = rising(*second, "transition", path);
         const std::vector<std::vector<double>> rows = value_rows(g, index_1.size(), index_2.size(), path);
         const bool clock_first = t.variable_1 == "related_pin_transition";
         table.clock_slews = clock_first ? index_1 : index_2;
@@ -465,9 +533,13 @@ TimingCheck timing_check(const LibertyGroup& timing, const std::string& type, co
 LibertyPin read_pin(const LibertyGroup& g, const Templates& templates, const Scales& scale, const std::string& path)
 {
     LibertyPin pin;
+    pin.line = g.line;
     if (g.names.size() != 1)
         fail_at(path, g.line, "a pin group names one pin");
     pin.name = g.names.front();
+    if (const std::string fault = name_fault(pin.name); !fault.empty())
+        fail_at(path, g.line, "pin " + fault);
+    const std::string context = "pin " + pin.name + ": ";
     pin.direction = simple(g, "direction", path);
     if (pin.direction != "input" && pin.direction != "output")
         fail_at(path, required(g, "direction", path).line, "pin " + pin.name + " has direction " + pin.direction +
@@ -475,7 +547,18 @@ LibertyPin read_pin(const LibertyGroup& g, const Templates& templates, const Sca
     if (g.attribute("function"))
         pin.function = simple(g, "function", path);
     if (pin.direction == "input")
-        pin.capacitance = simple_number(g, "capacitance", path) * scale.capacitance;
+        required(g, "capacitance", path);
+    if (g.attribute("capacitance"))
+        pin.capacitance = *optional_figure(g, "capacitance", context, path) * scale.capacitance;
+    pin.rise_capacitance = optional_figure(g, "rise_capacitance", context, path);
+    pin.fall_capacitance = optional_figure(g, "fall_capacitance", context, path);
+    pin.max_capacitance = optional_figure(g, "max_capacitance", context, path);
+    pin.max_transition = optional_figure(g, "max_transition", context, path);
+    for (std::optional<double>* c : {&pin.rise_capacitance, &pin.fall_capacitance, &pin.max_capacitance})
+        if (*c)
+            **c *= scale.capacitance;
+    if (pin.max_transition)
+        *pin.max_transition *= scale.time;
 
     for (const LibertyGroup* timing : g.children("timing")) {
         std::string type = "combinational";
@@ -503,8 +586,17 @@ LibertyPin read_pin(const LibertyGroup& g, const Templates& templates, const Sca
         if (rise.size() != 1 || fall.size() != 1)
             fail_at(path, timing->line, "the arc from " + arc.related_pin + " to " + pin.name +
                                             " needs one cell_rise and one cell_fall table");
-        arc.rise = delay_table(*rise.front(), templates.delays, scale, path);
-        arc.fall = delay_table(*fall.front(), templates.delays, scale, path);
+        arc.rise = delay_table(*rise.front(), templates.delays, scale, "delay", path);
+        arc.fall = delay_table(*fall.front(), templates.delays, scale, "delay", path);
+        for (const auto& [kind, table] : {std::pair{"rise_transition", &arc.rise_transition},
+                                          std::pair{"fall_transition", &arc.fall_transition}}) {
+            const std::vector<const LibertyGroup*> found = timing->children(kind);
+            if (found.size() > 1)
+                fail_at(path, found[1]->line, "the arc from " + arc.related_pin + " to " + pin.name +
+                                                  " has more than one " + kind + " table");
+            if (found.size() == 1)
+                *table = delay_table(*found.front(), templates.delays, scale, "transition", path);
+        }
         pin.arcs.push_back(arc);
     }
     return pin;
@@ -518,6 +610,8 @@ FlipFlop flip_flop(const LibertyGroup& g, const std::string& path)
     ff.line = g.line;
     ff.state = g.names[0];
     ff.complement = g.names[1];
+    if (const std::string fault = name_fault(ff.state); !fault.empty())
+        fail_at(path, g.line, "the state " + fault);
     ff.clocked_on = simple(g, "clocked_on", path);
     ff.next_state = simple(g, "next_state", path);
     return ff;
@@ -558,10 +652,19 @@ LibertyGroup parse_liberty(std::istream& in, const std::string& path)
 
 LibertyGroup read_liberty(const std::string& path)
 {
+    std::error_code ignored;
+    if (std::filesystem::is_directory(path, ignored))
+        throw std::runtime_error(path + ": is a folder, not a Liberty file");
     std::ifstream file(path, std::ios::binary);
     if (!file)
         throw std::runtime_error(path + ": cannot be read");
-    return parse_liberty(file, path);
+    std::string text;
+    try {
+        text.assign(std::istreambuf_iterator<char>(file), std::istreambuf_iterator<char>());
+    } catch (const std::exception& error) {
+        throw std::runtime_error(path + ": cannot be read (" + error.what() + ")");
+    }
+    return Parser(tokenize(text, path), path).run();
 }
 
 Library load_library(const LibertyGroup& root, const std::string& path)
@@ -571,6 +674,8 @@ Library load_library(const LibertyGroup& root, const std::string& path)
     if (root.names.size() != 1)
         fail_at(path, root.line, "the library group names one library");
     library.name = root.names.front();
+    if (const std::string fault = name_fault(library.name); !fault.empty())
+        fail_at(path, root.line, "library " + fault);
 
     Scales scale;
     scale.time = time_scale(root, path);
@@ -591,6 +696,12 @@ Library load_library(const LibertyGroup& root, const std::string& path)
     if (!(library.slew_derate > 0 && library.slew_derate <= 1))
         fail_at(path, required(root, "slew_derate_from_library", path).line,
                 "slew_derate_from_library lies outside (0, 1]");
+    library.default_max_capacitance = optional_figure(root, "default_max_capacitance", "", path);
+    if (library.default_max_capacitance)
+        *library.default_max_capacitance *= scale.capacitance;
+    library.default_max_transition = optional_figure(root, "default_max_transition", "", path);
+    if (library.default_max_transition)
+        *library.default_max_transition *= scale.time;
 
     Templates templates;
     for (const LibertyGroup* g : root.children("lu_table_template")) {
@@ -612,13 +723,32 @@ Library load_library(const LibertyGroup& root, const std::string& path)
             templates.constraints[g->names.front()] = t;
     }
 
+    // both places of a cell given twice are left out
+    std::map<std::string, std::vector<int>> places;
+    for (const LibertyGroup* g : root.children("cell"))
+        if (g->names.size() == 1)
+            places[g->names.front()].push_back(g->line);
+
     for (const LibertyGroup* g : root.children("cell")) {
         LibertyCell cell;
         cell.line = g->line;
         cell.name = g->names.size() == 1 ? g->names.front() : g->label();
+        const std::string at = path + ":" + std::to_string(g->line) + ": ";
+        if (g->names.size() != 1) {
+            library.refused.push_back({cell.name, at + cell.name + ": a cell group names one cell"});
+            continue;
+        }
+        if (const std::string fault = name_fault(cell.name); !fault.empty()) {
+            library.refused.push_back({cell.name, at + "cell " + fault});
+            continue;
+        }
+        if (const std::vector<int>& lines = places[cell.name]; lines.size() > 1) {
+            if (lines.front() != g->line)
+                library.refused.push_back({cell.name, at + "cell " + cell.name + " is given again, first at line " +
+                                                          std::to_string(lines.front())});
+            continue;
+        }
         try {
-            if (g->names.size() != 1)
-                fail_at(path, g->line, "a cell group names one cell");
             cell.area = simple_number(*g, "area", path);
             cell.sequential = !g->children("ff").empty() || !g->children("latch").empty() ||
                               !g->children("statetable").empty();
@@ -627,11 +757,18 @@ Library load_library(const LibertyGroup& root, const std::string& path)
                 fail_at(path, ffs[1]->line, "a cell holds one ff group");
             if (ffs.size() == 1)
                 cell.ff = flip_flop(*ffs.front(), path);
-            for (const LibertyGroup* p : g->children("pin"))
+            std::map<std::string, int> pin_lines;
+            for (const LibertyGroup* p : g->children("pin")) {
                 cell.pins.push_back(read_pin(*p, templates, scale, path));
+                const auto [first, added] = pin_lines.emplace(cell.pins.back().name, p->line);
+                if (!added)
+                    fail_at(path, p->line, "pin " + first->first + " is given again, first at line " +
+                                               std::to_string(first->second));
+            }
             library.cells.push_back(cell);
-        } catch (const std::exception& error) {
-            library.refused.push_back(cell.name + ": " + error.what());
+        } catch (const LibertyError& error) {
+            library.refused.push_back({cell.name, path + ":" + std::to_string(error.line) + ": cell " + cell.name +
+                                                      ": " + error.reason});
         }
     }
     return library;

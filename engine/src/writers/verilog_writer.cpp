@@ -2,6 +2,7 @@
 #include <cmath>
 #include <cstdio>
 #include <map>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -11,6 +12,15 @@
 namespace agave {
 
 namespace {
+
+// A reason that a cell cannot be modelled, at a line of its Liberty file.
+// verilog_model adds the file and the cell.
+class ModelError : public std::runtime_error {
+public:
+    ModelError(int line, const std::string& reason) : std::runtime_error(reason), line(line) {}
+
+    int line;
+};
 
 size_t nearest(const std::vector<double>& index, double target)
 {
@@ -70,18 +80,18 @@ Parts combinational_parts(const LibertyCell& cell, const std::map<std::string, c
     std::ostringstream paths;
     for (const LibertyPin& pin : cell.pins)
         if (!pin.checks.empty())
-            throw std::runtime_error(cell.name + ": the " + pin.checks.front().type + " check at line " +
-                                     std::to_string(pin.checks.front().line) + " stands in a cell without an ff group");
+            throw ModelError(pin.checks.front().line,
+                             "the " + pin.checks.front().type + " check stands in a cell without an ff group");
     for (const std::string& name : ports) {
         const LibertyPin& pin = *pins.at(name);
         if (pin.direction != "output")
             continue;
         if (pin.function.empty())
-            throw std::runtime_error(cell.name + ": output " + pin.name + " has no function");
+            throw ModelError(pin.line, "output " + pin.name + " has no function");
         try {
             logic << "    assign " << pin.name << " = " << verilog_expression(pin.function, inputs) << ";\n";
         } catch (const std::exception& error) {
-            throw std::runtime_error(cell.name + ": the function of " + pin.name + " " + error.what());
+            throw ModelError(pin.line, "the function of " + pin.name + " " + error.what());
         }
 
         // The default arc stays unconditional beside the when arcs, because
@@ -93,15 +103,13 @@ Parts combinational_parts(const LibertyCell& cell, const std::map<std::string, c
 
         for (const TimingArc& arc : pin.arcs) {
             if (arc.type != "combinational")
-                throw std::runtime_error(cell.name + ": the " + arc.type + " arc at line " + std::to_string(arc.line) +
-                                         " stands in a cell without an ff group");
+                throw ModelError(arc.line, "the " + arc.type + " arc stands in a cell without an ff group");
             const auto related = pins.find(arc.related_pin);
             if (related == pins.end() || related->second->direction != "input")
-                throw std::runtime_error(cell.name + ": the arc at line " + std::to_string(arc.line) +
-                                         " starts at " + arc.related_pin + ", which is not an input");
+                throw ModelError(arc.line, "the arc starts at " + arc.related_pin + ", which is not an input");
             if (plain[arc.related_pin] > 1)
-                throw std::runtime_error(cell.name + ": " + arc.related_pin + " to " + pin.name +
-                                         " has more than one arc without a when condition");
+                throw ModelError(arc.line, arc.related_pin + " to " + pin.name +
+                                               " has more than one arc without a when condition");
             const double capacitance = related->second->capacitance;
             const Entry rise = entry(arc.rise, slew, capacitance);
             const Entry fall = entry(arc.fall, slew, capacitance);
@@ -111,8 +119,7 @@ Parts combinational_parts(const LibertyCell& cell, const std::map<std::string, c
                 try {
                     condition = "if (" + verilog_expression(arc.when, inputs) + ") ";
                 } catch (const std::exception& error) {
-                    throw std::runtime_error(cell.name + ": the when condition at line " + std::to_string(arc.line) +
-                                             " " + error.what());
+                    throw ModelError(arc.line, std::string("the when condition ") + error.what());
                 }
             }
             paths << "        " << condition << "(" << arc.related_pin << " => " << pin.name << ") = ("
@@ -134,8 +141,7 @@ const LibertyPin& ff_input(const LibertyCell& cell, const std::map<std::string, 
 {
     const auto found = pins.find(name);
     if (found == pins.end() || found->second->direction != "input")
-        throw std::runtime_error(cell.name + ": " + attribute + " \"" + name + "\" of the ff group at line " +
-                                 std::to_string(cell.ff->line) + " is not an input pin");
+        throw ModelError(cell.ff->line, attribute + " \"" + name + "\" of the ff group is not an input pin");
     return *found->second;
 }
 
@@ -148,16 +154,17 @@ std::map<std::string, const TimingCheck*> ff_checks(const LibertyCell& cell, con
     for (const LibertyPin& pin : cell.pins)
         for (const TimingCheck& check : pin.checks) {
             const std::string& owner = check.type == "min_pulse_width" ? clock : data;
-            const std::string where = "the " + check.type + " check at line " + std::to_string(check.line);
+            const std::string what = "the " + check.type + " check";
             if (pin.name != owner || check.related_pin != clock)
-                throw std::runtime_error(cell.name + ": " + where + " constrains " + pin.name + " against " +
-                                         check.related_pin + " where " + owner + " against " + clock + " belongs");
+                throw ModelError(check.line, what + " constrains " + pin.name + " against " + check.related_pin +
+                                                 " where " + owner + " against " + clock + " belongs");
             if (!checks.emplace(check.type, &check).second)
-                throw std::runtime_error(cell.name + ": " + where + " is the second of its type");
+                throw ModelError(check.line, what + " is the second of its type");
         }
     for (const char* type : {"setup_rising", "hold_rising", "min_pulse_width"})
         if (!checks.count(type))
-            throw std::runtime_error(cell.name + " has no " + type + " check, which its timing checks need");
+            throw ModelError(cell.line, std::string("the cell has no ") + type +
+                                            " check, which the model's timing checks need");
     return checks;
 }
 
@@ -188,14 +195,14 @@ Parts flip_flop_parts(const LibertyCell& cell, const std::map<std::string, const
         else if (pin.function == ff.complement || pin.function == "!" + ff.state)
             polarity = "-:";
         else
-            throw std::runtime_error(cell.name + ": output " + pin.name + " has function \"" + pin.function +
-                                     "\", and an ff cell's output is " + ff.state + " or " + ff.complement);
+            throw ModelError(pin.line, "output " + pin.name + " has function \"" + pin.function +
+                                           "\", and an ff cell's output is " + ff.state + " or " + ff.complement);
         logic << "    assign " << pin.name << " = " << (polarity == "+:" ? "" : "~") << ff.state << ";\n";
 
         if (pin.arcs.size() != 1 || pin.arcs.front().type != "rising_edge" ||
             pin.arcs.front().related_pin != clock.name || !pin.arcs.front().when.empty())
-            throw std::runtime_error(cell.name + ": output " + pin.name + " needs one rising_edge arc from " +
-                                     clock.name + " without a when condition");
+            throw ModelError(pin.line, "output " + pin.name + " needs one rising_edge arc from " + clock.name +
+                                           " without a when condition");
         const TimingArc& arc = pin.arcs.front();
         const Entry rise = entry(arc.rise, slew, data.capacitance);
         const Entry fall = entry(arc.fall, slew, data.capacitance);
@@ -209,8 +216,7 @@ Parts flip_flop_parts(const LibertyCell& cell, const std::map<std::string, const
         const ConstraintPoint q = constraint_point(check.fall, slew);
         if (check.rise.clock_slews[p.clock] != check.fall.clock_slews[q.clock] ||
             check.rise.data_slews[p.data] != check.fall.data_slews[q.data])
-            throw std::runtime_error(cell.name + ": the " + check.type + " check at line " +
-                                     std::to_string(check.line) + " has rise and fall tables of other indices");
+            throw ModelError(check.line, "the " + check.type + " check has rise and fall tables of other indices");
         const double value = std::max(check.rise.values[p.clock][p.data], check.fall.values[q.clock][q.data]);
         std::string text = shortest(std::max(value, 0.0)) + ", notifier);  // the larger of " + data.name +
                            " rising and falling, at " + clock.name + " " + shortest(check.rise.clock_slews[p.clock]) +
@@ -225,8 +231,8 @@ Parts flip_flop_parts(const LibertyCell& cell, const std::map<std::string, const
         const ConstraintPoint p = constraint_point(table, slew);
         const double value = table.values[p.clock][0];
         if (!(value > 0))
-            throw std::runtime_error(cell.name + ": the min_pulse_width table at line " + std::to_string(table.line) +
-                                     " gives " + shortest(value) + " ns, and a pulse width is positive");
+            throw ModelError(table.line, "the min_pulse_width table gives " + shortest(value) +
+                                             " ns, and a pulse width is positive");
         return shortest(value) + ", 0, notifier);  // at " + clock.name + " " + shortest(table.clock_slews[p.clock]) +
                " ns";
     };
@@ -268,11 +274,44 @@ ConstraintPoint constraint_point(const ConstraintTable& table, double slew)
     return {nearest(table.clock_slews, slew), table.data_slews.empty() ? 0 : nearest(table.data_slews, slew)};
 }
 
-std::string verilog_model(const LibertyCell& cell, const Library& library, const std::vector<std::string>& port_order)
+namespace {
+
+// The names that the model declares besides its ports, which no pin may
+// take.
+void check_names(const LibertyCell& cell, const std::vector<std::string>& port_order)
+{
+    std::set<std::string> own = {"VPWR", "VGND", "VPB", "VNB"};
+    if (cell.ff) {
+        own.insert("notifier");
+        if (own.count(cell.ff->state))
+            throw ModelError(cell.ff->line, "the state " + cell.ff->state + " has a name that the model declares");
+    }
+    std::set<std::string> names;
+    for (const LibertyPin& pin : cell.pins) {
+        if (cell.ff && pin.name == cell.ff->state)
+            throw ModelError(pin.line, "pin " + pin.name + " has the name of the ff group's state");
+        if (own.count(pin.name))
+            throw ModelError(pin.line, "pin " + pin.name + " has a name that the model declares");
+        names.insert(pin.name);
+    }
+    if (port_order.empty())
+        return;
+    std::set<std::string> ports;
+    for (const std::string& port : port_order)
+        if (!names.count(port) || !ports.insert(port).second)
+            throw ModelError(cell.line,
+                             "port " + port + " is " + (names.count(port) ? "given twice" : "no pin of the cell"));
+    for (const LibertyPin& pin : cell.pins)
+        if (!ports.count(pin.name))
+            throw ModelError(pin.line, "pin " + pin.name + " is not among the ports");
+}
+
+std::string model_text(const LibertyCell& cell, const Library& library, const std::vector<std::string>& port_order)
 {
     if (cell.sequential && !cell.ff)
-        throw std::runtime_error(cell.name + " is a latch or a state table, and only flip-flops and combinational "
-                                 "cells are modelled");
+        throw ModelError(cell.line,
+                         "a latch or a state table is not modelled, only flip-flops and combinational cells");
+    check_names(cell, port_order);
 
     std::vector<std::string> inputs;
     std::map<std::string, const LibertyPin*> pins;
@@ -316,6 +355,18 @@ std::string verilog_model(const LibertyCell& cell, const Library& library, const
     }
     out << "endmodule\n`endcelldefine\n";
     return out.str();
+}
+
+}  // namespace
+
+std::string verilog_model(const LibertyCell& cell, const Library& library, const std::vector<std::string>& port_order)
+{
+    try {
+        return model_text(cell, library, port_order);
+    } catch (const ModelError& error) {
+        throw std::runtime_error(library.path + ":" + std::to_string(error.line) + ": cell " + cell.name + ": " +
+                                 error.what());
+    }
 }
 
 }  // namespace agave

@@ -14,6 +14,8 @@ library (agave_case) {
     slew_lower_threshold_pct_fall : 20 ;
     slew_upper_threshold_pct_fall : 80 ;
     slew_derate_from_library : 1.0 ;
+    default_max_transition : 2.0 ;
+    default_max_capacitance : 0.05 ;
     nom_voltage : 3.3 ;
     nom_temperature : 25 ;
 
@@ -42,10 +44,15 @@ library (agave_case) {
         pin (A) {
             direction : input ;
             capacitance : 0.0025 ;
+            rise_capacitance : 0.0024 ;
+            fall_capacitance : 0.0025 ;
+            max_transition : 2.0 ;
         }
         pin (Y) {
             direction : output ;
             function : "!A" ;
+            max_capacitance : 0.05 ;
+            max_transition : 2.0 ;
             timing () {
                 related_pin : "A" ;
                 timing_sense : negative_unate ;
@@ -60,6 +67,18 @@ library (agave_case) {
                            "0.2300, 0.2600, 0.2900, 0.3200", \
                            "0.3100, 0.3400, 0.3700, 0.4000", \
                            "0.3900, 0.4200, 0.4500, 0.4800");
+                }
+                rise_transition (delay_4x4) {
+                    values ("0.1100, 0.1900, 0.2600, 0.7100", \
+                           "0.2100, 0.2900, 0.3600, 0.8100", \
+                           "0.3100, 0.3900, 0.4600, 0.9100", \
+                           "0.4100, 0.4900, 0.5600, 1.0100");
+                }
+                fall_transition (delay_4x4) {
+                    values ("0.0900, 0.1500, 0.2000, 0.5300", \
+                           "0.1700, 0.2300, 0.2800, 0.6100", \
+                           "0.2500, 0.3100, 0.3600, 0.6900", \
+                           "0.3300, 0.3900, 0.4400, 0.7700");
                 }
             }
         }
