@@ -38,6 +38,52 @@ two, because crossings are read by linear interpolation between time points.
 An output that has not come within 5% of its rail by the end of its run
 fails the cell.
 
+Ranges
+------
+
+The corner and every key of ``spec/characterisation.toml`` are checked
+against the ranges below before the run folder is cleared and before the
+first ngspice run. A key that is not listed is refused, every number must be
+finite, and a count must be written as a whole number. Each index rises from
+entry to entry, the thresholds rise from ``slew_lower_threshold`` through
+``delay_threshold`` to ``slew_upper_threshold``, and ``constraint_range_ns``
+holds two rising values.
+
+=============================== ================ ==========================================================
+key                             range            reason
+=============================== ================ ==========================================================
+corner ``vdd``                  1.5 to 5.5 V     holds every corner of a 3.3 V library with margin, and
+                                                 ends 10% above the 5.0 V gate rating that the name
+                                                 g5v0d10v5 states
+corner ``temp``                 -55 to 150 C     holds the military range and automotive grade 0
+entries of ``slews_ns``,        2 to 10          two are the least that a timer interpolates between, and
+``loads_ff`` and                                 a 10 x 10 table takes about twice the runs of the 7 x 7
+``constraint_slews_ns``
+``slews_ns``,                   0.01 to 10 ns    a quarter of the fastest committed slew to five times the
+``constraint_slews_ns``                          slowest
+``loads_ff``                    0.1 to 1000 fF   more than ten times the largest committed load
+thresholds                      0.1 to 0.9       of the supply, short of the tails where an output creeps
+``settle_ns``                   0.5 to 50 ns     ten times the committed 5 ns
+``step_ps``,                    1 to 500 ps      the step is held to the ramp over ``edge_points`` as well,
+``clocked_step_ps``                              and at 1 ps a 50 ns run already takes 50,000 points
+``edge_points``                 2 to 100         two points are the least that a crossing is interpolated
+                                                 between, and 100 is ten times the committed 10
+``pushout``                     0.01 to 0.5      brackets the customary 10% between a bound close to the
+                                                 delay's measurement error and one too loose to mark the
+                                                 edge of capture
+``bisection_steps``             1 to 20          twenty halvings of a 20 ns bracket leave 19 fs, far below
+                                                 any time step
+``constraint_range_ns``         -10 to 10 ns     more than three times the committed bracket
+``width_high_ns``,              0.1 to 20 ns     more than three times the committed values
+``preamble_ns``
+=============================== ================ ==========================================================
+
+The corner's name names the run folder ``build/char/CORNER/`` and the
+Liberty operating conditions, and the Liberty file's name without its
+extension names the library. Each must be an identifier that is not a
+Verilog keyword, and the corner's process must name a section of the kit's
+model library.
+
 Arcs
 ----
 

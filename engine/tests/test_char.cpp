@@ -7,8 +7,10 @@
 #include <limits>
 
 #include "agave/char.hpp"
+#include "support.hpp"
 
 using namespace agave;
+using agave::testing::scratch;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::WithinAbs;
 
@@ -165,7 +167,7 @@ TEST_CASE("a missing netlist leaves that cell out, named, and keeps the others")
     std::vector<std::string> failures;
     int runs = 0;
     const CharacterisedLibrary library = characterise(cells, Template(), Corner{"tt_025C_3v30", "tt", 3.3, 25}, grid(),
-                                         "no/such/folder", "build/char_test", failures, runs);
+                                         "no/such/folder", scratch("char_runs").string(), failures, runs);
     REQUIRE(failures.size() == 1);
     REQUIRE_THAT(failures.front(), ContainsSubstring("agave__nand2_1") && ContainsSubstring("missing"));
     REQUIRE(library.cells.size() == 1);
@@ -216,8 +218,9 @@ namespace {
 
 std::string write_file(const std::string& name, const std::string& text)
 {
-    const std::string path = "build/char_test/" + name;
-    std::filesystem::create_directories("build/char_test");
+    const std::filesystem::path folder = scratch("char_test");
+    std::filesystem::create_directories(folder);
+    const std::string path = (folder / name).string();
     std::ofstream(path) << text;
     return path;
 }
@@ -230,7 +233,7 @@ TEST_CASE("a model section is copied with its includes made absolute")
                                            "* two sections\n.lib tt\n.param corner_factor=1\n.include "
                                            "continuous/fet_tt.spice\n.endl tt\n.lib ss\n.include "
                                            "\"/abs/fet_ss.spice\"\n.endl ss\n");
-    const std::string folder = std::filesystem::absolute("build/char_test").string();
+    const std::string folder = std::filesystem::absolute(scratch("char_test")).string();
     const std::string tt = model_section(std::filesystem::absolute(library).string(), "tt");
     REQUIRE(tt == ".param corner_factor=1\n.include " + folder + "/continuous/fet_tt.spice\n");
     REQUIRE(model_section(library, "ss") == ".include /abs/fet_ss.spice\n");
@@ -241,7 +244,8 @@ TEST_CASE("a model section that is absent or not closed fails")
     const std::string library = write_file("open.lib.spice", ".lib tt\n.include fet_tt.spice\n");
     REQUIRE_THROWS_WITH(model_section(library, "nokit"), ContainsSubstring("no section nokit"));
     REQUIRE_THROWS_WITH(model_section(library, "tt"), ContainsSubstring("no end of the section tt"));
-    REQUIRE_THROWS_WITH(model_section("build/char_test/none.lib.spice", "tt"), ContainsSubstring("cannot be read"));
+    REQUIRE_THROWS_WITH(model_section((scratch("char_test") / "none.lib.spice").string(), "tt"),
+                        ContainsSubstring("cannot be read"));
 }
 
 TEST_CASE("a grid without edge_points or with too few fails")
@@ -322,4 +326,132 @@ TEST_CASE("a grid without its flip-flop keys fails")
     std::string whole = flip_flop;
     whole.replace(whole.find("pushout = 0.1"), 13, "pushout = 1.0");
     REQUIRE_THROWS_WITH(load_grid(write_file("grid_pushout.toml", body + whole)), ContainsSubstring("pushout"));
+}
+
+namespace {
+
+// the grid's keys at the least or at the most of each range
+std::string grid_at(bool most)
+{
+    auto axis = [](double first, double last) {
+        std::string text = "[";
+        for (std::size_t k = 0; k + 1 < kMostIndexEntries; ++k)
+            text += std::to_string(first * (k + 1)) + ", ";
+        return text + std::to_string(last) + "]";
+    };
+    if (!most)
+        return "slews_ns = [0.01, 0.02]\nloads_ff = [0.1, 0.2]\ndelay_threshold = 0.5\n"
+               "slew_lower_threshold = 0.1\nslew_upper_threshold = 0.9\ndriver = \"ramp\"\nsettle_ns = 0.5\n"
+               "step_ps = 1\nedge_points = 2\nconstraint_slews_ns = [0.01, 0.02]\npushout = 0.01\n"
+               "bisection_steps = 1\nconstraint_range_ns = [-10, -9.99]\nwidth_high_ns = 0.1\npreamble_ns = 0.1\n"
+               "clocked_step_ps = 1\n";
+    return "slews_ns = " + axis(0.01, 10) + "\nloads_ff = " + axis(0.1, 1000) +
+           "\ndelay_threshold = 0.5\nslew_lower_threshold = 0.1\nslew_upper_threshold = 0.9\ndriver = \"ramp\"\n"
+           "settle_ns = 50\nstep_ps = 500\nedge_points = 100\nconstraint_slews_ns = " +
+           axis(0.01, 10) +
+           "\npushout = 0.5\nbisection_steps = 20\nconstraint_range_ns = [9.99, 10]\nwidth_high_ns = 20\n"
+           "preamble_ns = 20\nclocked_step_ps = 500\n";
+}
+
+std::string limits_with(const std::string& corner)
+{
+    return write_file("limits.toml", "kind = \"cells\"\n\n[[corner]]\nname = \"ss_085C_3v00\"\nprocess = \"ss\"\n"
+                                     "vdd = 3.0\ntemp = 85\n\n[[corner]]\n" + corner);
+}
+
+}  // namespace
+
+TEST_CASE("a grid at the least and at the most of every range loads")
+{
+    const Grid least = load_grid(write_file("grid_least.toml", grid_at(false)));
+    CHECK(least.slews_ns.size() == kLeastIndexEntries);
+    CHECK(least.edge_points == kLeastEdgePoints);
+    CHECK(least.bisection_steps == kLeastBisections);
+    CHECK(least.constraint_low_ns == -kMostConstraint);
+    const Grid most = load_grid(write_file("grid_most.toml", grid_at(true)));
+    CHECK(most.slews_ns.size() == kMostIndexEntries);
+    CHECK(most.loads_ff.back() == kMostLoad);
+    CHECK(most.edge_points == kMostEdgePoints);
+    CHECK(most.bisection_steps == kMostBisections);
+    CHECK(most.constraint_high_ns == kMostConstraint);
+}
+
+TEST_CASE("the committed grid and the locked corners load")
+{
+    const Grid g = load_grid(agave::testing::root() + "/spec/characterisation.toml");
+    CHECK(g.slews_ns.size() == 7);
+    const std::string limits = agave::testing::root() + "/signoff/agave.limits.toml";
+    CHECK(load_corner(limits, "tt_025C_3v30").vdd == 3.3);
+    CHECK(load_corner(limits, "ss_085C_3v00").temp == 85);
+}
+
+TEST_CASE("a grid past a range, with a key unknown, or with a number not finite fails naming the key")
+{
+    const std::string least = grid_at(false);
+    auto refused = [&](const std::string& before, const std::string& after, const std::string& reason) {
+        std::string text = least;
+        REQUIRE(text.find(before) != std::string::npos);
+        text.replace(text.find(before), before.size(), after);
+        REQUIRE_THROWS_WITH(load_grid(write_file("grid_past.toml", text)), ContainsSubstring(reason));
+    };
+    refused("edge_points = 2", "edge_points = 1", "edge_points = 1 is outside 2 to 100");
+    refused("edge_points = 2", "edge_points = 2.5", "edge_points is not a whole number");
+    refused("bisection_steps = 1", "bisection_steps = 0", "bisection_steps = 0 is outside 1 to 20");
+    refused("settle_ns = 0.5", "settle_ns = 0.4999", "settle_ns = 0.4999 ns is outside 0.5 to 50 ns");
+    refused("step_ps = 1\n", "step_ps = 0.999\n", "step_ps = 0.999 ps is outside 1 to 500 ps");
+    refused("slews_ns = [0.01, 0.02]", "slews_ns = [0.00999, 0.02]",
+            "slews_ns entry 1 = 0.00999 ns is outside 0.01 to 10 ns");
+    refused("loads_ff = [0.1, 0.2]", "loads_ff = [0.1, nan]", "loads_ff entry 2 is not a finite number");
+    refused("loads_ff = [0.1, 0.2]", "loads_ff = [0.1]", "loads_ff holds 1 entries, outside 2 to 10");
+    refused("loads_ff = [0.1, 0.2]", "loads_ff = [0.2, 0.2]", "loads_ff entry 2 = 0.2 fF does not rise");
+    refused("pushout = 0.01", "pushout = 0.0099", "pushout = 0.0099 is outside 0.01 to 0.5");
+    refused("constraint_range_ns = [-10, -9.99]", "constraint_range_ns = [-10.01, -9.99]",
+            "constraint_range_ns entry 1 = -10.01 ns is outside -10 to 10 ns");
+    refused("constraint_range_ns = [-10, -9.99]", "constraint_range_ns = [-9.99, -10]",
+            "constraint_range_ns entry 2 = -10 ns does not rise");
+    refused("slew_lower_threshold = 0.1", "slew_lower_threshold = 0.0999",
+            "slew_lower_threshold = 0.0999 is outside 0.1 to 0.9");
+    refused("delay_threshold = 0.5", "delay_threshold = 0.1", "delay_threshold = 0.1 does not lie above");
+    refused("width_high_ns = 0.1", "width_high_ns = inf", "width_high_ns is not a finite number");
+    refused("preamble_ns = 0.1", "preamble_ns = 0.0999", "preamble_ns = 0.0999 ns is outside 0.1 to 20 ns");
+    refused("clocked_step_ps = 1", "clocked_step_ps = 0.999", "clocked_step_ps = 0.999 ps is outside 1 to 500 ps");
+    refused("driver = \"ramp\"", "driver = \"sine\"", "driver = \"sine\" is not \"ramp\"");
+    refused("settle_ns = 0.5", "settle_ns = 0.5\nsetle_ns = 5", "setle_ns is not a known key");
+
+    const std::string most = grid_at(true);
+    std::string past = most;
+    past.replace(past.find("edge_points = 100"), 17, "edge_points = 101");
+    REQUIRE_THROWS_WITH(load_grid(write_file("grid_past_most.toml", past)),
+                        ContainsSubstring("edge_points = 101 is outside 2 to 100"));
+    past = most;
+    past.replace(past.find("bisection_steps = 20"), 20, "bisection_steps = 21");
+    REQUIRE_THROWS_WITH(load_grid(write_file("grid_past_most.toml", past)),
+                        ContainsSubstring("bisection_steps = 21 is outside 1 to 20"));
+    past = most;
+    past.replace(past.find("1000.000000]"), 12, "1000.1]");
+    REQUIRE_THROWS_WITH(load_grid(write_file("grid_past_most.toml", past)),
+                        ContainsSubstring("loads_ff entry 10 = 1000.1 fF is outside 0.1 to 1000 fF"));
+}
+
+TEST_CASE("a corner at the ends of its ranges loads and one just past fails naming the key")
+{
+    CHECK(load_corner(limits_with("name = \"cold\"\nprocess = \"ff\"\nvdd = 1.5\ntemp = -55\n"), "cold").vdd == 1.5);
+    CHECK(load_corner(limits_with("name = \"hot\"\nprocess = \"ss\"\nvdd = 5.5\ntemp = 150\n"), "hot").temp == 150);
+    REQUIRE_THROWS_WITH(load_corner(limits_with("name = \"low\"\nprocess = \"ff\"\nvdd = 1.4999\ntemp = 25\n"), "low"),
+                        ContainsSubstring("limits.toml:12: corner low: vdd = 1.4999 V is outside 1.5 to 5.5 V"));
+    REQUIRE_THROWS_WITH(load_corner(limits_with("name = \"high\"\nprocess = \"ff\"\nvdd = 5.5001\ntemp = 25\n"), "high"),
+                        ContainsSubstring("vdd = 5.5001 V is outside 1.5 to 5.5 V"));
+    REQUIRE_THROWS_WITH(load_corner(limits_with("name = \"hot\"\nprocess = \"ss\"\nvdd = 3\ntemp = 150.01\n"), "hot"),
+                        ContainsSubstring("temp = 150.01 C is outside -55 to 150 C"));
+    REQUIRE_THROWS_WITH(load_corner(limits_with("name = \"cold\"\nprocess = \"ss\"\nvdd = 3\ntemp = -55.01\n"), "cold"),
+                        ContainsSubstring("temp = -55.01 C is outside -55 to 150 C"));
+    REQUIRE_THROWS_WITH(load_corner(limits_with("name = \"ss_085C_3v00\"\nprocess = \"ss\"\nvdd = 3\ntemp = 85\n"),
+                                    "ss_085C_3v00"),
+                        ContainsSubstring("corner 2: name \"ss_085C_3v00\" names a second corner"));
+    REQUIRE_THROWS_WITH(load_corner(limits_with("name = \"tt\"\nprocess = \"tt\"\nvdd = 3\ntemp = 25\nvddd = 3\n"), "tt"),
+                        ContainsSubstring("corner tt: vddd is not a known key"));
+    REQUIRE_THROWS_WITH(load_corner(limits_with("name = \"wire\"\nprocess = \"tt\"\nvdd = 3\ntemp = 25\n"), "wire"),
+                        ContainsSubstring("corner 2: name \"wire\" is a Verilog keyword"));
+    REQUIRE_THROWS_WITH(load_corner(limits_with("name = \"tt\"\nprocess = \"tt\"\nvdd = 3\ntemp = 25\n"), "ff"),
+                        ContainsSubstring("no corner is named \"ff\""));
 }

@@ -16,9 +16,42 @@ struct Corner {
     std::string process;
     double vdd = 0;
     double temp = 0;
+    std::string source;
 };
 
-// Reads one [[corner]] of the locked limits file.
+// Ranges of the corner and the grid, which doc/characterisation.rst gives
+// with their reasons. Each table axis holds kLeastIndexEntries to
+// kMostIndexEntries values.
+constexpr double kLeastSupply = 1.5;
+constexpr double kMostSupply = 5.5;
+constexpr double kLeastTemperature = -55;
+constexpr double kMostTemperature = 150;
+constexpr std::size_t kLeastIndexEntries = 2;
+constexpr std::size_t kMostIndexEntries = 10;
+constexpr double kLeastSlew = 0.01;
+constexpr double kMostSlew = 10;
+constexpr double kLeastLoad = 0.1;
+constexpr double kMostLoad = 1000;
+constexpr double kLeastThreshold = 0.1;
+constexpr double kMostThreshold = 0.9;
+constexpr double kLeastSettle = 0.5;
+constexpr double kMostSettle = 50;
+constexpr double kLeastStep = 1;
+constexpr double kMostStep = 500;
+constexpr long kLeastEdgePoints = 2;
+constexpr long kMostEdgePoints = 100;
+constexpr double kLeastPushout = 0.01;
+constexpr double kMostPushout = 0.5;
+constexpr long kLeastBisections = 1;
+constexpr long kMostBisections = 20;
+constexpr double kMostConstraint = 10;
+constexpr double kLeastWidth = 0.1;
+constexpr double kMostWidth = 20;
+constexpr double kLeastPreamble = 0.1;
+constexpr double kMostPreamble = 20;
+
+// Reads one [[corner]] of the locked limits file, whose name must be able to
+// name a folder and a Liberty operating condition.
 Corner load_corner(const std::string& limits_path, const std::string& name);
 
 struct Grid {
