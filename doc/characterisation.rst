@@ -23,7 +23,8 @@ thresholds and the driver waveform are stated in the Liberty header.
 Each cell is loaded once, with a ramp source on every input, a load
 capacitor on every output and one supply source for VPWR and VPB. The lines
 of the kit's model section for the corner's process are copied into the deck
-with absolute paths. A deck that names the section with ``.lib`` takes
+with absolute paths, and every path that the deck names is quoted, so that a
+project or netlist folder may hold spaces. A deck that names the section with ``.lib`` takes
 several times longer to load, and ngspice 45 takes longer still for every
 further cell that it loads that way in one session.
 

@@ -235,8 +235,23 @@ TEST_CASE("a model section is copied with its includes made absolute")
                                            "\"/abs/fet_ss.spice\"\n.endl ss\n");
     const std::string folder = std::filesystem::absolute(scratch("char_test")).string();
     const std::string tt = model_section(std::filesystem::absolute(library).string(), "tt");
-    REQUIRE(tt == ".param corner_factor=1\n.include " + folder + "/continuous/fet_tt.spice\n");
-    REQUIRE(model_section(library, "ss") == ".include /abs/fet_ss.spice\n");
+    REQUIRE(tt == ".param corner_factor=1\n.include \"" + folder + "/continuous/fet_tt.spice\"\n");
+    REQUIRE(model_section(library, "ss") == ".include \"/abs/fet_ss.spice\"\n");
+}
+
+TEST_CASE("a model section in a folder with a space is included by quoted paths")
+{
+    const std::filesystem::path folder = scratch("char_test") / "kit with space";
+    std::filesystem::create_directories(folder);
+    const std::string library = (folder / "models.lib.spice").string();
+    std::ofstream(library) << ".lib tt\n.include fet_tt.spice\n.endl tt\n";
+    REQUIRE(model_section(library, "tt") == ".include \"" + (folder / "fet_tt.spice").string() + "\"\n");
+
+    const std::filesystem::path quote = scratch("char_test") / "kit\"quote";
+    std::filesystem::create_directories(quote);
+    std::ofstream((quote / "models.lib.spice").string()) << ".lib tt\n.include fet_tt.spice\n.endl tt\n";
+    REQUIRE_THROWS_WITH(model_section((quote / "models.lib.spice").string(), "tt"),
+                        ContainsSubstring("cannot hold a double quote"));
 }
 
 TEST_CASE("a model section that is absent or not closed fails")

@@ -548,7 +548,7 @@ public:
     {
         unload();
         session_.errors.clear();
-        command("source " + deck.string());
+        command("source '" + deck.string() + "'");
         loaded_ = true;
         if (!session_.errors.empty())
             throw CharError(where + ": ngspice could not load " + deck.string() + ": " + session_.errors.front());
@@ -636,6 +636,14 @@ std::vector<std::string> subckt_ports(const fs::path& netlist, const std::string
     return ports;
 }
 
+// a path as a deck names it, quoted so that it may hold spaces
+std::string deck_path(const std::string& path)
+{
+    if (path.find_first_of("\"\n") != std::string::npos)
+        throw CharError(path + ": a path that the deck names cannot hold a double quote or a line break");
+    return "\"" + path + "\"";
+}
+
 }  // namespace
 
 std::string model_section(const std::string& library, const std::string& process)
@@ -668,7 +676,7 @@ std::string model_section(const std::string& library, const std::string& process
                 path = path.substr(1, path.size() - 2);
             if (fs::path(path).is_relative())
                 path = (folder / path).string();
-            text += ".include " + path + "\n";
+            text += ".include " + deck_path(path) + "\n";
         } else {
             text += line + "\n";
         }
@@ -812,7 +820,7 @@ private:
         std::ostringstream deck;
         deck << "* " << cell_.name << " with a source on every input and a load on every output\n"
              << model_section(models_, corner_.process)
-             << ".include " << fs::absolute(netlist_).string() << "\n"
+             << ".include " << deck_path(fs::absolute(netlist_).string()) << "\n"
              << ".temp " << format(corner_.temp) << "\n"
              << "vdd sup 0 " << format(corner_.vdd) << "\n"
              << "vgnd vgnd 0 0\n"
