@@ -195,6 +195,15 @@ TEST_CASE("an output edge is held to edge_points time points between the slew th
     const auto ten = coarse(10);
     REQUIRE(edge_point_count(nine, ramp(nine, 1, 0), 1, g, false, "inv_1 A to Y") == 9);
     REQUIRE(edge_point_count(ten, ramp(ten, 1, 0), 1, g, false, "inv_1 A to Y") == 10);
+
+    // an edge of exactly edge_points is kept, and one of a point fewer is run again
+    REQUIRE(enough_edge_points(edge_point_count(ten, ramp(ten, 1, 0), 1, g, false, "inv_1 A to Y"), g));
+    REQUIRE_FALSE(enough_edge_points(edge_point_count(nine, ramp(nine, 1, 0), 1, g, false, "inv_1 A to Y"), g));
+    g.edge_points = 9;
+    REQUIRE(enough_edge_points(9, g));
+    REQUIRE(enough_edge_points(10, g));
+    g.edge_points = 11;
+    REQUIRE_FALSE(enough_edge_points(10, g));
 }
 
 TEST_CASE("an output edge that never reaches the upper threshold has no point count")

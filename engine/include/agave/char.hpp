@@ -175,6 +175,9 @@ Edge measure_edge(const std::vector<double>& time, const std::vector<double>& in
 std::size_t edge_point_count(const std::vector<double>& time, const std::vector<double>& output, double vdd,
                              const Grid& grid, bool rising, const std::string& where);
 
+// whether an output edge of `points` time points needs no run at a finer step
+bool enough_edge_points(std::size_t points, const Grid& grid);
+
 // integral of value over [from, to] by the trapezoid rule
 double integrate(const std::vector<double>& time, const std::vector<double>& value, double from, double to);
 

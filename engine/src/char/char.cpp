@@ -462,6 +462,11 @@ std::size_t edge_point_count(const std::vector<double>& time, const std::vector<
     return std::count_if(time.begin(), time.end(), [&](double t) { return t >= from && t <= to; });
 }
 
+bool enough_edge_points(std::size_t points, const Grid& grid)
+{
+    return points >= static_cast<std::size_t>(grid.edge_points);
+}
+
 void Trace::add(const std::string& name, std::vector<double> values)
 {
     vectors_[name] = std::move(values);
@@ -927,7 +932,7 @@ private:
                     double transition, int attempt, double& step_ps, const std::string& where) const
     {
         const std::size_t points = edge_point_count(time, output, vdd(), grid_, rises, where);
-        if (points >= static_cast<std::size_t>(grid_.edge_points))
+        if (enough_edge_points(points, grid_))
             return false;
         if (attempt == kFinerRuns)
             throw CharError(where + ": the output edge holds " + std::to_string(points) + " time points at a step of " +
