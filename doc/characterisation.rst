@@ -173,9 +173,24 @@ Failures
 --------
 
 Cells are characterised one at a time. A cell whose netlist is missing or
-whose simulation or measurement fails is named with the arc and table point
-where it failed, and is left out. The other cells are written, and the
-command exits non-zero.
+whose simulation or measurement fails is named with its netlist and the arc
+and table point where it failed, and is left out. A cell source that cannot
+be read, a source given twice and a second source of one cell are refused in
+the same way, and the cell is characterised once. The other cells are
+written, and the command exits non-zero.
+
+The corner, the grid, the kit's models under ``PDK_ROOT``, the netlist
+folder and the place of the Liberty file are checked before any file is
+touched, and a fault in any of them stops the command with no file written
+or removed. A run in which no logic cell is characterised, such as one whose
+netlist folder holds none of the cells, writes no Liberty file and leaves an
+older one in place. The file is written beside its place as ``.partial`` and
+renamed into place, so that a failure leaves the older file as it was.
+
+Every failure is printed on its own line as the label, ``failed:``, the file
+with its line where there is one, and the reason. The label is ``char`` for
+the corner, the grid, the kit and the output, and the cell or its source
+otherwise.
 
 Results
 -------

@@ -528,44 +528,158 @@ int run_verilog(const Options& o)
 }
 
 // Cells that fail are named and left out, and the others are written, so
-// that one broken cell does not hold back the rest of the library.
+// that one broken cell does not hold back the rest of the library. Every
+// input and the output's place are checked before the run folder is
+// cleared, and a run in which no logic cell comes through writes nothing.
 int run_char(const Options& o)
 {
     if (o.corner.empty() || o.out.empty() || o.cells.empty())
         throw UsageError("char needs --corner, --out and cell sources");
     const auto start = std::chrono::steady_clock::now();
-    const Template t = load_template(o.template_path);
-    const Corner corner = load_corner(o.limits, o.corner);
-    const Grid grid = load_grid(o.grid);
-    std::vector<Cell> cells;
-    for (const std::string& path : o.cells)
-        cells.push_back(load_cell(path, t));
+    auto refuse = [](const std::string& reason) {
+        std::cout << "char: failed: " << reason << "\n";
+        return 1;
+    };
 
-    std::vector<std::string> failures;
-    int runs = 0;
-    const std::string run_folder = "build/char/" + corner.name;
-    fs::remove_all(run_folder);
-    CharacterisedLibrary library = characterise(cells, t, corner, grid, o.netlists, run_folder, failures, runs);
-    library.name = fs::path(o.out).stem().string();
+    // why a name cannot name a Liberty library, or ""
+    auto name_problem = [](const std::string& name) -> std::string {
+        if (!is_identifier(name))
+            return "\"" + name + "\" is not a name of letters, digits and underscores starting with a letter";
+        if (is_verilog_keyword(name))
+            return "\"" + name + "\" is a Verilog keyword";
+        return "";
+    };
 
-    if (!fs::path(o.out).parent_path().empty())
-        fs::create_directories(fs::path(o.out).parent_path());
-    const std::string partial = o.out + ".partial";
-    {
-        std::ofstream file(partial);
-        file << write_liberty(library);
-        if (!file)
-            throw std::runtime_error(partial + ": cannot be written");
+    // The Liberty file is written beside its place as .partial and renamed
+    // into place, so that a failure leaves the older file as it was.
+    auto write_whole = [](const fs::path& path, const std::string& text) -> std::string {
+        std::error_code error;
+        if (path.has_parent_path()) {
+            fs::create_directories(path.parent_path(), error);
+            if (error)
+                return path.parent_path().string() + ": the folder of " + path.string() + " cannot be made, " +
+                       error.message();
+        }
+        const fs::path partial = path.string() + ".partial";
+        std::ofstream file(partial, std::ios::binary);
+        file << text;
+        file.close();
+        if (!file) {
+            fs::remove(partial, error);
+            return partial.string() + ": cannot be written";
+        }
+        fs::rename(partial, path, error);
+        if (error) {
+            std::error_code ignored;
+            fs::remove(partial, ignored);
+            return path.string() + ": cannot be replaced, " + error.message();
+        }
+        return "";
+    };
+
+    // corner, grid and kit; a folder reads as an empty table, so it is refused first
+    std::error_code error;
+    for (const std::string& path : {o.template_path, o.limits, o.grid})
+        if (fs::is_directory(path, error))
+            return refuse(path + ": is a folder, not a file");
+    Template t;
+    Corner corner;
+    Grid grid;
+    try {
+        t = load_template(o.template_path);
+        corner = load_corner(o.limits, o.corner);
+        grid = load_grid(o.grid);
+        kit_models(corner);
+    } catch (const std::exception& failure) {
+        return refuse(failure.what());
     }
-    fs::rename(partial, o.out);
+    if (!fs::is_directory(o.netlists, error))
+        return refuse(o.netlists + ": the netlist folder of --netlists " +
+                      (fs::exists(o.netlists, error) ? "is not a folder" : "is missing"));
+
+    // the Liberty file's name and place
+    const fs::path out = o.out;
+    const std::string name = out.stem().string();
+    if (const std::string problem = name_problem(name); !problem.empty())
+        return refuse(o.out + ": library name " + problem);
+    for (const fs::path& p : {out, fs::path(o.out + ".partial")})
+        if (fs::exists(p, error) && !fs::is_regular_file(p, error))
+            return refuse(p.string() + (fs::is_directory(p, error) ? ": is a folder" : ": exists and is not a file") +
+                          ", so the Liberty file cannot be written there");
+    if (out.has_parent_path() && fs::exists(out.parent_path(), error) && !fs::is_directory(out.parent_path(), error))
+        return refuse(out.parent_path().string() + ": is not a folder, so " + o.out + " cannot be written in it");
+
+    // the cell sources, each once
+    int failed = 0;
+    auto report_failure = [&](const std::string& label, const std::string& reason) {
+        std::cout << label << ": failed: " << reason << "\n";
+        ++failed;
+    };
+    std::vector<std::string> repeated;
+    const std::vector<std::string> sources = distinct(o.cells, repeated);
+    for (const std::string& path : repeated)
+        report_failure(path, "given more than once; characterised from its first place only");
+    std::map<std::string, std::string> first_source;
+    std::vector<Cell> cells;
+    for (const std::string& path : sources) {
+        if (fs::is_directory(path, error)) {
+            report_failure(path, path + ": is a folder, not a cell source");
+            continue;
+        }
+        try {
+            Cell cell = load_cell(path, t);
+            const auto [it, added] = first_source.emplace(cell.name, path);
+            if (added)
+                cells.push_back(std::move(cell));
+            else
+                report_failure(path, "cell " + cell.name + " is characterised twice in this run, first from " +
+                                         it->second);
+        } catch (const std::exception& failure) {
+            const std::string cell = source_name(path);
+            report_failure(cell.empty() ? path : cell, failure.what());
+        }
+    }
+
+    // the run
+    CharacterisedLibrary library;
+    int runs = 0;
+    if (!cells.empty()) {
+        const fs::path run_folder = fs::path("build") / "char" / corner.name;
+        fs::remove_all(run_folder, error);
+        if (!error)
+            fs::create_directories(run_folder, error);
+        if (error)
+            return refuse(run_folder.string() + ": the run folder cannot be cleared, " + error.message());
+        std::vector<CellFailure> failures;
+        try {
+            library = characterise(cells, t, corner, grid, o.netlists, run_folder.string(), failures, runs);
+        } catch (const std::exception& failure) {
+            return refuse(failure.what());
+        }
+        for (const CellFailure& f : failures)
+            report_failure(f.cell, f.reason);
+    }
+    library.name = name;
+
+    // the Liberty file, when it holds a logic cell
+    const bool logic = std::any_of(library.cells.begin(), library.cells.end(),
+                                   [](const CellModel& m) { return m.cell->kind == CellKind::logic; });
+    if (!logic)
+        return refuse(o.out + ": not written, because no logic cell was characterised");
+    std::string problem;
+    try {
+        problem = write_whole(out, write_liberty(library));
+    } catch (const std::exception& failure) {
+        problem = o.out + ": " + failure.what();
+    }
+    if (!problem.empty())
+        return refuse(problem);
 
     const double seconds =
         std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     std::cout << corner.name << ": " << runs << " transient runs, " << static_cast<long>(seconds + 0.5)
               << " s, wrote " << o.out << "\n";
-    for (const std::string& failure : failures)
-        std::cerr << "agave char: left out " << failure << "\n";
-    return failures.empty() ? 0 : 1;
+    return failed ? 1 : 0;
 }
 
 }  // namespace

@@ -12,6 +12,7 @@
 using namespace agave;
 using agave::testing::scratch;
 using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::StartsWith;
 using Catch::Matchers::WithinAbs;
 
 namespace {
@@ -164,12 +165,14 @@ TEST_CASE("a missing netlist leaves that cell out, named, and keeps the others")
     tap.name = "agave__tap_1";
     tap.kind = CellKind::tap;
     const std::vector<Cell> cells = {missing, tap};
-    std::vector<std::string> failures;
+    std::vector<CellFailure> failures;
     int runs = 0;
     const CharacterisedLibrary library = characterise(cells, Template(), Corner{"tt_025C_3v30", "tt", 3.3, 25}, grid(),
                                          "no/such/folder", scratch("char_runs").string(), failures, runs);
     REQUIRE(failures.size() == 1);
-    REQUIRE_THAT(failures.front(), ContainsSubstring("agave__nand2_1") && ContainsSubstring("missing"));
+    REQUIRE(failures.front().cell == "agave__nand2_1");
+    REQUIRE_THAT(failures.front().reason, StartsWith("no/such/folder/agave__nand2_1.spice: ") &&
+                                              ContainsSubstring("the netlist is missing"));
     REQUIRE(library.cells.size() == 1);
     REQUIRE(library.cells.front().cell->name == "agave__tap_1");
     REQUIRE(runs == 0);
@@ -478,4 +481,20 @@ TEST_CASE("a corner at the ends of its ranges loads and one just past fails nami
                         ContainsSubstring("corner 2: name \"wire\" is a Verilog keyword"));
     REQUIRE_THROWS_WITH(load_corner(limits_with("name = \"tt\"\nprocess = \"tt\"\nvdd = 3\ntemp = 25\n"), "ff"),
                         ContainsSubstring("no corner is named \"ff\""));
+}
+
+TEST_CASE("a library or corner name that a Liberty or Verilog reader cannot take is not written")
+{
+    CharacterisedLibrary library;
+    library.corner = Corner{"tt_025C_3v30", "tt", 3.3, 25};
+    library.grid = grid();
+    library.name = "agave__tt_025C_3v30";
+    REQUIRE_NOTHROW(write_liberty(library));
+    for (const std::string name : {"x\"y", "wire", "../escaped", ""}) {
+        library.name = name;
+        REQUIRE_THROWS_WITH(write_liberty(library), ContainsSubstring("library name"));
+    }
+    library.name = "agave__tt_025C_3v30";
+    library.corner.name = "../../victim";
+    REQUIRE_THROWS_WITH(write_liberty(library), ContainsSubstring("corner name \"../../victim\""));
 }

@@ -187,6 +187,10 @@ double integrate(const std::vector<double>& time, const std::vector<double>& val
 // .lib reading slows with every circuit loaded in one session.
 std::string model_section(const std::string& library, const std::string& process);
 
+// The kit's model library under PDK_ROOT, which must hold a section for the
+// corner's process. Throws naming PDK_ROOT or the file.
+std::string kit_models(const Corner& corner);
+
 // The vectors of one analysis, checked on reading.
 class Trace {
 public:
@@ -224,11 +228,17 @@ struct CharacterisedLibrary {
     std::vector<CellModel> cells;
 };
 
+// a cell left out, with a reason that begins with its netlist
+struct CellFailure {
+    std::string cell;
+    std::string reason;
+};
+
 // Characterises every logic cell in one ngspice session. Cells that fail are
 // named in `failures` and left out.
 CharacterisedLibrary characterise(const std::vector<Cell>& cells, const Template& t, const Corner& corner, const Grid& grid,
                      const std::string& netlists, const std::string& run_folder,
-                     std::vector<std::string>& failures, int& transient_runs);
+                     std::vector<CellFailure>& failures, int& transient_runs);
 
 std::string write_liberty(const CharacterisedLibrary& library);
 

@@ -614,6 +614,8 @@ private:
 std::vector<std::string> subckt_ports(const fs::path& netlist, const std::string& cell)
 {
     std::ifstream file(netlist);
+    if (!file)
+        throw CharError("the netlist cannot be read");
     std::string line;
     std::vector<std::string> ports;
     bool inside = false;
@@ -637,7 +639,7 @@ std::vector<std::string> subckt_ports(const fs::path& netlist, const std::string
                 ports.push_back(word);
     }
     if (!inside)
-        throw CharError(cell + ": " + netlist.string() + " has no subcircuit " + cell);
+        throw CharError("the netlist has no subcircuit " + cell);
     return ports;
 }
 
@@ -650,6 +652,22 @@ std::string deck_path(const std::string& path)
 }
 
 }  // namespace
+
+std::string kit_models(const Corner& corner)
+{
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root)
+        throw CharError("PDK_ROOT is not set, so the kit's models cannot be found");
+    const std::string library = std::string(root) + "/sky130A/libs.tech/combined/sky130.lib.spice";
+    if (!fs::is_regular_file(library))
+        throw CharError(library + ": the kit's models are missing under PDK_ROOT " + root);
+    try {
+        model_section(library, corner.process);
+    } catch (const CharError& error) {
+        throw CharError(corner.source + ": corner " + corner.name + ": process " + error.what());
+    }
+    return library;
+}
 
 std::string model_section(const std::string& library, const std::string& process)
 {
@@ -774,14 +792,9 @@ public:
         : spice_(spice), cell_(cell), corner_(corner), grid_(grid), netlist_(netlist), folder_(folder), runs_(runs)
     {
         if (!fs::is_regular_file(netlist))
-            throw CharError(cell.name + ": netlist " + netlist.string() + " is missing");
+            throw CharError("the netlist is missing");
         ports_ = subckt_ports(netlist, cell.name);
-        const char* pdk = std::getenv("PDK_ROOT");
-        if (!pdk || !*pdk)
-            throw CharError(cell.name + ": PDK_ROOT is not set");
-        models_ = std::string(pdk) + "/sky130A/libs.tech/combined/sky130.lib.spice";
-        if (!fs::is_regular_file(models_))
-            throw CharError(cell.name + ": the kit's models " + models_ + " are missing");
+        models_ = kit_models(corner);
     }
 
     // The cell is loaded once, and each edge is its own transient run that
@@ -853,7 +866,11 @@ private:
         }
         deck << " " << cell_.name << "\n.end\n";
         const fs::path path = folder_ / (cell_.name + ".sp");
-        std::ofstream(path) << deck.str();
+        std::ofstream file(path);
+        file << deck.str();
+        file.close();
+        if (!file)
+            throw CharError(cell_.name + ": the deck " + path.string() + " cannot be written");
         spice_.load(path, cell_.name);
     }
 
@@ -1412,7 +1429,7 @@ private:
 
 CharacterisedLibrary characterise(const std::vector<Cell>& cells, const Template& t, const Corner& corner, const Grid& grid,
                      const std::string& netlists, const std::string& run_folder,
-                     std::vector<std::string>& failures, int& transient_runs)
+                     std::vector<CellFailure>& failures, int& transient_runs)
 {
     CharacterisedLibrary library;
     library.corner = corner;
@@ -1424,15 +1441,13 @@ CharacterisedLibrary characterise(const std::vector<Cell>& cells, const Template
         model.cell = &cell;
         model.area = cell.sites * (t.site_width * kUmPerDbu) * (t.row_height * kUmPerDbu);
         if (cell.kind == CellKind::logic) {
+            const fs::path netlist = fs::path(netlists) / (cell.name + ".spice");
             try {
-                CellModel measured =
-                    CellRun(spice, cell, corner, grid, fs::path(netlists) / (cell.name + ".spice"), run_folder,
-                            transient_runs)
-                        .run();
+                CellModel measured = CellRun(spice, cell, corner, grid, netlist, run_folder, transient_runs).run();
                 measured.area = model.area;
                 model = measured;
             } catch (const std::exception& error) {
-                failures.push_back(error.what());
+                failures.push_back({cell.name, netlist.string() + ": " + error.what()});
                 continue;
             }
         }

@@ -1,8 +1,10 @@
 #include <algorithm>
 #include <cstdio>
 #include <sstream>
+#include <stdexcept>
 
 #include "agave/char.hpp"
+#include "agave/toml_read.hpp"
 
 namespace agave {
 
@@ -285,6 +287,11 @@ void cell_group(std::ostringstream& out, const CellModel& model, const Grid& g)
 
 std::string write_liberty(const CharacterisedLibrary& library)
 {
+    const std::vector<std::pair<std::string, std::string>> names = {{"library", library.name},
+                                                                     {"corner", library.corner.name}};
+    for (const auto& [what, name] : names)
+        if (!is_port_name(name))
+            throw std::runtime_error(what + " name \"" + name + "\" is not an identifier or is a Verilog keyword");
     std::ostringstream out;
     header(out, library);
     for (const CellModel& model : library.cells)
