@@ -16,9 +16,42 @@ struct Corner {
     std::string process;
     double vdd = 0;
     double temp = 0;
+    std::string source;
 };
 
-// Reads one [[corner]] of the locked limits file.
+// Ranges of the corner and the grid, which doc/characterisation.rst gives
+// with their reasons. Each table axis holds kLeastIndexEntries to
+// kMostIndexEntries values.
+constexpr double kLeastSupply = 1.5;
+constexpr double kMostSupply = 5.5;
+constexpr double kLeastTemperature = -55;
+constexpr double kMostTemperature = 150;
+constexpr std::size_t kLeastIndexEntries = 2;
+constexpr std::size_t kMostIndexEntries = 10;
+constexpr double kLeastSlew = 0.01;
+constexpr double kMostSlew = 10;
+constexpr double kLeastLoad = 0.1;
+constexpr double kMostLoad = 1000;
+constexpr double kLeastThreshold = 0.1;
+constexpr double kMostThreshold = 0.9;
+constexpr double kLeastSettle = 0.5;
+constexpr double kMostSettle = 50;
+constexpr double kLeastStep = 1;
+constexpr double kMostStep = 500;
+constexpr long kLeastEdgePoints = 2;
+constexpr long kMostEdgePoints = 100;
+constexpr double kLeastPushout = 0.01;
+constexpr double kMostPushout = 0.5;
+constexpr long kLeastBisections = 1;
+constexpr long kMostBisections = 20;
+constexpr double kMostConstraint = 10;
+constexpr double kLeastWidth = 0.1;
+constexpr double kMostWidth = 20;
+constexpr double kLeastPreamble = 0.1;
+constexpr double kMostPreamble = 20;
+
+// Reads one [[corner]] of the locked limits file, whose name must be able to
+// name a folder and a Liberty operating condition.
 Corner load_corner(const std::string& limits_path, const std::string& name);
 
 struct Grid {
@@ -142,6 +175,9 @@ Edge measure_edge(const std::vector<double>& time, const std::vector<double>& in
 std::size_t edge_point_count(const std::vector<double>& time, const std::vector<double>& output, double vdd,
                              const Grid& grid, bool rising, const std::string& where);
 
+// whether an output edge of `points` time points needs no run at a finer step
+bool enough_edge_points(std::size_t points, const Grid& grid);
+
 // integral of value over [from, to] by the trapezoid rule
 double integrate(const std::vector<double>& time, const std::vector<double>& value, double from, double to);
 
@@ -150,6 +186,10 @@ double integrate(const std::vector<double>& time, const std::vector<double>& val
 // several times faster than one that names the section with .lib, and its
 // .lib reading slows with every circuit loaded in one session.
 std::string model_section(const std::string& library, const std::string& process);
+
+// The kit's model library under PDK_ROOT, which must hold a section for the
+// corner's process. Throws naming PDK_ROOT or the file.
+std::string kit_models(const Corner& corner);
 
 // The vectors of one analysis, checked on reading.
 class Trace {
@@ -188,11 +228,17 @@ struct CharacterisedLibrary {
     std::vector<CellModel> cells;
 };
 
+// a cell left out, with a reason that begins with its netlist
+struct CellFailure {
+    std::string cell;
+    std::string reason;
+};
+
 // Characterises every logic cell in one ngspice session. Cells that fail are
 // named in `failures` and left out.
 CharacterisedLibrary characterise(const std::vector<Cell>& cells, const Template& t, const Corner& corner, const Grid& grid,
                      const std::string& netlists, const std::string& run_folder,
-                     std::vector<std::string>& failures, int& transient_runs);
+                     std::vector<CellFailure>& failures, int& transient_runs);
 
 std::string write_liberty(const CharacterisedLibrary& library);
 
