@@ -5,6 +5,7 @@
 #include <iterator>
 #include <stdexcept>
 #include <string>
+#include <system_error>
 
 #include <unistd.h>
 
@@ -46,12 +47,37 @@ inline std::string read(const std::string& path)
     return {std::istreambuf_iterator<char>(file), std::istreambuf_iterator<char>()};
 }
 
-// A file in the temporary folder named for this process, because ctest -j
-// runs the test cases as processes side by side.
-inline std::filesystem::path scratch(const std::string& name)
+// A folder of this process in the temporary folder, made empty on first use
+// and removed at exit. ctest -j runs the test cases as processes side by
+// side, so no two of them may share a file name.
+class ScratchFolder {
+public:
+    ScratchFolder() : path_(std::filesystem::temp_directory_path() / ("agave_tests_" + std::to_string(getpid())))
+    {
+        std::filesystem::remove_all(path_);
+        std::filesystem::create_directories(path_);
+    }
+    ~ScratchFolder()
+    {
+        std::error_code ignored;
+        std::filesystem::remove_all(path_, ignored);
+    }
+    ScratchFolder(const ScratchFolder&) = delete;
+    ScratchFolder& operator=(const ScratchFolder&) = delete;
+
+    const std::filesystem::path& path() const { return path_; }
+
+private:
+    std::filesystem::path path_;
+};
+
+inline const std::filesystem::path& scratch_folder()
 {
-    return std::filesystem::temp_directory_path() / (std::to_string(getpid()) + "_" + name);
+    static const ScratchFolder folder;
+    return folder.path();
 }
+
+inline std::filesystem::path scratch(const std::string& name) { return scratch_folder() / name; }
 
 inline Coord um(double value) { return to_dbu(value, "test"); }
 

@@ -7,8 +7,11 @@
 #include <limits>
 
 #include "agave/char.hpp"
+#include "support.hpp"
 
 using namespace agave;
+using agave::testing::scratch;
+using agave::testing::scratch_folder;
 using Catch::Matchers::ContainsSubstring;
 using Catch::Matchers::WithinAbs;
 
@@ -165,7 +168,7 @@ TEST_CASE("a missing netlist leaves that cell out, named, and keeps the others")
     std::vector<std::string> failures;
     int runs = 0;
     const CharacterisedLibrary library = characterise(cells, Template(), Corner{"tt_025C_3v30", "tt", 3.3, 25}, grid(),
-                                         "no/such/folder", "build/char_test", failures, runs);
+                                         "no/such/folder", scratch("run").string(), failures, runs);
     REQUIRE(failures.size() == 1);
     REQUIRE_THAT(failures.front(), ContainsSubstring("agave__nand2_1") && ContainsSubstring("missing"));
     REQUIRE(library.cells.size() == 1);
@@ -216,8 +219,7 @@ namespace {
 
 std::string write_file(const std::string& name, const std::string& text)
 {
-    const std::string path = "build/char_test/" + name;
-    std::filesystem::create_directories("build/char_test");
+    const std::string path = scratch(name).string();
     std::ofstream(path) << text;
     return path;
 }
@@ -230,7 +232,7 @@ TEST_CASE("a model section is copied with its includes made absolute")
                                            "* two sections\n.lib tt\n.param corner_factor=1\n.include "
                                            "continuous/fet_tt.spice\n.endl tt\n.lib ss\n.include "
                                            "\"/abs/fet_ss.spice\"\n.endl ss\n");
-    const std::string folder = std::filesystem::absolute("build/char_test").string();
+    const std::string folder = scratch_folder().string();
     const std::string tt = model_section(std::filesystem::absolute(library).string(), "tt");
     REQUIRE(tt == ".param corner_factor=1\n.include " + folder + "/continuous/fet_tt.spice\n");
     REQUIRE(model_section(library, "ss") == ".include /abs/fet_ss.spice\n");
@@ -241,7 +243,8 @@ TEST_CASE("a model section that is absent or not closed fails")
     const std::string library = write_file("open.lib.spice", ".lib tt\n.include fet_tt.spice\n");
     REQUIRE_THROWS_WITH(model_section(library, "nokit"), ContainsSubstring("no section nokit"));
     REQUIRE_THROWS_WITH(model_section(library, "tt"), ContainsSubstring("no end of the section tt"));
-    REQUIRE_THROWS_WITH(model_section("build/char_test/none.lib.spice", "tt"), ContainsSubstring("cannot be read"));
+    REQUIRE_THROWS_WITH(model_section(scratch("none.lib.spice").string(), "tt"),
+                        ContainsSubstring("cannot be read"));
 }
 
 TEST_CASE("a grid without edge_points or with too few fails")
