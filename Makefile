@@ -139,7 +139,8 @@ probe: $(AGAVE)
 	signoff run tests/cases/engine_probe.toml --only drc,lvs
 
 expected: $(AGAVE)
-	$(AGAVE) layout --template $(TEMPLATE) --mag tests/cases/expected --lef tests/cases/expected tests/cases/probe_buf.toml
+	$(AGAVE) layout --template $(TEMPLATE) --mag tests/cases/expected --lef tests/cases/expected \
+	  tests/cases/probe_buf.toml tests/cases/search_nand2.toml tests/cases/search_aoi21.toml
 	$(AGAVE) cdl --template $(TEMPLATE) --out tests/cases/expected tests/cases/probe_stack.toml tests/cases/inv_fingers.toml
 
 test: all

@@ -42,6 +42,22 @@ def status(result):
     return dict(line.split(": ", 1) for line in result.stdout.splitlines())
 
 
+def test_searched_cases_lay_out_to_their_expected_views(agave, tmp_path):
+    names = ["search_nand2", "search_aoi21"]
+    work = project_copy(tmp_path, [])
+    (work / "tests" / "cases").mkdir(parents=True)
+    for name in names:
+        shutil.copy(CASES / f"{name}.toml", work / "tests" / "cases" / f"{name}.toml")
+
+    result = layout(agave, work, *[f"tests/cases/{name}.toml" for name in names])
+
+    assert result.returncode == 0, result.stdout + result.stderr
+    for name in names:
+        for folder, suffix in (("mag", ".mag"), ("lef", ".lef")):
+            built = work / "out" / folder / f"case__{name}{suffix}"
+            assert built.read_text() == (CASES / "expected" / built.name).read_text(), built.name
+
+
 def test_unreadable_source_removes_the_views_it_wrote(agave, tmp_path):
     work = project_copy(tmp_path, CELLS)
     assert layout(agave, work, *sources(*CELLS)).returncode == 0

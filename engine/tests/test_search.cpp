@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -237,6 +238,49 @@ TEST_CASE("chosen pin stripes keep li.3 to every other net, shortened between th
             }
     CHECK(gap_stripe->first == nmos_top + t.rule("li.3"));
     CHECK(gap_stripe->second == pmos_bottom - t.rule("li.3"));
+}
+
+TEST_CASE("every order of the search holds each finger once, in its own row and beside its own gate")
+{
+    for (const char* name : {"search_nand2", "search_aoi21"}) {
+        INFO(name);
+        const Cell cell = load_cell(root() + "/tests/cases/" + name + ".toml", row_template());
+        const auto orders = column_orders(cell);
+        REQUIRE(!orders.empty());
+        for (const std::vector<Column>& order : orders) {
+            std::map<std::string, int> fingers;
+            for (const Column& c : order) {
+                REQUIRE((c.nmos || c.pmos));
+                if (c.nmos && c.pmos)
+                    CHECK(pairable(cell.device(c.nmos->device), cell.device(c.pmos->device)));
+                if (c.nmos) {
+                    CHECK(cell.device(c.nmos->device).polarity == Polarity::nmos);
+                    ++fingers[c.nmos->device];
+                }
+                if (c.pmos) {
+                    CHECK(cell.device(c.pmos->device).polarity == Polarity::pmos);
+                    ++fingers[c.pmos->device];
+                }
+            }
+            std::map<std::string, int> listed;
+            for (const Device& d : cell.devices)
+                listed[d.name] = d.nf;
+            CHECK(fingers == listed);
+        }
+    }
+}
+
+// The expected files are the engine's own output for the cases, kept so that
+// any change of the search's choices shows up as a diff.
+TEST_CASE("the searched cases lay out to their expected .mag and LEF")
+{
+    std::filesystem::current_path(root());
+    for (const char* name : {"search_nand2", "search_aoi21"}) {
+        INFO(name);
+        const BuiltCell built = build_cell(std::string("tests/cases/") + name + ".toml", row_template());
+        CHECK(built.mag == read(root() + "/tests/cases/expected/" + built.cell.name + ".mag"));
+        CHECK(built.lef == read(root() + "/tests/cases/expected/" + built.cell.name + ".lef"));
+    }
 }
 
 TEST_CASE("a source that leaves a pin no legal track fails naming the cell and the pin")

@@ -1,4 +1,6 @@
 # aoi21_1 without its columns, pin tracks and pin stripes, which the search chooses.
+# `make expected` writes its .mag and LEF into tests/cases/expected, which the
+# search tests compare byte for byte.
 name = "case__search_aoi21"
 kind = "logic"
 sites = 13

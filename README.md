@@ -47,8 +47,8 @@ OpenROAD-flow-scripts on `block/pwm/config.mk` in `build/block/pwm/`
 Other targets are `make views`, which copies the built CDL, LEF, track file
 and track script over the committed ones, `make models`, which copies the built Liberty
 files and Verilog models over the committed ones, `make bench-char`, which
-prints each corner's wall time and count of transient runs, `make expected`, which rewrites the writer
-tests' expected .mag, LEF and CDL files, and `make bench-engine`, which lays
+prints each corner's wall time and count of transient runs, `make expected`, which rewrites the expected
+.mag, LEF and CDL files of the writer and search tests, and `make bench-engine`, which lays
 out every cell once and prints each cell's time, rip-ups and met1 tracks. The
 studies run ngspice with the kit's tt models.
 
