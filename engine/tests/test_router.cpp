@@ -476,3 +476,91 @@ TEST_CASE("every two mcons of a built cell keep mcon.2, whatever their nets")
             }
     }
 }
+
+TEST_CASE("a net blocked only in the first column of a routed wire's reach rips that wire's net up")
+{
+    // a passes round the end of the li1 wall of w in the first column that
+    // li.3 leaves beside it, x0. b spans wider and routes first, straight up
+    // at xb, where its wire's reach starts at x0 exactly, and c, routed next,
+    // blocks nothing. A met1 sheet of e keeps every net on li1, and b's pads
+    // leave no room for a between them and the rails.
+    const Template& t = row_template();
+    const Coord wall_end = um(1.0);
+    const Coord x0 = wall_end + clearance_steps(t.rule("li.3"), t.rule("li.1") / 2, t.grid) * t.grid;
+    auto case_at = [&](Coord xb) {
+        Layout layout = bare(um(2.88));
+        layout.shapes.push_back({Layer::li1, {0, um(1.8), wall_end, um(2.2)}, "w"});
+        layout.shapes.push_back({Layer::li1, pad_at(um(0.5), um(1.2)), "a"});
+        layout.shapes.push_back({Layer::li1, pad_at(um(0.5), um(2.8)), "a"});
+        layout.shapes.push_back({Layer::li1, pad_at(xb, um(0.7)), "b"});
+        layout.shapes.push_back({Layer::li1, pad_at(xb, um(3.37)), "b"});
+        layout.shapes.push_back({Layer::li1, pad_at(um(2.4), um(1.0)), "c"});
+        layout.shapes.push_back({Layer::li1, pad_at(um(2.4), um(3.2)), "c"});
+        layout.shapes.push_back({Layer::met1, {0, um(0.6), um(2.88), um(3.47)}, "e"});
+        return layout;
+    };
+    Template once = t;
+    once.retries = 1;
+
+    const Coord xb = x0 + t.rule("li.1") + t.rule("li.3") - t.grid;
+    Layout layout = case_at(xb);
+    const auto order = net_order(layout, once);
+    REQUIRE(order.size() >= 3);
+    REQUIRE(std::vector<std::string>(order.begin(), order.begin() + 3) == std::vector<std::string>{"b", "c", "a"});
+    const Layout before = layout;
+    const RouteReport report = route(layout, once);
+    CHECK(report.rip_ups == 1);
+    bool at_x0 = false;
+    for (const Shape& s : added(before, layout))
+        if (s.net == "a" && s.layer == Layer::li1 && s.rect.height() > s.rect.width())
+            at_x0 = at_x0 || (s.rect.x1 + s.rect.x2) / 2 == x0;
+    CHECK(at_x0);
+
+    // one grid step further right, b leaves a its way
+    Layout apart = case_at(xb + t.grid);
+    CHECK(route(apart, once).rip_ups == 0);
+}
+
+namespace {
+
+// Net y's pads stand on either side of a li1 wall of w, and y passes round
+// its end on li1, the long way, where a via on each side would be shorter.
+// The pad at the left edge stands in a pocket between the wall and the VPWR
+// rail whose nodes only y may use, and x, which spans wider, routes first
+// along the top with a flood that reaches round the pocket. A mark left from
+// that flood would shut one side of y's li1 flood in, and y would take vias.
+Layout pocket(bool pocket_first)
+{
+    Layout layout = bare(um(5.76));
+    layout.shapes.push_back({Layer::li1, {0, um(1.9), um(1.2), um(2.72)}, "w"});
+    layout.shapes.push_back({Layer::li1, {um(1.0), um(1.9), um(3.0), um(2.1)}, "w"});
+    layout.shapes.push_back({Layer::li1, pad_at(um(1.6), um(3.5)), "x"});
+    layout.shapes.push_back({Layer::li1, pad_at(um(5.0), um(3.5)), "x"});
+    const Shape inside{Layer::li1, pad_at(um(0.45), um(3.31)), "y"};
+    const Shape outside{Layer::li1, pad_at(um(1.0), um(1.2)), "y"};
+    layout.shapes.push_back(pocket_first ? inside : outside);
+    layout.shapes.push_back(pocket_first ? outside : inside);
+    return layout;
+}
+
+}  // namespace
+
+TEST_CASE("a search that starts or ends inside an earlier net's flood still finds its li1 way")
+{
+    // The router searches from the net's first piece, so the two listings
+    // put the pocket at the start and at the end of y's search.
+    for (const bool pocket_first : {true, false}) {
+        INFO((pocket_first ? "pocket pad listed first" : "pocket pad listed second"));
+        Layout layout = pocket(pocket_first);
+        REQUIRE(net_order(layout, row_template())[0] == "x");
+        const Layout before = layout;
+        const RouteReport report = route(layout, row_template());
+        CHECK(report.rip_ups == 0);
+        int y_li1 = 0;
+        for (const Shape& s : added(before, layout)) {
+            CHECK(s.layer == Layer::li1);
+            y_li1 += s.net == "y";
+        }
+        CHECK(y_li1 >= 3);
+    }
+}
