@@ -47,8 +47,8 @@ OpenROAD-flow-scripts on `block/pwm/config.mk` in `build/block/pwm/`
 Other targets are `make views`, which copies the built CDL, LEF, track file
 and track script over the committed ones, `make models`, which copies the built Liberty
 files and Verilog models over the committed ones, `make bench-char`, which
-prints each corner's wall time and count of transient runs, `make expected`, which rewrites the writer
-tests' expected .mag, LEF and CDL files, and `make bench-engine`, which lays
+prints each corner's wall time and count of transient runs, `make expected`, which rewrites the expected
+.mag, LEF and CDL files of the writer and search tests, and `make bench-engine`, which lays
 out every cell once and prints each cell's time, rip-ups and met1 tracks. The
 studies run ngspice with the kit's tt models.
 
@@ -166,6 +166,18 @@ loses its views too. A view written earlier in the same run is never removed.
 An output folder that cannot be made, or a view path that is not a file,
 fails the cells concerned with that reason. A source given twice is built
 once, and a second source of a cell already built in the run fails.
+
+`agave char` and `agave verilog` follow the same rules. Every corner,
+library, cell and pin name that reaches a Liberty file or a Verilog model must
+be an identifier that is not a Verilog keyword. `agave char` checks the
+corner, the grid against the ranges of Characterisation, section Ranges, the
+kit's models, the netlist folder and the place of the Liberty file before any
+file is touched, and a run in which no logic cell is characterised writes no
+Liberty file. `agave verilog` reads the whole Liberty file and every source
+before the first model is written, refuses a cell given twice, a negative
+delay or capacitance and groups nested past 64 deep, and removes the older
+model of a cell that fails where the model's first line shows that
+`agave verilog` wrote it.
 
 | exit status | meaning |
 |---|---|
