@@ -85,3 +85,17 @@ def test_failing_name_deletes_nothing_outside_the_folders(agave, tmp_path):
 def test_the_committed_sources_pass(agave, tmp_path):
     result = run(agave, "cdl", "--out", tmp_path / "cdl", *sorted(ROOT.glob("cells/*.toml")), cwd=ROOT)
     assert result.returncode == 0, result.stdout
+
+
+def test_a_folder_given_as_a_cell_source_is_named(agave, tmp_path):
+    work = project_copy(tmp_path, [])
+    (work / "cells" / "folder.toml").mkdir()
+    before = files_under(tmp_path)
+
+    layout = run(agave, "layout", "--mag", "out/mag", "--lef", "out/lef", "cells/folder.toml", cwd=work)
+    cdl = run(agave, "cdl", "--out", "out/cdl", "cells/folder.toml", cwd=work)
+
+    for result in (layout, cdl):
+        assert result.returncode == 1, result.stdout
+        assert result.stdout == "cells/folder.toml: failed: cells/folder.toml: is a folder, not a TOML file\n"
+    assert files_under(tmp_path) == before

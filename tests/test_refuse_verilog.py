@@ -313,3 +313,15 @@ def test_a_cell_named_by_two_sources_is_written_from_the_first(agave, tmp_path):
     assert failures(result) == ["cells/again.toml: failed: cells/again.toml: cell agave_case__inv_1 is written from "
                                 "cells/inv.toml in this run already"]
     assert models(work / "out" / "v") == ["agave_case__inv_1"]
+
+
+def test_a_liberty_path_with_a_line_break_is_refused(agave, tmp_path):
+    work = work_folder(tmp_path)
+    shutil.copy(BASE, work / "lib\nbreak.lib")
+    before = files_under(tmp_path)
+
+    result = run(agave, "verilog", "--lib", "lib\nbreak.lib", "--out", "out/v", cwd=work)
+
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "argument 3 holds a line break" in result.stderr
+    assert files_under(tmp_path) == before

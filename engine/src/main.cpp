@@ -59,6 +59,10 @@ struct Options {
 Options parse(int argc, char** argv)
 {
     Options o;
+    for (int i = 2; i < argc; ++i)
+        if (std::string(argv[i]).find_first_of("\n\r") != std::string::npos)
+            throw UsageError("argument " + std::to_string(i) +
+                             " holds a line break, which the first line of a view cannot record");
     for (int i = 2; i < argc; ++i) {
         const std::string arg = argv[i];
         auto value = [&]() -> std::string {

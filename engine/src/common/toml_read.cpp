@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <filesystem>
 #include <fstream>
 #include <set>
 #include <stdexcept>
@@ -26,6 +27,9 @@ std::string source_line(const std::string& path, unsigned line)
 
 toml::table parse_toml_file(const std::string& path)
 {
+    std::error_code error;
+    if (std::filesystem::is_directory(path, error))
+        throw std::runtime_error(path + ": is a folder, not a TOML file");
     std::ifstream probe(path);
     if (!probe)
         throw std::runtime_error(path + ": cannot be read");
