@@ -280,7 +280,7 @@ def test_a_source_of_no_cell_or_of_a_refused_cell_is_named(agave, tmp_path):
      'cells/bad.toml:1: name "../escaped" is not a name of letters, digits and underscores starting with a letter'),
     ('name = "agave_case__inv_1"\npin = [1, 2]\n', "cells/bad.toml:2: pin 1 is not a table"),
     ('name = "agave_case__inv_1"\n[[pin]]\nname = "A"\n', "cells/bad.toml: pin 1: direction is missing"),
-    (None, "cells/bad.toml: is a folder, not a cell source"),
+    (None, "cells/bad.toml: is a folder, not a TOML file"),
 ], ids=["name_keyword", "name_escapes", "pin_not_a_table", "pin_without_direction", "folder"])
 def test_a_garbled_source_is_refused_by_file_and_line(agave, tmp_path, text, message):
     work = work_folder(tmp_path)

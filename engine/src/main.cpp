@@ -476,14 +476,9 @@ std::string remove_models_of(const fs::path& folder, const std::string& lib)
 // the same pins in the same directions.
 std::pair<const LibertyCell*, std::vector<std::string>> source_pins(const std::string& path, const Library& library)
 {
-    std::error_code ignored;
-    if (fs::is_directory(path, ignored))
-        throw std::runtime_error(path + ": is a folder, not a cell source");
     const toml::table doc = parse_toml_file(path);
     const Reader in(doc, path);
-    const std::string name = in.name("name");
-    if (is_verilog_keyword(name))
-        in.fail("name", "\"" + name + "\" is a Verilog keyword");
+    const std::string name = in.port_name("name");
     const auto cell = std::find_if(library.cells.begin(), library.cells.end(),
                                    [&](const LibertyCell& c) { return c.name == name; });
     if (cell == library.cells.end()) {
@@ -653,15 +648,6 @@ int run_char(const Options& o)
         return 1;
     };
 
-    // why a name cannot name a Liberty library, or ""
-    auto name_problem = [](const std::string& name) -> std::string {
-        if (!is_identifier(name))
-            return "\"" + name + "\" is not a name of letters, digits and underscores starting with a letter";
-        if (is_verilog_keyword(name))
-            return "\"" + name + "\" is a Verilog keyword";
-        return "";
-    };
-
     // The Liberty file is written beside its place as .partial and renamed
     // into place, so that a failure leaves the older file as it was.
     auto write_whole = [](const fs::path& path, const std::string& text) -> std::string {
@@ -689,22 +675,20 @@ int run_char(const Options& o)
         return "";
     };
 
-    // corner, grid and kit; a folder reads as an empty table, so it is refused first
-    std::error_code error;
-    for (const std::string& path : {o.template_path, o.limits, o.grid})
-        if (fs::is_directory(path, error))
-            return refuse(path + ": is a folder, not a file");
+    // corner, grid and kit
     Template t;
     Corner corner;
     Grid grid;
+    std::string models;
     try {
         t = load_template(o.template_path);
         corner = load_corner(o.limits, o.corner);
         grid = load_grid(o.grid);
-        kit_models(corner);
+        models = kit_models(corner);
     } catch (const std::exception& failure) {
         return refuse(failure.what());
     }
+    std::error_code error;
     if (!fs::is_directory(o.netlists, error))
         return refuse(o.netlists + ": the netlist folder of --netlists " +
                       (fs::exists(o.netlists, error) ? "is not a folder" : "is missing"));
@@ -712,7 +696,7 @@ int run_char(const Options& o)
     // the Liberty file's name and place
     const fs::path out = o.out;
     const std::string name = out.stem().string();
-    if (const std::string problem = name_problem(name); !problem.empty())
+    if (const std::string problem = port_name_fault(name); !problem.empty())
         return refuse(o.out + ": library name " + problem);
     for (const fs::path& p : {out, fs::path(o.out + ".partial")})
         if (fs::exists(p, error) && !fs::is_regular_file(p, error))
@@ -734,10 +718,6 @@ int run_char(const Options& o)
     std::map<std::string, std::string> first_source;
     std::vector<Cell> cells;
     for (const std::string& path : sources) {
-        if (fs::is_directory(path, error)) {
-            report_failure(path, path + ": is a folder, not a cell source");
-            continue;
-        }
         try {
             Cell cell = load_cell(path, t);
             const auto [it, added] = first_source.emplace(cell.name, path);
@@ -764,7 +744,7 @@ int run_char(const Options& o)
             return refuse(run_folder.string() + ": the run folder cannot be cleared, " + error.message());
         std::vector<CellFailure> failures;
         try {
-            library = characterise(cells, t, corner, grid, o.netlists, run_folder.string(), failures, runs);
+            library = characterise(cells, t, corner, grid, models, o.netlists, run_folder.string(), failures, runs);
         } catch (const std::exception& failure) {
             return refuse(failure.what());
         }

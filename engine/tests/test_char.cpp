@@ -168,7 +168,7 @@ TEST_CASE("a missing netlist leaves that cell out, named, and keeps the others")
     std::vector<CellFailure> failures;
     int runs = 0;
     const CharacterisedLibrary library = characterise(cells, Template(), Corner{"tt_025C_3v30", "tt", 3.3, 25}, grid(),
-                                         "no/such/folder", scratch("char_runs").string(), failures, runs);
+                                                      "no/models", "no/such/folder", scratch("char_runs").string(), failures, runs);
     REQUIRE(failures.size() == 1);
     REQUIRE(failures.front().cell == "agave__nand2_1");
     REQUIRE_THAT(failures.front().reason, StartsWith("no/such/folder/agave__nand2_1.spice: ") &&

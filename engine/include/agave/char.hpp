@@ -19,8 +19,8 @@ struct Corner {
     std::string source;
 };
 
-// Ranges of the corner and the grid, which doc/characterisation.rst gives
-// with their reasons. Each table axis holds kLeastIndexEntries to
+// Ranges of the corner and the grid, given with their reasons in
+// Characterisation, section Ranges. Each table axis holds kLeastIndexEntries to
 // kMostIndexEntries values.
 constexpr double kLeastSupply = 1.5;
 constexpr double kMostSupply = 5.5;
@@ -234,10 +234,11 @@ struct CellFailure {
     std::string reason;
 };
 
-// Characterises every logic cell in one ngspice session. Cells that fail are
-// named in `failures` and left out.
+// Characterises every logic cell in one ngspice session with the kit's model
+// library that kit_models finds. Cells that fail are named in `failures` and
+// left out.
 CharacterisedLibrary characterise(const std::vector<Cell>& cells, const Template& t, const Corner& corner, const Grid& grid,
-                     const std::string& netlists, const std::string& run_folder,
+                     const std::string& models, const std::string& netlists, const std::string& run_folder,
                      std::vector<CellFailure>& failures, int& transient_runs);
 
 std::string write_liberty(const CharacterisedLibrary& library);

@@ -20,6 +20,9 @@ bool is_verilog_keyword(const std::string& name);
 // an identifier that can name a Verilog module or port
 bool is_port_name(const std::string& name);
 
+// why a name cannot name a Verilog module or port, or "" where it can
+std::string port_name_fault(const std::string& name);
+
 // Reads dotted keys of one table. Every error names the file, the line where
 // the value stands, the context and the key.
 class Reader {
@@ -35,6 +38,8 @@ public:
     long count(const std::string& key, long least, long most, const std::string& why = "") const;
     std::string text(const std::string& key) const;
     std::string name(const std::string& key) const;
+    // a name that can name a Verilog module or port
+    std::string port_name(const std::string& key) const;
     bool has(const std::string& key) const;
 
     // keys of the table itself, or of one of its inner tables

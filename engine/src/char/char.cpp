@@ -96,9 +96,7 @@ Corner load_corner(const std::string& limits_path, const std::string& name)
         if (found)
             in.fail("name", "\"" + name + "\" names a second corner");
         found = table;
-        in.name("name");
-        if (is_verilog_keyword(name))
-            in.fail("name", "\"" + name + "\" is a Verilog keyword");
+        in.port_name("name");
     }
     if (!found)
         throw std::runtime_error(limits_path + ": corner: no corner is named \"" + name + "\"");
@@ -787,14 +785,14 @@ struct Capture {
 
 class CellRun {
 public:
-    CellRun(Spice& spice, const Cell& cell, const Corner& corner, const Grid& grid, const fs::path& netlist,
-            const fs::path& folder, int& runs)
-        : spice_(spice), cell_(cell), corner_(corner), grid_(grid), netlist_(netlist), folder_(folder), runs_(runs)
+    CellRun(Spice& spice, const Cell& cell, const Corner& corner, const Grid& grid, const std::string& models,
+            const fs::path& netlist, const fs::path& folder, int& runs)
+        : spice_(spice), cell_(cell), corner_(corner), grid_(grid), netlist_(netlist), folder_(folder), runs_(runs),
+          models_(models)
     {
         if (!fs::is_regular_file(netlist))
             throw CharError("the netlist is missing");
         ports_ = subckt_ports(netlist, cell.name);
-        models_ = kit_models(corner);
     }
 
     // The cell is loaded once, and each edge is its own transient run that
@@ -1428,7 +1426,7 @@ private:
 }  // namespace
 
 CharacterisedLibrary characterise(const std::vector<Cell>& cells, const Template& t, const Corner& corner, const Grid& grid,
-                     const std::string& netlists, const std::string& run_folder,
+                     const std::string& models, const std::string& netlists, const std::string& run_folder,
                      std::vector<CellFailure>& failures, int& transient_runs)
 {
     CharacterisedLibrary library;
@@ -1443,7 +1441,7 @@ CharacterisedLibrary characterise(const std::vector<Cell>& cells, const Template
         if (cell.kind == CellKind::logic) {
             const fs::path netlist = fs::path(netlists) / (cell.name + ".spice");
             try {
-                CellModel measured = CellRun(spice, cell, corner, grid, netlist, run_folder, transient_runs).run();
+                CellModel measured = CellRun(spice, cell, corner, grid, models, netlist, run_folder, transient_runs).run();
                 measured.area = model.area;
                 model = measured;
             } catch (const std::exception& error) {

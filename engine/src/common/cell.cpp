@@ -158,9 +158,7 @@ private:
     {
         in_.refuse_unknown({"name", "kind", "sites", "nets", "probes", "clocks", "met1_tracks", "state", "pin", "device",
                             "column"});
-        cell_.name = in_.name("name");
-        if (is_verilog_keyword(cell_.name))
-            in_.fail("name", "\"" + cell_.name + "\" is a Verilog keyword");
+        cell_.name = in_.port_name("name");
         cell_.kind = one_of<CellKind>(in_, "kind",
                                       {{"logic", CellKind::logic}, {"tap", CellKind::tap}, {"fill", CellKind::fill}});
         cell_.sites = static_cast<int>(in_.count("sites", 1, t_.most_row_sites(),
@@ -184,9 +182,7 @@ private:
             Reader in(*node.as_table(), path_, "pin " + std::to_string(++index));
             in.refuse_unknown({"name", "direction", "track", "function", "bottom", "top"});
             Pin p;
-            p.name = in.name("name");
-            if (is_verilog_keyword(p.name))
-                in.fail("name", "\"" + p.name + "\" is a Verilog keyword");
+            p.name = in.port_name("name");
             p.direction =
                 one_of<Direction>(in, "direction", {{"input", Direction::input}, {"output", Direction::output}});
             p.open_track = !in.has("track");

@@ -86,7 +86,16 @@ bool is_verilog_keyword(const std::string& name)
 
 bool is_port_name(const std::string& name)
 {
-    return is_identifier(name) && !is_verilog_keyword(name);
+    return port_name_fault(name).empty();
+}
+
+std::string port_name_fault(const std::string& name)
+{
+    if (!is_identifier(name))
+        return "\"" + name + "\" is not a name of letters, digits and underscores starting with a letter";
+    if (is_verilog_keyword(name))
+        return "\"" + name + "\" is a Verilog keyword";
+    return "";
 }
 
 // a key such as "diff/tap.2" is looked up whole before it is taken as a path
@@ -178,6 +187,14 @@ std::string Reader::name(const std::string& key) const
     std::string value = text(key);
     if (!is_identifier(value))
         fail(key, "\"" + value + "\" is not a name of letters, digits and underscores starting with a letter");
+    return value;
+}
+
+std::string Reader::port_name(const std::string& key) const
+{
+    const std::string value = name(key);
+    if (is_verilog_keyword(value))
+        fail(key, "\"" + value + "\" is a Verilog keyword");
     return value;
 }
 

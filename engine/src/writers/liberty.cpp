@@ -45,16 +45,6 @@ bool is_space(char c)
     return c == ' ' || c == '\t' || c == '\r' || c == '\f' || c == '\v';
 }
 
-// why a name cannot name a Verilog module or port, or nothing
-std::string name_fault(const std::string& name)
-{
-    if (!is_identifier(name))
-        return "\"" + name + "\" is not a name of letters, digits and underscores starting with a letter";
-    if (is_verilog_keyword(name))
-        return "\"" + name + "\" is a Verilog keyword";
-    return "";
-}
-
 bool is_mark(char c)
 {
     return c == '(' || c == ')' || c == '{' || c == '}' || c == ':' || c == ';' || c == ',';
@@ -537,7 +527,7 @@ LibertyPin read_pin(const LibertyGroup& g, const Templates& templates, const Sca
     if (g.names.size() != 1)
         fail_at(path, g.line, "a pin group names one pin");
     pin.name = g.names.front();
-    if (const std::string fault = name_fault(pin.name); !fault.empty())
+    if (const std::string fault = port_name_fault(pin.name); !fault.empty())
         fail_at(path, g.line, "pin " + fault);
     const std::string context = "pin " + pin.name + ": ";
     pin.direction = simple(g, "direction", path);
@@ -610,7 +600,7 @@ FlipFlop flip_flop(const LibertyGroup& g, const std::string& path)
     ff.line = g.line;
     ff.state = g.names[0];
     ff.complement = g.names[1];
-    if (const std::string fault = name_fault(ff.state); !fault.empty())
+    if (const std::string fault = port_name_fault(ff.state); !fault.empty())
         fail_at(path, g.line, "the state " + fault);
     ff.clocked_on = simple(g, "clocked_on", path);
     ff.next_state = simple(g, "next_state", path);
@@ -674,7 +664,7 @@ Library load_library(const LibertyGroup& root, const std::string& path)
     if (root.names.size() != 1)
         fail_at(path, root.line, "the library group names one library");
     library.name = root.names.front();
-    if (const std::string fault = name_fault(library.name); !fault.empty())
+    if (const std::string fault = port_name_fault(library.name); !fault.empty())
         fail_at(path, root.line, "library " + fault);
 
     Scales scale;
@@ -738,7 +728,7 @@ Library load_library(const LibertyGroup& root, const std::string& path)
             library.refused.push_back({cell.name, at + cell.name + ": a cell group names one cell"});
             continue;
         }
-        if (const std::string fault = name_fault(cell.name); !fault.empty()) {
+        if (const std::string fault = port_name_fault(cell.name); !fault.empty()) {
             library.refused.push_back({cell.name, at + "cell " + fault});
             continue;
         }
