@@ -3,9 +3,10 @@ Design review findings
 
 This table keeps the findings of the design review of the AGAVE plan, R1 to
 R11 and R4b, the cases of a second reading of the plan, C1 and C2, the
-findings E1 to E5 of the review of the engine-growth change and B1 to B5 of
-the review of the block change, with the fix,
-or the reason for none, and the test or run that covers each. A
+findings E1 to E5 of the review of the engine-growth change, B1 to B5 of
+the review of the block change and F1, found by runs after the fourth
+review, with the fix, or the reason for none, and the test or run that covers
+each. A
 finding whose part is not built yet names the part and stays on the pending
 list, ``signoff/pending``.
 
@@ -51,8 +52,8 @@ list, ``signoff/pending``.
    * - R6
      - A single-finger limit on Wn + Wp lets devices overflow their own band.
      - medium
-     - The template states each band, the engine checks the lines against diff/tap.9, diff/tap.17 and the implant rules, and refuses a finger wider than its band.
-     - The unit test ``every template limit passes at the limit and fails one grid step past it`` sets each of the 41 comparisons of ``check_template`` exactly at its limit, which must pass, and one grid step past it, which must fail with its own message. The four sizes that divisions and loops need (row height, site width, grid and met1 pitch) are tested at zero only. The cell reader's band limit, diff/tap.2 and poly.13 are tested the same way in ``device sizes pass at their rules and fail one grid step past them``. Sign-off ``drc`` passes on every built cell, aoi21_1 among them with its series nmos and its pmos folded into two fingers each.
+     - The template states each band, the engine checks the lines against hvdifftap.18, diff/tap.17 and the implant rules, and refuses a finger wider than its band.
+     - The unit test ``every template limit passes at the limit and fails one grid step past it`` sets each of the 43 limits in its table of the comparisons of ``check_template`` exactly at its limit, which must pass, and one grid step past it, which must fail with its own message. The four sizes that divisions and loops need (row height, site width, grid and met1 pitch) are tested at zero only. The cell reader's band limit, diff/tap.2 and poly.13 are tested the same way in ``device sizes pass at their rules and fail one grid step past them``. Sign-off ``drc`` passes on every built cell, aoi21_1 among them with its series nmos in two fingers each and its pmos in two and three.
    * - R7
      - Inner met1 between tracks blocks two of the nine free tracks.
      - medium
@@ -67,7 +68,7 @@ list, ``signoff/pending``.
      - Obstacles bloated by half a wire let a via's met1 pad stand under m1.2 from a rail.
      - high
      - Clearance is taken per node: half the wire for a wire node, half the met1 pad for a via node, and mcon.2 between cuts.
-     - Router unit tests place a wire and a via exactly at the clearance beside a rail and refuse them one grid step inside, and fail with ``tests/faults/router_clearance.patch`` applied. Sign-off ``drc`` passes on the built cells, and the same patch is the ``[[fault]]`` ``router_clearance``, which ``signoff run signoff/agave.toml`` catches by li.3 in aoi21_1 at 11 places. In a patched copy every via of aoi21_1 and clkbuf_4 moves one 5 nm step with its li1 landing and met1 pad, and in inv_2 the via that lifts the input net A from its pin stripe onto met1 moves the same way. inv_1, nand2_1, the tap and the fill cells lay out the same with the patch.
+     - Router unit tests place a wire and a via exactly at the clearance beside a rail and refuse them one grid step inside, and fail with ``tests/faults/router_clearance.patch`` applied. Sign-off ``drc`` passes on the built cells, and the same patch is the ``[[fault]]`` ``router_clearance``, which ``signoff run signoff/agave.toml`` catches by li.3 in aoi21_1 at 13 places. In a patched copy every via of aoi21_1 and clkbuf_4 moves one 5 nm step with its li1 landing and met1 pad, and in inv_2 the via that lifts the input net A from its pin stripe onto met1 moves the same way. inv_1, nand2_1, the tap and the fill cells lay out the same with the patch.
    * - R10
      - A cell that fails to route leaves no netlist, and one session over all netlists then writes no Liberty for the others either.
      - medium
@@ -87,7 +88,7 @@ list, ``signoff/pending``.
      - A balance bench that holds A1 and A2 of aoi21_1 low measures B1 with both A pmos conducting, and misses the slower rise with one of them off.
      - medium
      - The bench switches each input in every side-input state that lets it move the output and reports the worst, and the Liberty files carry each state as a ``when`` arc with the slowest as the default.
-     - ``make study-aoi21`` on a schematic aoi21 with equal 1.68 um pmos at tt 3.3 V 25 C, loaded by four B1 pins, gave a B1-to-Y tpLH of 357 ps at A1A2 = 00, 447 ps at 10 and 416 ps at 01, so the rise is 25% longer at 10, against the 33% that an RC estimate of a 2R over a 1.5R pull-up gives. The fall, which B1 drives through its own nmos, moved by under 5%. The balance bench on the extracted aoi21_1 finds B1 worst at A1A2 = 10, and ``balance_aoi21_1`` passes at 7.7%. Closed.
+     - ``make study-aoi21`` on a schematic aoi21 with equal 1.68 um pmos at tt 3.3 V 25 C, loaded by four B1 pins, gave a B1-to-Y tpLH of 357 ps at A1A2 = 00, 447 ps at 10 and 416 ps at 01, so the rise is 25% longer at 10, against the 33% that an RC estimate of a 2R over a 1.5R pull-up gives. The fall, which B1 drives through its own nmos, moved by under 5%. On the extracted aoi21_1 the balance bench finds the B1 rise 18% longer at A1A2 = 10 than at 00 (422 and 357 ps), and ``balance_aoi21_1`` passes at 7.8%. Closed.
    * - E1
      - A split column cannot stack its two gate contacts in the gap between the bands, and side by side they widen the column pitch.
      - high
@@ -138,3 +139,8 @@ list, ``signoff/pending``.
      - medium
      - The template states the tap distance and the in-row tap pitch, and the cell loader refuses a row cell wider than the pitch less the tap.
      - ``a row cell fits between two taps of a row`` accepts 56 sites and refuses 57, ``the in-row tap pitch is the whole sites in twice the tap distance`` refuses a pitch one site over and one site under, and by command ``tests/test_refuse.py`` builds a 56-site cell and ``tests/cases/refused_cells.toml`` refuses a 57-site one. The routed PWM block, with the tap script written from the template's distance, passes sign-off ``routed``, whose drc runs Magic's LU.2 and LU.3. Closed.
+   * - F1
+     - The nmos band ended diff/tap.9, 0.34 um, below the well line, a low-voltage rule. Under hvi, hvdifftap.18 and .24 ask 0.43 um between HV n+ diffusion and an HV nwell, so nand2_1, aoi21_1, dfxtp_1 and the routed block break them, and sign-off passes them, because its KLayout deck has no HV diff/tap section and Magic's deck uses 0.34 um.
+     - high
+     - The well line stands at 1.59 um, hvdifftap.18 above the nmos band, which the template check holds, and aoi21_1's MPA2 takes a third finger in the narrower pmos band (``doc/template.rst``, Device bands). ``make drc-feol`` runs the kit's full KLayout deck with its FEOL section on over every cell and the routed PWM block in ``make test``, and the gap in sign-off stands on the pending list as ``tool:drc:hvdifftap``. The hvntm band runs past the side edges, because the full deck also found hvntm.1 in a lone fill_1.
+     - ``every template limit passes at the limit and fails one grid step past it`` holds the band top at hvdifftap.18 below the line and refuses it one grid step closer. ``tests/test_drc_feol.py`` passes a probe whose n+ diffusion stands 0.43 um from the nwell and fails one 5 nm closer on hvdifftap.18 and .24, and fails a missing or garbled report, a missing deck or GDS and a KLayout error. ``scripts/drc_feol.py`` run over the GDS of a build of commit 1482076 found hvdifftap.18 and .24 once each in nand2_1 and dfxtp_1, twice each in aoi21_1, 149 and 4 times in the routed PWM block, and hvntm.1 once in fill_1. ``make drc-feol`` on this change finds no marker in any cell or the routed block. Closed, with the sign-off gap open.

@@ -94,9 +94,9 @@ load, through three sizings.
      - imbalance
    * - one finger of each band
      - 0.61, 0.61, 0.42
-     - 1.90, 1.90, 1.90
+     - 1.81, 1.81, 1.81
      - B1 in state 10
-     - 30.2%
+     - 34.1%
    * - pmos and A stack folded
      - 1.00, 1.00, 0.50
      - 3.60, 3.60, 2.40
@@ -104,13 +104,15 @@ load, through three sizings.
      - 12.1%
    * - widths of the cell
      - 1.10, 1.00, 0.54
-     - 3.60, 3.80, 2.40
+     - 3.60, 3.81, 2.40
      - B1 in state 10
-     - 13.3%
+     - 13.2%
 
 In one finger of its band the pmos cannot lift B1 in states 10 and 01, so
 every pmos and the A stack are folded into two fingers, against the rule of
-step 1 that keeps a stack to one finger where its band allows. The A widths
+step 1 that keeps a stack to one finger where its band allows. MPA2 takes
+a third finger, since two fingers of its width are wider than the pmos band
+(``doc/template.rst``, Device bands). The A widths
 of the cell came from a coordinate search over the six widths on this
 schematic, whose script is not kept in the project, and
 MNB1 and MPB1 were then set on the extracted cell with the balance bench,
@@ -201,9 +203,9 @@ extracted cells at tt, and for dfxtp_1 at ss as well.
      - 1.9%
    * - aoi21_1
      - MNA1 1.10 and MNA2 1.00 in series, each in 2 fingers, MNB1 0.54
-     - MPA1 3.60 and MPA2 3.80 in 2 fingers each, MPB1 2.40 in 2 fingers
-     - B1 in state 10
-     - 7.7%
+     - MPA1 3.60 in 2 fingers, MPA2 3.81 in 3 fingers, MPB1 2.40 in 2 fingers
+     - B1 in state 00
+     - 7.8%
    * - clkbuf_4 whole
      - MN0 0.42, MN1 1.68 in 4 fingers
      - MP0 1.57, MP1 6.28 in 4 fingers

@@ -89,16 +89,27 @@ and fingers ``w`` of at least diff/tap.2.
    * - ``nmos_bottom``
      - ``markers.hvntm_bottom`` plus hvntm.3, and diff/tap.15b to the p+ tap of the flipped row
    * - ``nmos_top``
-     - diff/tap.9 below ``well.line``
+     - hvdifftap.18 below ``well.line``
    * - ``pmos_bottom``
      - diff/tap.17 above ``well.line``
    * - ``pmos_top``
      - psd.5a under ``markers.psdm_top``, and diff/tap.3 from the n+ tap that a tap cell in the flipped row puts over the VPWR rail
 
 nmos fingers sit on the bottom of their band and pmos fingers on its top,
-next to their rails. The nmos band runs up to the diff/tap.9 line rather
-than stopping 0.06 um short of it as on the probe layout of the kit notes,
-and the hvntm and nsdm lines follow it up.
+next to their rails.
+
+Every AGAVE nwell lies under hvi, so n diffusion keeps hvdifftap.18 and
+.24, 0.43 um, from it, and not the 0.34 um of the low-voltage rule
+diff/tap.9 that Magic's deck applies. The well line stands at 1.59 um to give
+that room, which leaves the nmos band at 0.61 um and narrows the pmos band to
+1.81 um, 0.09 um less than with the line at 1.50 um. Lowering the nmos band
+instead would have left it 0.52 um, under the nmos fingers of nand2_1,
+aoi21_1 and dfxtp_1 (0.54 to 0.61 um), none of which can be split into
+fingers of at least diff/tap.2. Of the built cells only aoi21_1 had a pmos
+finger wider than 1.81 um, and its MPA2 takes a third finger. Neither of
+sign-off's decks checks hvdifftap.18 and .24, so ``make drc-feol`` runs the
+kit's full KLayout deck with its FEOL section on over every cell and the
+routed block (see Checks).
 
 Diffusion keeps ``bands.side_margin``, at least hvntm.3, from the side
 edges, so that the hvntm that Magic grows around n diffusion stays inside
@@ -185,9 +196,9 @@ flip.
      - all
      - Magic grows the hvi of a small p+ tap to 0.84 um, past the row edge, and a shorter band leaves a notch at the end of a row (hvi.2a)
    * - hvntm
-     - ``markers.hvntm_bottom`` to ``markers.hvntm_top``
+     - ``markers.hvntm_bottom`` to ``markers.hvntm_top``, ``markers.hvntm_overhang`` past the sides
      - all, tap and fill included
-     - the band starts where the p+ tap's hvntm block ends, so that it neither meets the flipped row's band at a corner (hvntm.1) nor stands under 0.7 um from it (hvntm.2), and ends hvntm.3 above the nmos band
+     - the band starts where the p+ tap's hvntm block ends, so that it neither meets the flipped row's band at a corner (hvntm.1) nor stands under 0.7 um from it (hvntm.2), and ends hvntm.3 above the nmos band. It runs past the sides far enough that a one-site cell standing alone is hvntm.1 wide
    * - nsdm
      - ``markers.nsdm_bottom`` to ``markers.nsdm_top``
      - logic and fill
@@ -376,3 +387,36 @@ The ``[rules]`` table gives each rule value under the kit's own name, as the
 Magic and KLayout decks of sky130A print it, so that a change of rule is a
 change of data. It holds exactly the rules that the engine reads, each a
 positive length, and a missing or unknown rule name is an error.
+
+Checks
+------
+
+``make drc-feol`` runs the kit's full KLayout deck, ``sky130A.lydrc``, over
+the GDS that Magic writes of every cell and over the GDS of the routed PWM
+block. The deck's FEOL section, which holds the HV diff/tap rules that
+sign-off's decks lack, is off as shipped. The check therefore copies the deck
+from ``$PDK_ROOT`` into ``build/drc_feol/`` with its one ``FEOL = false``
+line set to true, runs KLayout over each layout with the report and log
+beside it, and reads each report back by rule. It prints a line for each
+layout and a last line with the counts of layouts, markers and failures, and
+``make test`` runs it.
+
+The check fails on any marker, and on each of the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - reason
+   * - ``PDK_ROOT`` is not set, or the deck is missing under it
+     - the deck cannot be run
+   * - the deck holds no line ``FEOL = false``, or more than one
+     - the switch cannot be set by changing one line
+   * - a GDS is missing, or two layouts share a name
+     - a layout would go unjudged, or one report would hide another
+   * - KLayout exits with a status other than 0, or prints a line that starts with ``ERROR``
+     - KLayout exits with status 0 after an error while it writes its report
+   * - a report is missing or cannot be read as a report database
+     - no marker count can be read
+   * - a report has no section for hvdifftap.18 or hvdifftap.24
+     - the FEOL section did not run

@@ -6,7 +6,7 @@ MACRO agave__aoi21_1
   CLASS CORE ;
   FOREIGN agave__aoi21_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 6.240 BY 4.070 ;
+  SIZE 6.720 BY 4.070 ;
   SYMMETRY X Y ;
   SITE agave_site ;
   PIN A1
@@ -15,37 +15,37 @@ MACRO agave__aoi21_1
     ANTENNAGATEAREA 2.350000 ;
     PORT
       LAYER li1 ;
-        RECT 2.075 1.300 2.245 1.305 ;
-        RECT 1.840 1.305 2.245 1.465 ;
-        RECT 2.620 1.305 2.790 1.465 ;
-        RECT 1.840 1.465 2.790 1.635 ;
-        RECT 2.075 1.635 2.245 1.640 ;
+        RECT 2.555 1.300 2.725 1.305 ;
+        RECT 2.470 1.305 2.725 1.465 ;
+        RECT 3.250 1.305 3.420 1.465 ;
+        RECT 2.470 1.465 3.420 1.635 ;
+        RECT 2.555 1.635 2.725 1.640 ;
     END
   END A1
   PIN A2
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 2.400000 ;
+    ANTENNAGATEAREA 2.405000 ;
     PORT
       LAYER li1 ;
-        RECT 0.635 1.300 0.805 1.465 ;
-        RECT 1.015 1.305 1.185 1.465 ;
-        RECT 3.445 1.305 3.615 1.465 ;
-        RECT 0.635 1.465 1.185 1.580 ;
-        RECT 2.960 1.465 3.615 1.635 ;
-        RECT 0.635 1.580 1.670 1.635 ;
-        RECT 0.635 1.635 0.805 1.640 ;
-        RECT 1.015 1.635 1.670 1.750 ;
-        RECT 2.960 1.635 3.130 1.750 ;
+        RECT 1.595 1.300 1.765 1.305 ;
+        RECT 0.865 1.305 1.035 1.465 ;
+        RECT 1.595 1.305 1.815 1.465 ;
+        RECT 4.075 1.305 4.245 1.950 ;
+        RECT 0.865 1.465 1.815 1.635 ;
+        RECT 1.595 1.635 1.815 1.640 ;
+        RECT 1.645 1.640 1.815 1.950 ;
+        RECT 1.645 1.950 2.690 2.120 ;
+        RECT 3.200 1.950 4.245 2.120 ;
       LAYER mcon ;
-        RECT 1.500 1.580 1.670 1.750 ;
-        RECT 2.960 1.580 3.130 1.750 ;
+        RECT 2.520 1.950 2.690 2.120 ;
+        RECT 3.200 1.950 3.370 2.120 ;
       LAYER met1 ;
-        RECT 1.440 1.550 1.730 1.595 ;
-        RECT 2.900 1.550 3.190 1.595 ;
-        RECT 1.440 1.595 3.190 1.735 ;
-        RECT 1.440 1.735 1.730 1.780 ;
-        RECT 2.900 1.735 3.190 1.780 ;
+        RECT 2.460 1.920 2.750 1.965 ;
+        RECT 3.140 1.920 3.430 1.965 ;
+        RECT 2.460 1.965 3.430 2.105 ;
+        RECT 2.460 2.105 2.750 2.150 ;
+        RECT 3.140 2.105 3.430 2.150 ;
     END
   END A2
   PIN B1
@@ -55,9 +55,9 @@ MACRO agave__aoi21_1
     PORT
       LAYER li1 ;
         RECT 4.955 1.300 5.125 1.305 ;
-        RECT 4.270 1.305 4.440 1.465 ;
-        RECT 4.955 1.305 5.220 1.465 ;
-        RECT 4.270 1.465 5.220 1.635 ;
+        RECT 4.900 1.305 5.125 1.465 ;
+        RECT 5.680 1.305 5.850 1.465 ;
+        RECT 4.900 1.465 5.850 1.635 ;
         RECT 4.955 1.635 5.125 1.640 ;
     END
   END B1
@@ -67,9 +67,9 @@ MACRO agave__aoi21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 0.000 -0.170 6.240 0.170 ;
-        RECT 0.625 0.170 0.795 0.965 ;
-        RECT 3.855 0.170 4.025 0.965 ;
+        RECT 0.000 -0.170 6.720 0.170 ;
+        RECT 1.255 0.170 1.425 0.965 ;
+        RECT 4.485 0.170 4.655 0.965 ;
       LAYER mcon ;
         RECT 0.155 -0.085 0.325 0.085 ;
         RECT 0.635 -0.085 0.805 0.085 ;
@@ -84,8 +84,9 @@ MACRO agave__aoi21_1
         RECT 4.955 -0.085 5.125 0.085 ;
         RECT 5.435 -0.085 5.605 0.085 ;
         RECT 5.915 -0.085 6.085 0.085 ;
+        RECT 6.395 -0.085 6.565 0.085 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 6.240 0.240 ;
+        RECT 0.000 -0.240 6.720 0.240 ;
     END
   END VGND
   PIN VNB
@@ -93,7 +94,7 @@ MACRO agave__aoi21_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.365 6.240 1.345 ;
+        RECT 0.000 0.365 6.720 1.345 ;
     END
   END VNB
   PIN VPB
@@ -101,7 +102,7 @@ MACRO agave__aoi21_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.500 6.430 4.470 ;
+        RECT -0.190 1.590 6.910 4.470 ;
     END
   END VPB
   PIN VPWR
@@ -110,9 +111,10 @@ MACRO agave__aoi21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER li1 ;
-        RECT 1.425 1.975 1.595 3.900 ;
-        RECT 3.030 1.975 3.200 3.900 ;
-        RECT 0.000 3.900 6.240 4.240 ;
+        RECT 0.475 2.580 0.645 3.900 ;
+        RECT 2.055 2.580 2.225 3.900 ;
+        RECT 3.660 2.580 3.830 3.900 ;
+        RECT 0.000 3.900 6.720 4.240 ;
       LAYER mcon ;
         RECT 0.155 3.985 0.325 4.155 ;
         RECT 0.635 3.985 0.805 4.155 ;
@@ -127,8 +129,9 @@ MACRO agave__aoi21_1
         RECT 4.955 3.985 5.125 4.155 ;
         RECT 5.435 3.985 5.605 4.155 ;
         RECT 5.915 3.985 6.085 4.155 ;
+        RECT 6.395 3.985 6.565 4.155 ;
       LAYER met1 ;
-        RECT 0.000 3.830 6.240 4.310 ;
+        RECT 0.000 3.830 6.720 4.310 ;
     END
   END VPWR
   PIN Y
@@ -137,74 +140,75 @@ MACRO agave__aoi21_1
     ANTENNADIFFAREA 0.633100 ;
     PORT
       LAYER li1 ;
-        RECT 4.660 0.655 4.830 0.840 ;
-        RECT 2.230 0.660 2.400 0.820 ;
-        RECT 2.230 0.820 2.860 0.990 ;
-        RECT 4.195 0.840 6.085 1.010 ;
-        RECT 2.690 0.990 2.860 1.010 ;
-        RECT 5.915 1.010 6.085 2.100 ;
-        RECT 4.660 2.100 6.085 2.270 ;
-        RECT 4.660 2.270 4.830 3.625 ;
+        RECT 5.290 0.655 5.460 0.815 ;
+        RECT 2.860 0.660 3.030 0.820 ;
+        RECT 5.290 0.815 6.190 0.985 ;
+        RECT 2.860 0.820 3.230 0.990 ;
+        RECT 6.020 0.985 6.190 1.810 ;
+        RECT 4.475 1.200 4.645 1.210 ;
+        RECT 4.415 1.210 4.645 1.380 ;
+        RECT 4.475 1.380 4.645 1.810 ;
+        RECT 4.475 1.810 6.190 1.980 ;
+        RECT 4.475 1.980 4.645 2.270 ;
+        RECT 5.650 1.980 5.820 2.105 ;
+        RECT 5.290 2.615 5.820 2.785 ;
+        RECT 5.290 2.785 5.460 3.625 ;
       LAYER mcon ;
-        RECT 2.690 0.840 2.860 1.010 ;
-        RECT 4.195 0.840 4.365 1.010 ;
+        RECT 3.060 0.820 3.230 0.990 ;
+        RECT 4.415 1.210 4.585 1.380 ;
+        RECT 5.650 1.935 5.820 2.105 ;
+        RECT 5.650 2.615 5.820 2.785 ;
       LAYER met1 ;
-        RECT 2.630 0.810 2.920 0.855 ;
-        RECT 4.135 0.810 4.425 0.855 ;
-        RECT 2.630 0.855 4.425 0.995 ;
-        RECT 2.630 0.995 2.920 1.040 ;
-        RECT 4.135 0.995 4.425 1.040 ;
+        RECT 3.030 0.760 3.260 1.050 ;
+        RECT 3.075 1.050 3.215 1.225 ;
+        RECT 4.355 1.180 4.645 1.225 ;
+        RECT 3.075 1.225 4.645 1.365 ;
+        RECT 4.355 1.365 4.645 1.410 ;
+        RECT 5.620 1.875 5.850 2.165 ;
+        RECT 5.665 2.165 5.805 2.555 ;
+        RECT 5.620 2.555 5.850 2.845 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        RECT 2.690 0.440 3.200 0.610 ;
-        RECT 1.890 0.470 2.060 0.635 ;
-        RECT 3.030 0.610 3.200 0.965 ;
-        RECT 1.425 0.635 2.060 0.805 ;
-        RECT 1.425 0.805 1.595 0.965 ;
-        RECT 0.625 1.925 0.795 3.430 ;
-        RECT 2.230 1.975 2.400 3.430 ;
-        RECT 3.855 2.615 4.025 3.430 ;
-        RECT 5.440 2.615 5.610 3.430 ;
-        RECT 0.625 3.430 1.255 3.600 ;
-        RECT 1.765 3.430 2.860 3.600 ;
-        RECT 3.370 3.430 4.490 3.600 ;
-        RECT 5.000 3.430 5.610 3.600 ;
-        RECT 0.625 3.600 0.795 3.615 ;
-        RECT 2.230 3.600 2.400 3.665 ;
-        RECT 3.855 3.600 4.025 3.625 ;
-        RECT 5.440 3.600 5.610 3.625 ;
+        RECT 2.055 0.635 2.225 1.750 ;
+        RECT 3.660 0.635 3.830 1.750 ;
+        RECT 2.860 1.975 3.030 3.060 ;
+        RECT 4.950 2.275 6.240 2.445 ;
+        RECT 4.950 2.445 5.120 2.615 ;
+        RECT 6.070 2.445 6.240 3.625 ;
+        RECT 1.255 2.580 1.425 3.060 ;
+        RECT 4.485 2.615 5.120 2.785 ;
+        RECT 4.485 2.785 4.655 3.060 ;
+        RECT 1.255 3.060 1.885 3.230 ;
+        RECT 2.395 3.060 3.490 3.230 ;
+        RECT 4.000 3.060 4.655 3.230 ;
+        RECT 1.255 3.230 1.425 3.590 ;
+        RECT 2.860 3.230 3.030 3.665 ;
+        RECT 4.485 3.230 4.655 3.625 ;
       LAYER mcon ;
-        RECT 2.690 0.440 2.860 0.610 ;
-        RECT 1.890 0.470 2.060 0.640 ;
-        RECT 1.085 3.430 1.255 3.600 ;
-        RECT 1.765 3.430 1.935 3.600 ;
-        RECT 2.690 3.430 2.860 3.600 ;
-        RECT 3.370 3.430 3.540 3.600 ;
-        RECT 4.320 3.430 4.490 3.600 ;
-        RECT 5.000 3.430 5.170 3.600 ;
+        RECT 2.055 1.580 2.225 1.750 ;
+        RECT 3.660 1.580 3.830 1.750 ;
+        RECT 1.715 3.060 1.885 3.230 ;
+        RECT 2.395 3.060 2.565 3.230 ;
+        RECT 3.320 3.060 3.490 3.230 ;
+        RECT 4.000 3.060 4.170 3.230 ;
       LAYER met1 ;
-        RECT 2.660 0.380 2.890 0.485 ;
-        RECT 1.830 0.440 2.120 0.485 ;
-        RECT 1.830 0.485 2.890 0.625 ;
-        RECT 1.830 0.625 2.120 0.670 ;
-        RECT 2.660 0.625 2.890 0.670 ;
-        RECT 1.025 3.400 1.315 3.445 ;
-        RECT 1.705 3.400 1.995 3.445 ;
-        RECT 2.630 3.400 2.920 3.445 ;
-        RECT 3.310 3.400 3.600 3.445 ;
-        RECT 4.260 3.400 4.550 3.445 ;
-        RECT 4.940 3.400 5.230 3.445 ;
-        RECT 1.025 3.445 1.995 3.585 ;
-        RECT 2.630 3.445 3.600 3.585 ;
-        RECT 4.260 3.445 5.230 3.585 ;
-        RECT 1.025 3.585 1.315 3.630 ;
-        RECT 1.705 3.585 1.995 3.630 ;
-        RECT 2.630 3.585 2.920 3.630 ;
-        RECT 3.310 3.585 3.600 3.630 ;
-        RECT 4.260 3.585 4.550 3.630 ;
-        RECT 4.940 3.585 5.230 3.630 ;
+        RECT 1.995 1.550 2.285 1.595 ;
+        RECT 3.600 1.550 3.890 1.595 ;
+        RECT 1.995 1.595 3.890 1.735 ;
+        RECT 1.995 1.735 2.285 1.780 ;
+        RECT 3.600 1.735 3.890 1.780 ;
+        RECT 1.655 3.030 1.945 3.075 ;
+        RECT 2.335 3.030 2.625 3.075 ;
+        RECT 3.260 3.030 3.550 3.075 ;
+        RECT 3.940 3.030 4.230 3.075 ;
+        RECT 1.655 3.075 2.625 3.215 ;
+        RECT 3.260 3.075 4.230 3.215 ;
+        RECT 1.655 3.215 1.945 3.260 ;
+        RECT 2.335 3.215 2.625 3.260 ;
+        RECT 3.260 3.215 3.550 3.260 ;
+        RECT 3.940 3.215 4.230 3.260 ;
   END
 END agave__aoi21_1
 END LIBRARY

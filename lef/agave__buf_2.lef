@@ -54,7 +54,7 @@ MACRO agave__buf_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.500 3.550 4.470 ;
+        RECT -0.190 1.590 3.550 4.470 ;
     END
   END VPB
   PIN VPWR

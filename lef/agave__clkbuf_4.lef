@@ -59,7 +59,7 @@ MACRO agave__clkbuf_4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.500 4.990 4.470 ;
+        RECT -0.190 1.590 4.990 4.470 ;
     END
   END VPB
   PIN VPWR

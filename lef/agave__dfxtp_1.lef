@@ -96,7 +96,7 @@ MACRO agave__dfxtp_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.500 12.670 4.470 ;
+        RECT -0.190 1.590 12.670 4.470 ;
     END
   END VPB
   PIN VPWR

@@ -47,7 +47,7 @@ MACRO agave__inv_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.500 1.630 4.470 ;
+        RECT -0.190 1.590 1.630 4.470 ;
     END
   END VPB
   PIN VPWR

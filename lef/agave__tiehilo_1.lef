@@ -39,7 +39,7 @@ MACRO agave__tiehilo_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.500 2.110 4.470 ;
+        RECT -0.190 1.590 2.110 4.470 ;
     END
   END VPB
   PIN VPWR

@@ -3,7 +3,7 @@
 .temp 25
 .options savecurrents=0
 
-.param wna1=0.61 wna2=0.61 wnb1=0.42 wpa1=1.90 wpa2=1.90 wpb1=1.90
+.param wna1=0.61 wna2=0.61 wnb1=0.42 wpa1=1.81 wpa2=1.81 wpb1=1.81
 
 * A1 is the top of the nmos stack, next to Y, and A2 the bottom
 .subckt aoi21 A1 A2 B1 Y VDD VSS
@@ -67,7 +67,7 @@ foreach variant 1 2 3
     alterparam wna2 = 1.00
     alterparam wnb1 = 0.54
     alterparam wpa1 = 3.60
-    alterparam wpa2 = 3.80
+    alterparam wpa2 = 3.81
     alterparam wpb1 = 2.40
   end
   reset

@@ -17,12 +17,12 @@ module agave__aoi21_1 (Y, A1, A2, B1);
 
     // Each delay is the entry nearest a 0.6 ns input slew and four times the switching input's capacitance.
     specify
-        (A1 => Y) = (0.466298, 0.532414);  // at 0.7 ns, 0.035 pF
-        (A2 => Y) = (0.473516, 0.489486);  // at 0.7 ns, 0.035 pF
-        (B1 => Y) = (0.405359, 0.425636);  // at 0.7 ns, 0.02 pF
-        if (~A1 & ~A2) (B1 => Y) = (0.342019, 0.413544);  // at 0.7 ns, 0.02 pF
-        if (~A1 & A2) (B1 => Y) = (0.383539, 0.413073);  // at 0.7 ns, 0.02 pF
-        if (A1 & ~A2) (B1 => Y) = (0.405359, 0.425636);  // at 0.7 ns, 0.02 pF
+        (A1 => Y) = (0.464458, 0.530225);  // at 0.7 ns, 0.035 pF
+        (A2 => Y) = (0.469534, 0.491324);  // at 0.7 ns, 0.035 pF
+        (B1 => Y) = (0.410418, 0.43);  // at 0.7 ns, 0.02 pF
+        if (~A1 & ~A2) (B1 => Y) = (0.345368, 0.417687);  // at 0.7 ns, 0.02 pF
+        if (~A1 & A2) (B1 => Y) = (0.387426, 0.417269);  // at 0.7 ns, 0.02 pF
+        if (A1 & ~A2) (B1 => Y) = (0.410418, 0.43);  // at 0.7 ns, 0.02 pF
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module agave__buf_2 (X, A);
 
     // Each delay is the entry nearest a 0.6 ns input slew and four times the switching input's capacitance.
     specify
-        (A => X) = (0.409506, 0.431491);  // at 0.7 ns, 0.02 pF
+        (A => X) = (0.409495, 0.431482);  // at 0.7 ns, 0.02 pF
     endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module agave__clkbuf_4 (X, A);
 
     // Each delay is the entry nearest a 0.6 ns input slew and four times the switching input's capacitance.
     specify
-        (A => X) = (0.486648, 0.482408);  // at 0.7 ns, 0.02 pF
+        (A => X) = (0.486633, 0.482396);  // at 0.7 ns, 0.02 pF
     endspecify
 endmodule
 `endcelldefine

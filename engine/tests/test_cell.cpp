@@ -207,7 +207,7 @@ TEST_CASE("device sizes pass at their rules and fail one grid step past them")
     check_refused({
         {"w = 0.60", "w = 0.415", "device MNA: w gives a finger of 0.415 um, under diff/tap.2"},
         {"w = 0.60", past_nmos_band.c_str(), "wider than its band of 0.610 um"},
-        {"w = 1.50", past_pmos_band.c_str(), "wider than its band of 1.900 um"},
+        {"w = 1.50", past_pmos_band.c_str(), "wider than its band of 1.810 um"},
         {"l = 0.50", "l = 0.495", "device MNA: l = 0.495 um is under poly.13"},
         {"w = 0.60\nl = 0.50\nnf = 1", "w = 0.83\nl = 0.50\nnf = 2", "gives a finger of 0.415 um, under diff/tap.2"},
         {"w = 0.60\nl = 0.50\nnf = 1", "w = 0.845\nl = 0.50\nnf = 2", "w does not split into nf fingers"},

@@ -303,6 +303,10 @@ TEST_CASE("spare room before a column moves it and the columns after it, and kee
 {
     const Template& t = row_template();
     Cell cell = load_cell(root() + "/cells/aoi21_1.toml", t);
+
+    // The source fixes its pin tracks for its own width, where the shifted
+    // gate pads of a wider cell may meet them, so the pins are left out.
+    cell.pins.clear();
     auto gates = [&](const Cell& c) {
         std::vector<Coord> x;
         for (const Shape& s : place(c, t).shapes)

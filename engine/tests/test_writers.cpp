@@ -95,7 +95,8 @@ TEST_CASE("the .mag carries the template's mask hints and a fixed timestamp")
     const Template& t = row_template();
     CHECK(mag.find("timestamp " + std::to_string(kMagicTimestamp) + "\n") != std::string::npos);
     CHECK(mag.find("magscale 1 2\n") != std::string::npos);
-    const std::string hvntm = "string MASKHINTS_HVNTM 0 " + std::to_string(t.hvntm_bottom) + " ";
+    const std::string hvntm =
+        "string MASKHINTS_HVNTM " + std::to_string(-t.hvntm_overhang) + " " + std::to_string(t.hvntm_bottom) + " ";
     CHECK(mag.find(hvntm) != std::string::npos);
     for (const char* layer : {"HVI", "NSDM", "PSDM"})
         CHECK(mag.find(std::string("string MASKHINTS_") + layer + " ") != std::string::npos);

@@ -76,7 +76,7 @@ reason = "= 0 is outside 1 to 8"
 
 [[case]]
 id = "well_line_under_nwell_8"
-edit = ["line = 1.50", "line = 0.995"]
+edit = ["line = 1.59", "line = 0.995"]
 key = "well.line"
 reason = "closer than nwell.8"
 

@@ -1,4 +1,5 @@
-# aoi21_1 without its columns, pin tracks and pin stripes, which the search chooses.
+# aoi21_1 without its columns, pin tracks and pin stripes, which the search chooses,
+# and with MPA2 in two fingers of the whole pmos band where the cell has three.
 # `make expected` writes its .mag and LEF into tests/cases/expected, which the
 # search tests compare byte for byte.
 name = "case__search_aoi21"
@@ -74,7 +75,7 @@ d = "p1"
 g = "A2"
 s = "VPWR"
 b = "VPB"
-w = 3.80
+w = 3.62
 l = 0.50
 nf = 2
 

@@ -34,7 +34,7 @@ d = "Y"
 g = "A"
 s = "VPWR"
 b = "VPB"
-w = 1.90
+w = 1.81
 l = 0.50
 nf = 1
 

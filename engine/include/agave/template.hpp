@@ -59,6 +59,7 @@ struct Template {
     Coord hvi_overhang = 0;
     Coord hvi_bottom = 0;
     Coord hvi_top = 0;
+    Coord hvntm_overhang = 0;
     Coord hvntm_bottom = 0;
     Coord hvntm_top = 0;
     Coord nsdm_bottom = 0;

@@ -12,12 +12,12 @@ namespace agave {
 const std::vector<std::string>& rule_names()
 {
     static const std::vector<std::string> names = {
-        "poly.13",   "diff/tap.2", "diff/tap.3", "diff/tap.15a", "diff/tap.9", "diff/tap.17", "diff/tap.19",
+        "poly.13",   "diff/tap.2", "diff/tap.3", "diff/tap.15a", "hvdifftap.18", "diff/tap.17", "diff/tap.19",
         "diff/tap.15b", "poly.2",   "poly.4",     "poly.7",       "poly.8",     "licon.1",     "licon.2",
         "licon.5a",  "licon.5c",   "licon.7",    "licon.8",      "licon.8a",   "licon.9",     "licon.11",
         "licon.14",  "li.1",       "li.3",       "li.5",         "mcon.1",     "mcon.2",      "m1.1",
-        "m1.2",      "m1.4",       "m1.5",       "hvntm.3",      "psd.5a",     "nsd.5a",      "psdm.1",
-        "nwell.8"};
+        "m1.2",      "m1.4",       "m1.5",       "hvntm.1",      "hvntm.3",    "psd.5a",      "nsd.5a",
+        "psdm.1",    "nwell.8"};
     return names;
 }
 
@@ -79,7 +79,8 @@ Template load_template(const std::string& path)
     in.refuse_unknown("well", {"line", "top", "overhang"});
     in.refuse_unknown("bands", {"nmos_bottom", "nmos_top", "pmos_bottom", "pmos_top", "gate_contact", "side_margin",
                                 "pin_bottom", "pin_top"});
-    in.refuse_unknown("markers", {"hvi_overhang", "hvi_bottom", "hvi_top", "hvntm_bottom", "hvntm_top", "nsdm_bottom",
+    in.refuse_unknown("markers", {"hvi_overhang", "hvi_bottom", "hvi_top", "hvntm_overhang", "hvntm_bottom",
+                                  "hvntm_top", "nsdm_bottom",
                                   "nsdm_top", "psdm_bottom", "psdm_top", "tap_psdm_bottom", "tap_psdm_top",
                                   "tap_nsdm_bottom", "tap_nsdm_top", "pwell_bottom", "pwell_top"});
     in.refuse_unknown("tap", {"sites", "inset", "ptap_bottom", "ptap_top", "ntap_bottom", "ntap_top", "distance",
@@ -127,6 +128,7 @@ Template load_template(const std::string& path)
     t.hvi_overhang = in.length("markers.hvi_overhang");
     t.hvi_bottom = in.length("markers.hvi_bottom");
     t.hvi_top = in.length("markers.hvi_top");
+    t.hvntm_overhang = in.length("markers.hvntm_overhang");
     t.hvntm_bottom = in.length("markers.hvntm_bottom");
     t.hvntm_top = in.length("markers.hvntm_top");
     t.nsdm_bottom = in.length("markers.nsdm_bottom");
@@ -212,8 +214,8 @@ void check_template(const Template& t)
             "well.overhang and tap.inset leave less than diff/tap.19 of nwell beside the n+ tap");
 
     // device bands
-    require(t.nmos_top + t.rule("diff/tap.9") <= t.well_line, t,
-            "bands.nmos_top is closer to the well line than diff/tap.9");
+    require(t.nmos_top + t.rule("hvdifftap.18") <= t.well_line, t,
+            "bands.nmos_top is closer to the well line than hvdifftap.18");
     require(t.pmos_bottom - t.rule("diff/tap.17") >= t.well_line, t,
             "bands.pmos_bottom is closer to the well line than diff/tap.17");
     require(t.nmos_band() >= t.rule("diff/tap.2"), t, "the nmos band is narrower than diff/tap.2");
@@ -256,6 +258,8 @@ void check_template(const Template& t)
     require_band(t.tap_nsdm_bottom, t.tap_nsdm_top, t, "markers.tap_nsdm");
     require_band(t.pwell_bottom, t.pwell_top, t, "markers.pwell");
     require(t.hvi_overhang >= 0, t, "markers.hvi_overhang is negative");
+    require(t.site_width + 2 * t.hvntm_overhang >= t.rule("hvntm.1"), t,
+            "markers.hvntm_overhang leaves the hvntm band of a one-site cell narrower than hvntm.1");
     require(2 * (t.row_height - t.psdm_top) >= t.rule("psdm.1"), t,
             "markers.psdm_top puts the psdm of flipped rows closer than psdm.1 across the VPWR rail");
     require(t.psdm_top <= 2 * t.row_height - t.tap_nsdm_top, t,

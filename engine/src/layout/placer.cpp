@@ -135,7 +135,7 @@ struct Placer {
         const Rect nwell{-t.well_overhang, t.well_line, w + t.well_overhang, t.well_top};
         add(Layer::nwell, nwell);
         out.hints["HVI"].push_back({-t.hvi_overhang, t.hvi_bottom, w + t.hvi_overhang, t.hvi_top});
-        out.hints["HVNTM"].push_back({0, t.hvntm_bottom, w, t.hvntm_top});
+        out.hints["HVNTM"].push_back({-t.hvntm_overhang, t.hvntm_bottom, w + t.hvntm_overhang, t.hvntm_top});
         if (cell.kind == CellKind::tap) {
             out.hints["PSDM"].push_back({0, t.tap_psdm_bottom, w, t.tap_psdm_top});
             out.hints["NSDM"].push_back({0, t.tap_nsdm_bottom, w, t.tap_nsdm_top});

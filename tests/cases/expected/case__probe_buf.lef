@@ -53,7 +53,7 @@ MACRO case__probe_buf
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.500 3.070 4.470 ;
+        RECT -0.190 1.590 3.070 4.470 ;
     END
   END VPB
   PIN VPWR

@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << nwell >>
-rect -38 300 614 894
+rect -38 318 614 894
 << pwell >>
 rect 0 73 576 269
 << mvnmos >>
@@ -230,7 +230,7 @@ string LEFclass CORE
 string LEFsite agave_site
 string LEFsymmetry X Y
 string MASKHINTS_HVI -38 -80 614 894
-string MASKHINTS_HVNTM 0 73 576 269
+string MASKHINTS_HVNTM -38 73 614 269
 string MASKHINTS_NSDM 0 73 576 257
 string MASKHINTS_PSDM 0 341 576 775
 << end >>

@@ -19,30 +19,29 @@ MACRO case__search_aoi21
         RECT 1.840 1.305 2.245 1.465 ;
         RECT 2.620 1.305 2.790 1.465 ;
         RECT 1.840 1.465 2.790 1.635 ;
-        RECT 2.075 1.635 2.245 1.755 ;
+        RECT 2.075 1.635 2.245 1.800 ;
     END
   END A1
   PIN A2
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 2.400000 ;
+    ANTENNAGATEAREA 2.310000 ;
     PORT
       LAYER li1 ;
         RECT 1.115 1.160 1.285 1.305 ;
         RECT 1.015 1.305 1.285 1.635 ;
-        RECT 3.445 1.305 3.615 1.980 ;
-        RECT 1.085 1.635 1.285 1.755 ;
-        RECT 1.085 1.755 1.255 2.120 ;
-        RECT 3.430 1.980 3.615 2.150 ;
+        RECT 3.445 1.305 3.615 2.120 ;
+        RECT 1.085 1.635 1.285 1.800 ;
+        RECT 1.085 1.800 1.255 2.120 ;
       LAYER mcon ;
         RECT 1.085 1.950 1.255 2.120 ;
-        RECT 3.430 1.980 3.600 2.150 ;
+        RECT 3.445 1.950 3.615 2.120 ;
       LAYER met1 ;
         RECT 1.025 1.920 1.315 1.965 ;
-        RECT 3.400 1.920 3.630 1.965 ;
-        RECT 1.025 1.965 3.630 2.105 ;
+        RECT 3.385 1.920 3.675 1.965 ;
+        RECT 1.025 1.965 3.675 2.105 ;
         RECT 1.025 2.105 1.315 2.150 ;
-        RECT 3.400 2.105 3.630 2.210 ;
+        RECT 3.385 2.105 3.675 2.150 ;
     END
   END A2
   PIN B1
@@ -98,7 +97,7 @@ MACRO case__search_aoi21
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.500 6.430 4.470 ;
+        RECT -0.190 1.590 6.430 4.470 ;
     END
   END VPB
   PIN VPWR
@@ -134,48 +133,44 @@ MACRO case__search_aoi21
     ANTENNADIFFAREA 0.633100 ;
     PORT
       LAYER li1 ;
-        RECT 4.660 0.655 4.830 0.840 ;
-        RECT 2.230 0.660 2.400 0.820 ;
-        RECT 2.230 0.820 2.860 0.990 ;
-        RECT 4.195 0.840 5.560 1.010 ;
-        RECT 2.690 0.990 2.860 1.010 ;
-        RECT 5.390 1.010 5.560 1.805 ;
-        RECT 3.800 1.135 3.970 1.750 ;
-        RECT 3.035 1.160 3.205 1.580 ;
-        RECT 3.035 1.580 3.275 1.750 ;
-        RECT 3.035 1.750 3.205 1.755 ;
-        RECT 5.100 1.805 5.560 1.975 ;
-        RECT 5.100 1.975 5.270 2.615 ;
-        RECT 4.660 2.615 5.270 2.785 ;
+        RECT 2.230 0.440 2.860 0.610 ;
+        RECT 2.230 0.610 2.400 0.990 ;
+        RECT 4.660 0.655 4.830 0.815 ;
+        RECT 4.660 0.815 5.560 0.840 ;
+        RECT 4.195 0.840 5.560 0.985 ;
+        RECT 4.195 0.985 4.830 1.010 ;
+        RECT 5.390 0.985 5.560 2.275 ;
+        RECT 3.035 1.160 3.230 1.330 ;
+        RECT 3.035 1.330 3.205 1.800 ;
+        RECT 4.815 2.275 5.560 2.445 ;
+        RECT 4.815 2.445 4.985 2.615 ;
+        RECT 4.660 2.615 4.985 2.785 ;
         RECT 4.660 2.785 4.830 3.625 ;
       LAYER mcon ;
-        RECT 2.690 0.840 2.860 1.010 ;
+        RECT 2.690 0.440 2.860 0.610 ;
         RECT 4.195 0.840 4.365 1.010 ;
-        RECT 3.800 1.135 3.970 1.305 ;
-        RECT 3.105 1.580 3.275 1.750 ;
-        RECT 3.800 1.580 3.970 1.750 ;
+        RECT 3.060 1.160 3.230 1.330 ;
       LAYER met1 ;
-        RECT 2.630 0.810 2.920 0.855 ;
+        RECT 2.660 0.380 2.890 0.485 ;
+        RECT 2.660 0.485 3.215 0.625 ;
+        RECT 2.660 0.625 2.890 0.670 ;
+        RECT 3.075 0.625 3.215 0.855 ;
         RECT 4.135 0.810 4.425 0.855 ;
-        RECT 2.630 0.855 4.425 0.995 ;
-        RECT 2.630 0.995 2.920 1.040 ;
-        RECT 3.770 0.995 4.425 1.040 ;
-        RECT 3.770 1.040 4.000 1.365 ;
-        RECT 3.045 1.550 3.335 1.595 ;
-        RECT 3.740 1.550 4.030 1.595 ;
-        RECT 3.045 1.595 4.030 1.735 ;
-        RECT 3.045 1.735 3.335 1.780 ;
-        RECT 3.740 1.735 4.030 1.780 ;
+        RECT 3.075 0.855 4.425 0.995 ;
+        RECT 3.075 0.995 3.260 1.100 ;
+        RECT 4.135 0.995 4.425 1.040 ;
+        RECT 3.030 1.100 3.260 1.390 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        RECT 2.690 0.440 3.200 0.610 ;
-        RECT 1.890 0.470 2.060 0.635 ;
-        RECT 3.030 0.610 3.200 0.965 ;
-        RECT 1.425 0.635 2.060 0.805 ;
-        RECT 1.425 0.805 1.595 0.965 ;
-        RECT 0.625 1.925 0.795 3.430 ;
+        RECT 1.425 0.635 1.595 0.795 ;
+        RECT 3.030 0.635 3.200 0.795 ;
+        RECT 1.425 0.795 1.905 0.965 ;
+        RECT 2.570 0.795 3.200 0.965 ;
+        RECT 1.735 0.965 1.905 1.010 ;
+        RECT 2.570 0.965 2.740 1.010 ;
+        RECT 0.625 1.970 0.795 3.430 ;
         RECT 2.230 1.975 2.400 3.430 ;
         RECT 3.855 2.615 4.025 3.430 ;
         RECT 5.440 2.615 5.610 3.430 ;
@@ -183,13 +178,13 @@ MACRO case__search_aoi21
         RECT 1.765 3.430 2.860 3.600 ;
         RECT 3.370 3.430 4.490 3.600 ;
         RECT 5.000 3.430 5.610 3.600 ;
-        RECT 0.625 3.600 0.795 3.615 ;
+        RECT 0.625 3.600 0.795 3.660 ;
         RECT 2.230 3.600 2.400 3.665 ;
         RECT 3.855 3.600 4.025 3.625 ;
         RECT 5.440 3.600 5.610 3.625 ;
       LAYER mcon ;
-        RECT 2.690 0.440 2.860 0.610 ;
-        RECT 1.890 0.470 2.060 0.640 ;
+        RECT 1.735 0.840 1.905 1.010 ;
+        RECT 2.570 0.840 2.740 1.010 ;
         RECT 1.085 3.430 1.255 3.600 ;
         RECT 1.765 3.430 1.935 3.600 ;
         RECT 2.690 3.430 2.860 3.600 ;
@@ -197,11 +192,11 @@ MACRO case__search_aoi21
         RECT 4.320 3.430 4.490 3.600 ;
         RECT 5.000 3.430 5.170 3.600 ;
       LAYER met1 ;
-        RECT 2.660 0.380 2.890 0.485 ;
-        RECT 1.830 0.440 2.120 0.485 ;
-        RECT 1.830 0.485 2.890 0.625 ;
-        RECT 1.830 0.625 2.120 0.670 ;
-        RECT 2.660 0.625 2.890 0.670 ;
+        RECT 1.675 0.810 1.965 0.855 ;
+        RECT 2.510 0.810 2.800 0.855 ;
+        RECT 1.675 0.855 2.800 0.995 ;
+        RECT 1.675 0.995 1.965 1.040 ;
+        RECT 2.510 0.995 2.800 1.040 ;
         RECT 1.025 3.400 1.315 3.445 ;
         RECT 1.705 3.400 1.995 3.445 ;
         RECT 2.630 3.400 2.920 3.445 ;

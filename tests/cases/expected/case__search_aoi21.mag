@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << nwell >>
-rect -38 300 1286 894
+rect -38 318 1286 894
 << pwell >>
 rect 0 73 1248 269
 << mvnmos >>
@@ -13,8 +13,8 @@ rect 491 110 591 220
 rect 656 110 756 210
 rect 821 110 921 218
 << mvpmos >>
-rect 170 366 270 746
-rect 656 366 756 746
+rect 170 384 270 746
+rect 656 384 756 746
 rect 335 386 435 746
 rect 491 386 591 746
 rect 821 506 921 746
@@ -48,100 +48,100 @@ rect 285 210 335 220
 rect 591 210 641 220
 rect 771 210 821 218
 << mvpdiff >>
-rect 117 366 170 401
-rect 270 366 320 386
-rect 606 366 656 386
-rect 756 366 806 506
+rect 117 384 170 410
+rect 270 384 320 386
+rect 606 384 656 386
+rect 756 384 806 506
 rect 270 386 335 411
 rect 435 386 491 411
 rect 591 386 656 411
-rect 117 401 125 435
-rect 159 401 170 435
+rect 117 410 125 444
+rect 159 410 170 444
 rect 270 411 285 445
 rect 319 411 335 445
 rect 435 411 446 445
 rect 480 411 491 445
 rect 591 411 606 445
 rect 640 411 656 445
-rect 117 435 170 469
+rect 117 444 170 478
 rect 270 445 335 479
 rect 435 445 491 479
 rect 591 445 656 479
-rect 117 469 125 503
-rect 159 469 170 503
+rect 117 478 125 512
+rect 159 478 170 512
 rect 270 479 285 513
 rect 319 479 335 513
 rect 435 479 446 513
 rect 480 479 491 513
 rect 591 479 606 513
 rect 640 479 656 513
-rect 117 503 170 537
 rect 756 506 821 539
 rect 921 506 977 539
 rect 1077 506 1130 539
+rect 117 512 170 546
 rect 270 513 335 547
 rect 435 513 491 547
 rect 591 513 656 547
-rect 117 537 125 571
-rect 159 537 170 571
 rect 756 539 771 573
 rect 805 539 821 573
 rect 921 539 932 573
 rect 966 539 977 573
 rect 1077 539 1088 573
 rect 1122 539 1130 573
+rect 117 546 125 580
+rect 159 546 170 580
 rect 270 547 285 581
 rect 319 547 335 581
 rect 435 547 446 581
 rect 480 547 491 581
 rect 591 547 606 581
 rect 640 547 656 581
-rect 117 571 170 605
 rect 756 573 821 607
 rect 921 573 977 607
 rect 1077 573 1130 607
+rect 117 580 170 614
 rect 270 581 335 615
 rect 435 581 491 615
 rect 591 581 656 615
-rect 117 605 125 639
-rect 159 605 170 639
 rect 756 607 771 641
 rect 805 607 821 641
 rect 921 607 932 641
 rect 966 607 977 641
 rect 1077 607 1088 641
 rect 1122 607 1130 641
+rect 117 614 125 648
+rect 159 614 170 648
 rect 270 615 285 649
 rect 319 615 335 649
 rect 435 615 446 649
 rect 480 615 491 649
 rect 591 615 606 649
 rect 640 615 656 649
-rect 117 639 170 673
 rect 756 641 821 675
 rect 921 641 977 675
 rect 1077 641 1130 675
+rect 117 648 170 682
 rect 270 649 335 683
 rect 435 649 491 683
 rect 591 649 656 683
-rect 117 673 125 707
-rect 159 673 170 707
 rect 756 675 771 709
 rect 805 675 821 709
 rect 921 675 932 709
 rect 966 675 977 709
 rect 1077 675 1088 709
 rect 1122 675 1130 709
+rect 117 682 125 716
+rect 159 682 170 716
 rect 270 683 285 717
 rect 319 683 335 717
 rect 435 683 446 717
 rect 480 683 491 717
 rect 591 683 606 717
 rect 640 683 656 717
-rect 117 707 170 746
 rect 756 709 821 746
 rect 921 709 977 746
 rect 1077 709 1130 746
+rect 117 716 170 746
 rect 270 717 335 746
 rect 435 717 491 746
 rect 591 717 656 746
@@ -153,32 +153,32 @@ rect 771 143 805 177
 rect 932 147 966 181
 rect 446 148 480 182
 << mvpdiffc >>
-rect 125 401 159 435
+rect 125 410 159 444
 rect 285 411 319 445
 rect 446 411 480 445
 rect 606 411 640 445
-rect 125 469 159 503
+rect 125 478 159 512
 rect 285 479 319 513
 rect 446 479 480 513
 rect 606 479 640 513
-rect 125 537 159 571
 rect 771 539 805 573
 rect 932 539 966 573
 rect 1088 539 1122 573
+rect 125 546 159 580
 rect 285 547 319 581
 rect 446 547 480 581
 rect 606 547 640 581
-rect 125 605 159 639
 rect 771 607 805 641
 rect 932 607 966 641
 rect 1088 607 1122 641
+rect 125 614 159 648
 rect 285 615 319 649
 rect 446 615 480 649
 rect 606 615 640 649
-rect 125 673 159 707
 rect 771 675 805 709
 rect 932 675 966 709
 rect 1088 675 1122 709
+rect 125 682 159 716
 rect 285 683 319 717
 rect 446 683 480 717
 rect 606 683 640 717
@@ -206,10 +206,10 @@ rect 821 277 854 311
 rect 888 277 921 311
 rect 977 277 1010 311
 rect 1044 277 1077 311
-rect 170 311 270 366
+rect 170 311 270 384
 rect 335 311 435 386
 rect 491 311 591 386
-rect 656 311 756 366
+rect 656 311 756 384
 rect 821 311 921 506
 rect 977 311 1077 506
 rect 170 746 270 772
@@ -244,35 +244,36 @@ rect 1217 -17 1248 17
 rect 0 17 1248 34
 rect 125 34 159 143
 rect 771 34 805 143
-rect 572 88 640 122
-rect 606 122 640 143
-rect 285 127 378 128
-rect 285 128 412 143
+rect 446 88 538 122
+rect 446 122 480 148
+rect 285 127 319 143
+rect 606 127 640 143
 rect 932 131 966 147
-rect 446 132 480 148
-rect 319 143 412 161
-rect 480 164 572 168
-rect 480 168 538 182
+rect 319 159 381 168
+rect 514 159 606 168
+rect 966 163 1112 181
+rect 319 168 347 177
+rect 548 168 606 177
 rect 873 168 932 181
-rect 966 168 1112 181
 rect 125 177 159 193
-rect 285 177 319 193
-rect 606 177 640 193
+rect 285 177 347 193
+rect 548 177 640 193
 rect 771 177 805 193
-rect 873 181 1112 202
-rect 446 182 538 198
-rect 1078 202 1112 361
+rect 873 181 1112 197
+rect 446 182 480 198
+rect 873 197 966 202
+rect 1078 197 1112 455
 rect 223 232 257 261
 rect 415 232 449 261
-rect 607 232 641 316
+rect 607 232 612 266
 rect 895 240 929 261
 rect 203 261 257 277
 rect 368 261 449 277
 rect 524 261 558 277
 rect 689 261 723 277
-rect 760 261 794 316
 rect 854 261 929 277
 rect 1010 261 1044 277
+rect 607 266 641 360
 rect 237 277 257 311
 rect 402 277 449 293
 rect 888 277 929 293
@@ -280,61 +281,58 @@ rect 402 293 524 311
 rect 888 293 1010 311
 rect 203 311 257 327
 rect 368 311 558 327
-rect 689 311 723 396
+rect 689 311 723 390
 rect 854 311 1044 327
-rect 607 316 621 350
-rect 217 327 257 351
-rect 415 327 449 351
+rect 217 327 257 360
+rect 415 327 449 360
 rect 895 327 929 454
-rect 607 350 641 351
-rect 217 351 251 390
-rect 1020 361 1112 395
-rect 125 385 159 401
+rect 217 360 251 390
+rect 125 394 159 410
 rect 285 395 319 411
 rect 446 395 480 411
 rect 606 395 640 411
-rect 1020 395 1054 523
-rect 720 396 723 430
-rect 125 435 159 469
+rect 125 444 159 478
 rect 285 445 319 479
 rect 446 445 480 479
 rect 606 445 640 479
-rect 125 503 159 537
+rect 963 455 1112 489
+rect 963 489 997 523
+rect 125 512 159 546
 rect 285 513 319 547
 rect 446 513 480 547
 rect 606 513 640 547
 rect 771 523 805 539
-rect 932 523 1054 539
+rect 932 523 997 539
 rect 1088 523 1122 539
-rect 966 539 1054 557
-rect 125 571 159 605
+rect 966 539 997 557
 rect 771 573 805 607
 rect 932 573 966 607
 rect 1088 573 1122 607
+rect 125 580 159 614
 rect 285 581 319 615
 rect 446 581 480 615
 rect 606 581 640 615
-rect 125 639 159 673
 rect 771 641 805 675
 rect 932 641 966 675
 rect 1088 641 1122 675
+rect 125 648 159 682
 rect 285 649 319 683
 rect 446 649 480 683
 rect 606 649 640 683
-rect 159 686 217 707
+rect 159 686 217 716
 rect 387 686 446 717
 rect 480 686 538 717
 rect 708 686 771 709
 rect 805 686 864 709
 rect 1034 686 1088 709
-rect 125 707 217 720
 rect 708 709 864 720
 rect 932 709 966 725
 rect 1034 709 1122 720
+rect 125 716 217 720
 rect 285 717 319 780
 rect 387 717 538 720
 rect 606 717 640 780
-rect 125 720 159 723
+rect 125 720 159 732
 rect 446 720 480 733
 rect 771 720 805 725
 rect 1088 720 1122 725
@@ -369,14 +367,12 @@ rect 991 -17 1025 17
 rect 1087 -17 1121 17
 rect 1183 -17 1217 17
 rect 538 88 572 122
-rect 378 94 412 128
-rect 538 168 572 202
+rect 347 168 381 202
+rect 514 168 548 202
 rect 839 168 873 202
-rect 760 227 794 261
-rect 621 316 655 350
-rect 760 316 794 350
+rect 612 232 646 266
 rect 217 390 251 424
-rect 686 396 720 430
+rect 689 390 723 424
 rect 217 686 251 720
 rect 353 686 387 720
 rect 538 686 572 720
@@ -414,53 +410,45 @@ rect 1121 -17 1183 17
 rect 1217 -17 1248 17
 rect 0 17 1248 48
 rect 532 76 578 88
-rect 366 88 424 94
-rect 532 88 538 97
-rect 572 88 578 122
-rect 366 94 378 128
-rect 412 94 424 97
-rect 412 97 538 122
-rect 412 122 578 125
-rect 412 125 424 128
+rect 532 88 538 122
+rect 572 88 578 97
+rect 572 97 643 122
+rect 532 122 643 125
 rect 532 125 578 134
-rect 366 128 424 134
-rect 526 162 584 168
+rect 615 125 643 171
+rect 335 162 393 168
+rect 502 162 560 168
 rect 827 162 885 168
-rect 526 168 538 202
-rect 572 168 584 171
+rect 335 168 347 202
+rect 381 168 393 171
+rect 502 168 514 171
+rect 548 168 560 202
 rect 827 168 839 171
 rect 873 168 885 202
-rect 572 171 839 199
-rect 572 199 584 202
-rect 754 199 839 202
-rect 526 202 584 208
-rect 754 202 885 208
-rect 754 208 800 227
-rect 754 227 760 261
-rect 794 227 800 261
-rect 754 261 800 273
-rect 609 310 667 316
-rect 748 310 806 316
-rect 609 316 621 350
-rect 655 316 667 319
-rect 748 316 760 319
-rect 794 316 806 350
-rect 655 319 760 347
-rect 655 347 667 350
-rect 748 347 760 350
-rect 609 350 667 356
-rect 748 350 806 356
+rect 381 171 514 199
+rect 615 171 839 199
+rect 381 199 393 202
+rect 502 199 514 202
+rect 615 199 652 220
+rect 827 199 839 202
+rect 335 202 393 208
+rect 502 202 560 208
+rect 827 202 885 208
+rect 606 220 652 232
+rect 606 232 612 266
+rect 646 232 652 266
+rect 606 266 652 278
 rect 205 384 263 390
-rect 680 384 726 393
+rect 677 384 735 390
 rect 205 390 217 424
 rect 251 390 263 393
-rect 251 393 726 396
-rect 251 396 686 421
-rect 720 396 726 430
+rect 677 390 689 393
+rect 723 390 735 424
+rect 251 393 689 421
 rect 251 421 263 424
-rect 680 421 686 430
+rect 677 421 689 424
 rect 205 424 263 430
-rect 680 430 726 442
+rect 677 424 735 430
 rect 205 680 263 686
 rect 341 680 399 686
 rect 526 680 584 686
@@ -519,13 +507,13 @@ flabel pwell s 31 154 65 188 0 FreeSans 200 0 0 0 VNB
 port 5 nsew ground bidirectional
 flabel nwell s 31 797 65 831 0 FreeSans 200 0 0 0 VPB
 port 6 nsew power bidirectional
-flabel locali s 415 232 449 351 0 FreeSans 200 0 0 0 A1
+flabel locali s 415 232 449 360 0 FreeSans 200 0 0 0 A1
 port 1 nsew signal input
-flabel locali s 223 232 257 351 0 FreeSans 200 0 0 0 A2
+flabel locali s 223 232 257 360 0 FreeSans 200 0 0 0 A2
 port 2 nsew signal input
 flabel locali s 895 240 929 454 0 FreeSans 200 0 0 0 B1
 port 3 nsew signal input
-flabel locali s 607 232 641 351 0 FreeSans 200 0 0 0 Y
+flabel locali s 607 232 641 360 0 FreeSans 200 0 0 0 Y
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1248 814
@@ -533,7 +521,7 @@ string LEFclass CORE
 string LEFsite agave_site
 string LEFsymmetry X Y
 string MASKHINTS_HVI -38 -80 1286 894
-string MASKHINTS_HVNTM 0 73 1248 269
+string MASKHINTS_HVNTM -38 73 1286 269
 string MASKHINTS_NSDM 0 73 1248 257
 string MASKHINTS_PSDM 0 341 1248 775
 << end >>

@@ -62,7 +62,7 @@ MACRO case__search_nand2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.500 2.590 4.470 ;
+        RECT -0.190 1.590 2.590 4.470 ;
     END
   END VPB
   PIN VPWR

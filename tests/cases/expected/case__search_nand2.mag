@@ -3,7 +3,7 @@ tech sky130A
 magscale 1 2
 timestamp 1700000000
 << nwell >>
-rect -38 300 518 894
+rect -38 318 518 894
 << pwell >>
 rect 0 73 480 269
 << mvnmos >>
@@ -188,7 +188,7 @@ string LEFclass CORE
 string LEFsite agave_site
 string LEFsymmetry X Y
 string MASKHINTS_HVI -38 -80 518 894
-string MASKHINTS_HVNTM 0 73 480 269
+string MASKHINTS_HVNTM -38 73 518 269
 string MASKHINTS_NSDM 0 73 480 257
 string MASKHINTS_PSDM 0 341 480 775
 << end >>
