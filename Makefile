@@ -5,7 +5,7 @@ TEMPLATE := spec/template.toml
 CELLS := $(sort $(wildcard cells/*.toml))
 ENGINE_SOURCES := $(wildcard engine/CMakeLists.txt engine/src/*.cpp engine/src/*/*.cpp engine/include/agave/*.hpp)
 
-.PHONY: all engine cells views verilog models liberty characterise bench-char platform block probe expected test ctest pytest signoff bench-engine study-aoi21 study-aoi21-sizing study-nand2 study-pn clean
+.PHONY: all engine cells views verilog models liberty characterise bench-char platform block probe drc-feol expected test ctest pytest signoff bench-engine study-aoi21 study-aoi21-sizing study-nand2 study-pn clean
 
 STAMP := build/cells.stamp
 STUDIES ?= build/studies
@@ -138,6 +138,15 @@ probe: $(AGAVE)
 	$(AGAVE) layout --template $(TEMPLATE) --time --mag build/probe/mag --lef build/probe/lef $(PROBE_CASES)
 	signoff run tests/cases/engine_probe.toml --only drc,lvs
 
+# The kit's full KLayout deck with its FEOL section on, over every cell's GDS
+# and the routed block, because sign-off's decks do not check hvdifftap.18
+# and .24. The deck is copied into build/ with the one switch changed.
+FEOL_LAYOUTS := $(patsubst cells/%.toml,$(PLATFORM_DIR)/gds/agave__%.gds,$(CELLS)) $(BLOCK_RESULTS)/6_final.gds
+
+drc-feol: build/platform.stamp $(BLOCK_RESULTS)/6_final.gds
+	rm -rf build/drc_feol
+	$(PYTHON) scripts/drc_feol.py --out build/drc_feol $(FEOL_LAYOUTS)
+
 expected: $(AGAVE)
 	$(AGAVE) layout --template $(TEMPLATE) --mag tests/cases/expected --lef tests/cases/expected \
 	  tests/cases/probe_buf.toml tests/cases/search_nand2.toml tests/cases/search_aoi21.toml
@@ -147,6 +156,7 @@ test: all
 	scripts/stage ctest $(MAKE) --no-print-directory ctest
 	scripts/stage pytest $(MAKE) --no-print-directory pytest
 	scripts/stage probe $(MAKE) --no-print-directory probe
+	scripts/stage drc-feol $(MAKE) --no-print-directory drc-feol
 	scripts/stage signoff $(MAKE) --no-print-directory signoff
 
 ctest: $(STAMP)

@@ -21,15 +21,20 @@ On a fresh machine, from the project's root, as root:
 | purpose | command |
 |---|---|
 | main job: engine, every cell's views, Liberty at both corners, Verilog and the routed PWM block | `bash .ci/install && make` |
-| tests: engine unit tests, command tests and sign-off | `bash .ci/install && make test` |
+| tests: engine unit tests, command tests, the full-deck check and sign-off | `bash .ci/install && make test` |
 
 `make test` builds what `make` builds where it is not yet built, then runs
-four stages in turn: the engine unit tests in
-`engine/tests/`, the command tests in `tests/`, `make probe` and sign-off. It
-fails when any stage fails. `make probe` lays out the engine's own cases in
-`tests/cases/` (the searched nand2 and aoi21, the split-column cases and the
-transmission-gate latch) and runs sign-off's drc and lvs on them alone, with
-`tests/cases/engine_probe.toml`. `.ci/run` is what CI runs: it prints the
+five stages in turn: the engine unit tests in
+`engine/tests/`, the command tests in `tests/`, `make probe`, `make drc-feol`
+and sign-off. It fails when any stage fails. `make probe` lays out the
+engine's own cases in `tests/cases/` (the searched nand2 and aoi21, the
+split-column cases and the transmission-gate latch) and runs sign-off's drc
+and lvs on them alone, with `tests/cases/engine_probe.toml`. `make drc-feol`
+runs the kit's full KLayout deck with its FEOL section on over the GDS of
+every cell and of the routed PWM block, and fails on any marker
+(`doc/template.rst`, section Checks). It stands in for sign-off where
+sign-off's decks do not check hvdifftap.18 and .24, the spacing of HV n+
+diffusion to an HV nwell. `.ci/run` is what CI runs: it prints the
 pending list, installs the packages, builds the cells, the Liberty files and
 the block as three stages of `make`, and calls `make test`, printing the time
 of each stage.
@@ -93,7 +98,8 @@ they do not fail `make test`.
 | Icarus Verilog, Yosys | the command tests read every written Verilog model with `iverilog -g2012` and `yosys read_verilog`, and run the PWM block's testbench on its RTL and final netlist | installed on the machine |
 | OpenROAD-flow-scripts, OpenROAD, Yosys | `make block` maps, places and routes the PWM block | installed on the machine in `$FLOW_HOME` |
 | time | the flow times each step with `/usr/bin/time` | Debian `time` |
-| Magic, Netgen, KLayout, ngspice | run by `signoff`; ngspice also runs the studies and the P/N sweep's second simulation | installed on the machine |
+| Magic, Netgen, KLayout, ngspice | run by `signoff`; ngspice also runs the studies and the P/N sweep's second simulation, and KLayout runs the kit's full deck in `make drc-feol` | installed on the machine |
+| KLayout's Python module | `scripts/drc_feol.py` reads the report databases of `make drc-feol`, and its tests draw their probe layouts | installed on the machine for `/usr/bin/python3` |
 | libngspice | `agave char` runs one ngspice session per corner through it | installed on the machine in `/usr/local/lib` |
 | sky130A | process kit under `$PDK_ROOT` | installed on the machine |
 | CMake, g++ | build the engine | Debian `cmake`, `g++` |
@@ -132,6 +138,7 @@ the forms that they accept.
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `block/pwm/` | the PWM block's RTL, testbench, constraints, flow configuration and locked limits |
 | `tests/` | command tests, own cases in `tests/cases/` and planted faults in `tests/faults/` |
+| `scripts/` | `stage`, which times a stage of CI, and `drc_feol.py`, the check of `make drc-feol` |
 | `benches/` | ngspice benches: the balance bench that sign-off runs, the P/N sweep and its second simulation |
 | `studies/` | decks of short studies that the documents cite |
 | `doc/` | the template manual, the cell circuits, the sizing rules, the P/N sweep report, the PWM block and the design review table |
@@ -262,7 +269,7 @@ areas as its `area_um2` figures.
 | `agave__inv_1` | Y = !A | 3 | 1.44 x 4.07 | sized by `doc/sizing.rst` |
 | `agave__inv_2` | Y = !A | 5 | 2.40 x 4.07 | two fingers of inv_1's devices |
 | `agave__nand2_1` | Y = !(A & B) | 5 | 2.40 x 4.07 | series nmos, pmos set for each input |
-| `agave__aoi21_1` | Y = !((A1 & A2) \| B1) | 13 | 6.24 x 4.07 | every device but MNB1 in two fingers |
+| `agave__aoi21_1` | Y = !((A1 & A2) \| B1) | 14 | 6.72 x 4.07 | MPA2 in three fingers, every other device but MNB1 in two |
 | `agave__clkbuf_4` | X = A | 10 | 4.80 x 4.07 | two inverting stages, the second in four fingers, inner net `mid` labelled |
 | `agave__buf_2` | X = A | 7 | 3.36 x 4.07 | two inverting stages, the second in two fingers, inner net `mid` labelled, columns and pins found by the engine |
 | `agave__tiehilo_1` | HI = 1, LO = 0 | 4 | 1.92 x 4.07 | cross-coupled pair, one split column (`doc/cells.rst`) |
