@@ -206,16 +206,16 @@ extracted cells, loaded by four copies of the pin.
 cell and input                   table     table     bench     bench
                                  tpLH (ps) tpHL (ps) tpLH (ps) tpHL (ps)
 ================================ ========= ========= ========= =========
-inv_1 A                          309.7     363.2     311.3     323.7
-inv_2 A                          305.0     356.4     305.8     315.7
-nand2_1 A                        327.1     384.6     328.7     335.1
+inv_1 A                          309.7     363.2     311.3     323.6
+inv_2 A                          305.0     356.4     305.7     315.7
+nand2_1 A                        327.0     384.6     328.7     335.1
 nand2_1 B                        356.6     389.3     348.3     349.2
-aoi21_1 A1                       450.5     505.0     435.7     456.1
-aoi21_1 A2                       470.5     483.5     468.1     433.2
-aoi21_1 B1, A1A2 = 00            352.0     429.6     349.7     375.9
-aoi21_1 B1, A1A2 = 10            414.3     440.9     412.7     382.1
-aoi21_1 B1, A1A2 = 01            395.4     430.0     393.6     370.8
-clkbuf_4 A                       453.3     445.7     450.6     431.9
+aoi21_1 A1                       451.7     505.7     437.3     457.7
+aoi21_1 A2                       497.1     514.3     492.3     461.7
+aoi21_1 B1, A1A2 = 00            362.1     442.4     357.2     386.0
+aoi21_1 B1, A1A2 = 10            426.7     454.0     422.2     392.2
+aoi21_1 B1, A1A2 = 01            407.1     442.9     402.2     381.0
+clkbuf_4 A                       453.3     445.7     450.5     431.9
 ================================ ========= ========= ========= =========
 
 The tables agree with the bench on rising outputs and give falling outputs
@@ -227,7 +227,8 @@ driver with it overstates the delay of a falling output. In a run of
 ``agave char`` that took each pin's charge only up to the delay threshold,
 inv_1 A read 3.68 fF rising and 2.93 fF falling against 3.95 fF over the
 whole swing, and the table delays at those loads came within 1.5 points of
-the bench's balance for every row above. That definition was not kept,
+the bench's balance for every row of the table as it then stood, before
+aoi21_1's MPA2 took its third finger. That definition was not kept,
 because sign-off compares each pin capacitance with the charge over the whole
 swing and found the new value more than 1.35 times smaller on six pins. The bias matters for the
 distortion that OpenSTA reports for the PWM block.
@@ -246,7 +247,7 @@ figure                                       tt 3.3 V   ss 3.0 V
 CLK to Q rise, table at 0.6 ns and 4.5 fF    626.5 ps   863.8 ps
 CLK to Q fall, table at 0.6 ns and 4.5 fF    602.5 ps   826.5 ps
 CLK to Q rise, balance bench                 625.3 ps   864.5 ps
-CLK to Q fall, balance bench                 611.2 ps   839.2 ps
+CLK to Q fall, balance bench                 611.2 ps   839.1 ps
 balance bench, ``balance_dfxtp_1``           2.27%      2.98%
 setup, D rising, CLK and D at 0.4 ns         57.9 ps    68.1 ps
 setup, D falling, CLK and D at 0.4 ns        82.8 ps    90.8 ps
