@@ -154,9 +154,8 @@ Results
 -------
 
 The figures below come from ``make block`` and the sign-off that
-``.ci/run`` ran on a clean clone of commit 53882a9, pinned to two cores with
-``taskset -c 0,1``. The same run on commit 5137c83 gave the same layout, with
-158 s for ``make block``.
+``.ci/run`` ran on a clean clone of commit 78c015f, pinned to two cores with
+``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -168,20 +167,20 @@ The figures below come from ``make block`` and the sign-off that
    * - core
      - 71.04 by 73.26 um, 18 rows of 148 sites, 5204 um\ :sup:`2`
    * - cell area after synthesis
-     - 2659 um\ :sup:`2`, 51% of the core
+     - 2716 um\ :sup:`2`, 52% of the core
    * - cell area when routed, taps and the flow's buffers included
-     - 2942 um\ :sup:`2`, 57% of the core
+     - 2993 um\ :sup:`2`, 58% of the core
    * - instances
-     - 499, 284 of them fill and 50 tap
+     - 516, 301 of them fill and 50 tap
    * - wire
-     - 2771 um, with no violation after three passes of the detailed router
+     - 2901 um, with 71 violations after the first pass of the detailed router and none after the fourth
    * - antennas
      - no net or pin violation in the flow's ``check_antennas``
    * - sign-off ``routed``
      - no violation of any rule in Magic's full deck or KLayout's deck, 970
        devices matched by LVS, every row cell used as now drawn
    * - flow time
-     - 176 s for ``make block``, of which 51 s global routing and 68 s
+     - 72 s for ``make block``, of which 23 s global routing and 28 s
        detailed routing
 
 .. list-table::
@@ -203,11 +202,11 @@ The figures below come from ``make block`` and the sign-off that
      - 18
      - mapping
    * - agave__clkbuf_4
-     - 6
-     - the RTL (2 output drivers), clock tree synthesis (3) and the resizer (1)
+     - 5
+     - the RTL (2 output drivers) and clock tree synthesis (3)
    * - agave__buf_2
-     - 3
-     - the RTL (1) and the resizer (2)
+     - 4
+     - the RTL (1) and the flow's buffering during placement (3)
    * - agave__inv_2
      - 3
      - the RTL (1), clock tree synthesis as a dummy load (1) and mapping (1)
@@ -218,7 +217,7 @@ The figures below come from ``make block`` and the sign-off that
      - 50
      - the tap script
    * - agave__fill_1, _2, _4, _8
-     - 72, 61, 61, 90
+     - 86, 77, 53, 85
      - the flow's filler placement
 
 The flow checks setup and hold at tt only. The block's clock skew and the
