@@ -80,9 +80,8 @@ Template load_template(const std::string& path)
     in.refuse_unknown("bands", {"nmos_bottom", "nmos_top", "pmos_bottom", "pmos_top", "gate_contact", "side_margin",
                                 "pin_bottom", "pin_top"});
     in.refuse_unknown("markers", {"hvi_overhang", "hvi_bottom", "hvi_top", "hvntm_overhang", "hvntm_bottom",
-                                  "hvntm_top", "nsdm_bottom",
-                                  "nsdm_top", "psdm_bottom", "psdm_top", "tap_psdm_bottom", "tap_psdm_top",
-                                  "tap_nsdm_bottom", "tap_nsdm_top", "pwell_bottom", "pwell_top"});
+                                  "hvntm_top", "nsdm_bottom", "nsdm_top", "psdm_bottom", "psdm_top", "tap_psdm_bottom",
+                                  "tap_psdm_top", "tap_nsdm_bottom", "tap_nsdm_top", "pwell_bottom", "pwell_top"});
     in.refuse_unknown("tap", {"sites", "inset", "ptap_bottom", "ptap_top", "ntap_bottom", "ntap_top", "distance",
                               "row_pitch"});
     in.refuse_unknown("power", {"met4_width", "met4_pitch", "met4_offset", "met5_width", "met5_pitch", "met5_offset"});
