@@ -68,7 +68,7 @@ list, ``signoff/pending``.
      - Obstacles bloated by half a wire let a via's met1 pad stand under m1.2 from a rail.
      - high
      - Clearance is taken per node: half the wire for a wire node, half the met1 pad for a via node, and mcon.2 between cuts.
-     - Router unit tests place a wire and a via exactly at the clearance beside a rail and refuse them one grid step inside, and fail with ``tests/faults/router_clearance.patch`` applied. Sign-off ``drc`` passes on the built cells, and the same patch is the ``[[fault]]`` ``router_clearance``, which ``signoff run signoff/agave.toml`` catches by li.3 in aoi21_1 at 13 places. In a patched copy every via of aoi21_1 and clkbuf_4 moves one 5 nm step with its li1 landing and met1 pad, and in inv_2 the via that lifts the input net A from its pin stripe onto met1 moves the same way. inv_1, nand2_1, the tap and the fill cells lay out the same with the patch.
+     - Router unit tests place a wire and a via exactly at the clearance beside a rail and refuse them one grid step inside, and fail with ``tests/faults/router_clearance.patch`` applied. Sign-off ``drc`` passes on the built cells, and the same patch is the ``[[fault]]`` ``router_clearance``, which ``signoff run signoff/agave.toml`` catches by li.3 in aoi21_1 at 13 places. Laid out from a patched copy of commit 0c3149e, aoi21_1, buf_2, clkbuf_4, dfxtp_1, inv_2 and tiehilo_1 differ from their unpatched .mag files, and inv_1, nand2_1, the tap and the fill cells lay out the same.
    * - R10
      - A cell that fails to route leaves no netlist, and one session over all netlists then writes no Liberty for the others either.
      - medium
