@@ -5,7 +5,7 @@ TEMPLATE := spec/template.toml
 CELLS := $(sort $(wildcard cells/*.toml))
 ENGINE_SOURCES := $(wildcard engine/CMakeLists.txt engine/src/*.cpp engine/src/*/*.cpp engine/include/agave/*.hpp)
 
-.PHONY: all engine cells views verilog models liberty characterise bench-char platform block probe drc-feol expected test ctest pytest signoff bench-engine study-aoi21 study-aoi21-sizing study-nand2 study-pn clean
+.PHONY: all engine cells views verilog models liberty characterise bench-char platform block clock-check agreement probe drc-feol expected test ctest pytest signoff bench-engine study-aoi21 study-aoi21-sizing study-nand2 study-pn clean
 
 STAMP := build/cells.stamp
 STUDIES ?= build/studies
@@ -72,14 +72,21 @@ build/lib.stamp: $(AGAVE) build/extracted.stamp $(CHAR_GRID) signoff/agave.limit
 	$(MAKE) --no-print-directory characterise CHAR_OUT=build/lib
 	touch $@
 
-characterise: build/extracted.stamp
+# agave char at each corner as a process of its own. The arguments are the
+# Liberty file with CORNER for the corner's name, the netlist folder and the
+# cell sources.
+define characterise_corners
 	@status=0; pids=; \
 	for corner in $(CORNERS); do \
-	  $(AGAVE) char --corner $$corner --grid $(CHAR_GRID) --out $(CHAR_OUT)/agave__$$corner.lib $(LIB_SOURCES) & \
+	  $(AGAVE) char --corner $$corner --grid $(CHAR_GRID) --netlists $(2) --out $(subst CORNER,$$corner,$(1)) $(3) & \
 	  pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	exit $$status
+endef
+
+characterise: build/extracted.stamp
+	$(call characterise_corners,$(CHAR_OUT)/agave__CORNER.lib,build/extracted,$(LIB_SOURCES))
 
 liberty: build/lib.stamp
 
@@ -128,6 +135,67 @@ $(BLOCK_RESULTS)/6_final.gds: build/platform.stamp $(BLOCK_SOURCES)
 	$(MAKE) --no-print-directory -C $(BLOCK_WORK) -f $(FLOW_HOME)/Makefile \
 	  DESIGN_CONFIG=$(CURDIR)/block/pwm/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(JOBS)
 
+# OpenSTA times a netlist at each corner into CLOCK_FOLDER: the clock latency
+# of every register clock pin and each output's rise and fall arrival with
+# its arcs. The arguments are the folder, the netlist, its top, its SDC, its
+# SPEF or nothing, and Liberty files besides the library's.
+CLOCK_OUTPUTS := pwm pwm_n
+
+define clock_reports
+	mkdir -p $(1)
+	for corner in $(CORNERS); do \
+	  PWM_BLOCK_DIR=$(CURDIR)/block/pwm CLOCK_CORNER=$$corner CLOCK_REPORT=$(1)/$$corner.rpt \
+	  CLOCK_OUTPUTS="$(CLOCK_OUTPUTS)" CLOCK_LIBERTY="build/lib/agave__$$corner.lib $(6)" \
+	  CLOCK_NETLIST=$(2) CLOCK_TOP=$(3) CLOCK_SDC=$(4) $(if $(5),CLOCK_SPEF=$(5)) \
+	  sta -no_init -exit scripts/clock_report.tcl > $(1)/$$corner.sta.log 2>&1 \
+	  || { cat $(1)/$$corner.sta.log; exit 1; }; \
+	done
+endef
+
+CLOCK_FOLDER := build/clock
+
+$(CLOCK_FOLDER)/reports.stamp: build/lib.stamp $(BLOCK_RESULTS)/6_final.gds scripts/clock_report.tcl
+	rm -rf $(CLOCK_FOLDER)
+	$(call clock_reports,$(CLOCK_FOLDER),$(BLOCK_RESULTS)/6_final.v,agave_pwm,block/pwm/pwm.sdc,$(BLOCK_RESULTS)/6_final.spef)
+	touch $@
+
+# skew, distortion and the cells of each output path of the routed block
+clock-check: $(CLOCK_FOLDER)/reports.stamp
+	tclsh scripts/clock_check.tcl --limits block/pwm/limits.sdc --bench benches/dcd.sp \
+	  --outputs "$(CLOCK_OUTPUTS)" --corners "$(CORNERS)" --reports $(CLOCK_FOLDER)
+
+# OpenSTA's distortion against the distortion bench's, on the routed block
+# and on a copy of its path whose drivers are the deliberately unbalanced
+# case tests/cases/driver_unbalanced.toml, laid out, extracted and
+# characterised here.
+AGREEMENT := build/agreement
+UNBALANCED := case__driver_unbalanced
+comma := ,
+space := $(subst ,, )
+CORNER_LIST := $(subst $(space),$(comma),$(strip $(CORNERS)))
+
+agreement: $(CLOCK_FOLDER)/reports.stamp build/extracted.stamp
+	rm -rf $(AGREEMENT)
+	mkdir -p $(AGREEMENT)/block $(AGREEMENT)/copy
+	signoff sim signoff/agave.toml dcd --corner $(CORNER_LIST) --out $(AGREEMENT)/block/sim > $(AGREEMENT)/block/sim.out
+	for corner in $(CORNERS); do cp $(AGREEMENT)/block/sim/spec/dcd/$$corner/run.log $(AGREEMENT)/block/$$corner.log; done
+	$(AGAVE) cdl --template $(TEMPLATE) --out $(AGREEMENT)/cdl tests/cases/driver_unbalanced.toml
+	$(AGAVE) layout --template $(TEMPLATE) --mag $(AGREEMENT)/mag --lef $(AGREEMENT)/lef tests/cases/driver_unbalanced.toml
+	signoff extract tests/cases/dcd_unbalanced.toml $(UNBALANCED) --to $(AGREEMENT)/extracted --out $(AGREEMENT)/extraction
+	sed -E '/^x(pwm|pwm_n)_driver /s/agave__clkbuf_4$$/$(UNBALANCED)/' benches/dcd.sp > $(AGREEMENT)/dcd_unbalanced.sp
+	$(call characterise_corners,$(AGREEMENT)/$(UNBALANCED)__CORNER.lib,$(AGREEMENT)/extracted,tests/cases/driver_unbalanced.toml)
+	$(call clock_reports,$(AGREEMENT)/copy,tests/cases/dcd_unbalanced.v,dcd_unbalanced,tests/cases/dcd_unbalanced.sdc,,$(AGREEMENT)/$(UNBALANCED)__$$corner.lib)
+	signoff sim tests/cases/dcd_unbalanced.toml dcd_unbalanced --corner $(CORNER_LIST) --out $(AGREEMENT)/copy/sim > $(AGREEMENT)/copy/sim.out
+	for corner in $(CORNERS); do cp $(AGREEMENT)/copy/sim/spec/dcd_unbalanced/$$corner/run.log $(AGREEMENT)/copy/$$corner.log; done
+	status=0; \
+	for path in block copy; do \
+	  reports=$(AGREEMENT)/$$path; [ $$path = block ] && reports=$(CLOCK_FOLDER); \
+	  echo "agreement on the $$path path"; \
+	  tclsh scripts/distortion_agreement.tcl --limits block/pwm/limits.sdc --outputs "$(CLOCK_OUTPUTS)" \
+	    --corners "$(CORNERS)" --reports $$reports --bench-logs $(AGREEMENT)/$$path || status=1; \
+	done; \
+	exit $$status
+
 # engine cases that sign-off judges on their own, in a configuration of theirs
 PROBE_CASES := $(addprefix tests/cases/,search_nand2.toml search_aoi21.toml split_tg.toml split_mux2.toml \
   split_pair.toml tg_latch.toml) cells/tap_1.toml
@@ -157,6 +225,8 @@ test: all
 	scripts/stage pytest $(MAKE) --no-print-directory pytest
 	scripts/stage probe $(MAKE) --no-print-directory probe
 	scripts/stage drc-feol $(MAKE) --no-print-directory drc-feol
+	scripts/stage clock-check $(MAKE) --no-print-directory clock-check
+	scripts/stage agreement $(MAKE) --no-print-directory agreement
 	scripts/stage signoff $(MAKE) --no-print-directory signoff
 
 ctest: $(STAMP)

@@ -63,7 +63,7 @@ list, ``signoff/pending``.
      - The PWM edges come from one register, so the distortion is the CLK-to-Q rise minus fall plus the driver, and Liberty errors can hide the whole limit.
      - high
      - Balance rows for dfxtp_1 at both corners, balanced output drivers, and a distortion bench that OpenSTA must match within 20 ps.
-     - dfxtp_1 is built with its output stage sized for CLK to Q (``doc/cells.rst``), and ``signoff run signoff/agave.toml`` measures ``balance_dfxtp_1`` at 2.3% at tt and 3.0% at ss on the extracted cell. Its Liberty CLK to Q tables, read at the bench's slew and load, agree with the bench within 1.5% at both corners (``doc/characterisation.rst``). At fanout 4 the combinational tables read falling outputs up to 16% slower than the bench, because a pin capacitance over the whole swing overstates a pmos-heavy gate's load above the delay threshold, and this bias reaches OpenSTA's distortion figure. The distortion bench, the output drivers and the block are not built. Pending.
+     - dfxtp_1 is built with its output stage sized for CLK to Q (``doc/cells.rst``), and ``signoff run signoff/agave.toml`` measures ``balance_dfxtp_1`` at 2.3% at tt and 3.0% at ss on the extracted cell. Its Liberty CLK to Q tables, read at the bench's slew and load, agree with the bench within 1.5% at both corners (``doc/characterisation.rst``). At fanout 4 the combinational tables read falling outputs up to 16% slower than the bench, because a pin capacitance over the whole swing overstates a pmos-heavy gate's load above the delay threshold, and this bias reaches OpenSTA's distortion figure. The block's output drivers are clkbuf_4. The distortion bench ``benches/dcd.sp`` simulates the extracted output path at both corners, and sign-off's ``duty_distortion`` row judges its ``distortion_ps``, 41.7 ps at tt and 62.6 ps at ss against 100 ps. ``make agreement`` finds OpenSTA's rise minus fall on the routed block 12.2 to 17.2 ps from the bench's at both corners, against 20 ps (``doc/pwm_block.rst``, Results). Closed.
    * - R9
      - Obstacles bloated by half a wire let a via's met1 pad stand under m1.2 from a rail.
      - high
@@ -83,7 +83,7 @@ list, ``signoff/pending``.
      - The distortion bench prints rise minus fall arrival, a signed number, and the locked row has only a maximum, so an output that falls 250 ps late passes. The OpenSTA figure has the same sign problem.
      - high
      - The bench is to print ``|rise - fall|`` as ``dcd.distortion_ps`` and keep the signed values for the 20 ps comparison with OpenSTA, and OpenSTA is to be gated on the absolute value for each output.
-     - Read from the plan, not simulated, since neither the bench nor the block exists. The rule stands in the pending rows of both. Not built yet.
+     - The bench prints the worst absolute value as ``distortion_ps`` and each output's signed value apart, and ``scripts/clock_check.tcl`` fails when the absolute difference of either output is over its limit. ``tests/test_dcd_bench.py`` runs the bench's measures on set edges and finds 130 ps for a fall 130 ps late, and ``tests/test_clock_check.py`` fails a fall and a rise each 100.001 ps late and passes both at 100 ps. Closed.
    * - C2
      - A balance bench that holds A1 and A2 of aoi21_1 low measures B1 with both A pmos conducting, and misses the slower rise with one of them off.
      - medium
@@ -118,17 +118,17 @@ list, ``signoff/pending``.
      - The flow buffers ports unless a driver or its net is dont_touch, so once buf_2 exists it stands between the output driver and ``pwm``, and the distortion bench judges a path that the block does not have.
      - high
      - The output drivers and their nets are dont_touch, the flow runs with ``DONT_BUFFER_PORTS=1``, and the clock check fails when the cells of an output path differ from the bench's.
-     - The drivers carry ``dont_touch`` from the RTL and ``block/pwm/dont_touch.tcl`` marks the nets on each side of them. ``tests/test_pwm.py`` requires each port of the final netlist to be driven by its clkbuf_4 straight from a dfxtp_1, with no other pin on either net, and its reader names a buf_2 put before the port in ``tests/cases/pwm/buffered_output.v``. The clock check's comparison with the bench's cells is pending as ``plan:block:pwm`` and ``plan:bench:dcd``.
+     - The drivers carry ``dont_touch`` from the RTL and ``block/pwm/dont_touch.tcl`` marks the nets on each side of them. ``tests/test_pwm.py`` requires each port of the final netlist to be driven by its clkbuf_4 straight from a dfxtp_1, with no other pin on either net, and its reader names a buf_2 put before the port in ``tests/cases/pwm/buffered_output.v``. The clock check fails when the cells of an output path differ from the bench's, as ``test_a_cell_added_to_an_output_path_fails`` shows with a buf_2 added to the report of ``pwm``'s falling path and ``test_a_bench_with_a_cell_added_to_an_output_path_fails`` with one added to the bench. ``make clock-check`` finds clkbuf_4, dfxtp_1 and clkbuf_4 on each output path of the routed block at both corners, as in the bench. Closed.
    * - B2
      - A bench that prints rise minus fall passes a late fall of any size under a row with a maximum only, and a signed worst over two outputs picks the wrong one.
      - high
      - The distortion bench prints the worst absolute difference over both outputs and keeps the signed values apart.
-     - Not built. Pending as ``plan:bench:dcd`` and ``agave:spec:duty_distortion``.
+     - ``tests/test_dcd_bench.py`` gives the bench's measures a fall 130 ps late on one output and a rise 40 ps late on the other, each output in turn, and requires 130 ps. ``tests/test_clock_check.py`` judges each output as the worse in turn. Closed.
    * - B3
      - On a balanced path a distortion read at twice its value still agrees with the bench within 20 ps, and the falling bias of the tables can put a correct library past 20 ps.
      - medium
      - The agreement is also taken on a copy of the path with a deliberately unbalanced driver, and a miss is listed with its figures.
-     - Not built. Pending as ``plan:check:opensta_agreement``.
+     - ``make agreement`` compares at both corners on the routed block and on a copy of the path whose drivers are the deliberately unbalanced case ``tests/cases/driver_unbalanced.toml``, where OpenSTA gives 283.3 ps at tt and 409.1 ps at ss against the bench's 294.6 and 422.3 ps. In ``tests/test_distortion_agreement.py`` a distortion read at twice its value on an unbalanced path and a swapped edge both fail. No miss. Closed.
    * - B4
      - Stage shares measured on 8 cores grow about fourfold on 2 cores, and a width search that routes a few placements at each of many widths costs over a minute on one failing cell in every CI run and fault copy.
      - medium

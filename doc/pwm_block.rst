@@ -103,6 +103,89 @@ clock tree synthesis must connect their clock pins. ``tests/test_pwm.py``
 requires each port of the final netlist to be driven by its clkbuf_4 straight
 from a dfxtp_1.
 
+Clock check
+-----------
+
+``make clock-check`` times the routed block with OpenSTA at both corners.
+``scripts/clock_report.tcl`` reads the final netlist, its SPEF, the corner's
+Liberty file and ``block/pwm/pwm.sdc``, propagates the clock and writes
+``build/clock/CORNER.rpt``. ``scripts/clock_check.tcl`` then judges both
+reports against ``block/pwm/limits.sdc`` and the distortion bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - report line
+     - content
+   * - ``corner NAME``
+     - the corner, on the first line
+   * - ``sink PIN NS``
+     - the propagated latency of the rising clock edge at one register clock pin
+   * - ``arrival OUTPUT EDGE NS``
+     - the latest arrival of the output's rise or fall, from the clock edge at ``clk``
+   * - ``arc OUTPUT EDGE ROLE INSTANCE CELL NS``
+     - one cell arc of that path, ``clock`` or ``data``, from OpenSTA's JSON path report to 1 ps
+   * - ``end``
+     - the last line
+
+Skew is the spread of the latencies over all register clock pins. The SDC's
+clock uncertainty is a setup and hold margin, not skew, and is left out,
+although OpenSTA's ``report_clock_skew`` adds it. The distortion of an output
+is the absolute difference of its rise and fall arrival, and the signed value
+is printed beside it. The check fails when skew or either distortion is over
+its limit at either corner, and when the cells of an output path differ from
+the bench's. The cells of a path are the clock buffer that drives the
+register's clock pin, the register and every cell after it. The bench's cells
+are found by following each output back through the deck, from each
+instance's output to the net on its first pin, which is A of a buffer and CLK
+of the flip-flop. The check also fails when the bench loads a port with
+other than the limits' port load, when a corner's report is missing or has no
+end line, when a line cannot be parsed, when a section is missing or a figure
+is not a number.
+
+Distortion bench
+----------------
+
+``benches/dcd.sp`` is the sign-off bench ``dcd``. It simulates the output
+path of the block from the extracted cells at each corner: a clkbuf_4 clock
+buffer with eight dfxtp_1 clock pins on its output, as on the output
+registers' clock buffer in the routed block, the two output registers and
+their clkbuf_4 drivers, each into the port load of 50 fF. The clock edge is a
+0.1 ns ramp. ``pwm``'s register stores low, high and low on three rising
+edges and ``pwm_n``'s the complement, so each output rises and falls once. An
+arrival runs from the clock buffer's input to the port, each at 50% of the
+supply.
+
+The bench prints each arc, each arrival and each output's rise minus fall
+with its sign, as ``pwm_rise_minus_fall_ps`` and
+``pwm_n_rise_minus_fall_ps``. It prints the worst absolute value over both
+outputs as ``distortion_ps``, which the locked row ``duty_distortion`` judges,
+because a late fall gives a negative difference that a row with a maximum
+only would pass (design review B2). The bench has no routed wire, whereas
+OpenSTA's figures carry the block's wires through the SPEF.
+
+``make agreement`` runs the bench at both corners with ``signoff sim`` and
+``scripts/distortion_agreement.tcl`` compares each output's rise minus fall
+with OpenSTA's in the clock check's reports, within the limits'
+``pwm_distortion_model_error_ns``, and prints the share of the register arc
+and the driver arc from each. It then makes the same comparison once more on
+a copy of the path whose two drivers are the deliberately unbalanced case
+``tests/cases/driver_unbalanced.toml``, clkbuf_4 with its second-stage pmos
+at the width of its nmos (design review B3). The case is laid out by
+``agave layout``, extracted by ``signoff extract`` with
+``tests/cases/dcd_unbalanced.toml`` and characterised by ``agave char`` at
+both corners. OpenSTA times ``tests/cases/dcd_unbalanced.v``, the bench's
+instances, under ``tests/cases/dcd_unbalanced.sdc`` with no SPEF, and the
+bench runs as ``benches/dcd.sp`` with the two drivers replaced.
+
+A late clock sink is planted by ``tests/faults/late_clock_sink.patch``, a
+deliberate test bug, which clocks ``count[0]`` through two kept inverters on
+``clk``. Sign-off's fault ``late_clock_sink`` rebuilds the block from the
+patched RTL and requires ``make clock-check`` to fail on the skew. The
+inverters are not marked ``dont_touch``, because clock tree synthesis
+reconnects the first one's input, and a kept buffer in their place is taken
+out by the flow's buffer removal.
+
 Platform
 --------
 
@@ -220,6 +303,90 @@ The figures below come from ``make block`` and the sign-off that
      - 86, 77, 53, 85
      - the flow's filler placement
 
-The flow checks setup and hold at tt only. The block's clock skew and the
-distortion of its outputs at both corners are judged by the clock check,
-which is pending as ``plan:block:pwm``.
+The flow checks setup and hold at tt only. The clock check and the
+agreement at both corners gave the figures below, in ps. OpenSTA's arrivals
+run from the clock edge at ``clk`` and hold the clock tree's root buffer and
+the routed wires, and the bench's run from its clock buffer's input, so only
+the differences of rise and fall are compared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - skew
+     - output
+     - OpenSTA rise, fall
+     - OpenSTA rise minus fall
+     - bench rise, fall
+     - bench rise minus fall
+     - apart
+   * - tt_025C_3v30
+     - 1.5
+     - ``pwm``
+     - 1672.4, 1644.6
+     - +27.8
+     - 1272.7, 1231.1
+     - +41.7
+     - 13.9
+   * - tt_025C_3v30
+     -
+     - ``pwm_n``
+     - 1659.7, 1630.2
+     - +29.5
+     - 1272.7, 1231.1
+     - +41.7
+     - 12.2
+   * - ss_085C_3v00
+     - 1.6
+     - ``pwm``
+     - 2326.7, 2281.4
+     - +45.4
+     - 1773.6, 1711.0
+     - +62.6
+     - 17.2
+   * - ss_085C_3v00
+     -
+     - ``pwm_n``
+     - 2309.1, 2261.4
+     - +47.7
+     - 1773.6, 1711.0
+     - +62.6
+     - 14.9
+
+Skew is limited to 50 ps, distortion to 100 ps and the difference of OpenSTA
+and the bench to 20 ps (``block/pwm/limits.sdc``). Both agree that the rise
+is the later edge. Of the bench's 41.7 ps at tt, 35.5 ps is the register's
+CLK to Q and 6.2 ps the driver, against 25.0 and 2.0 ps from OpenSTA's arcs,
+which are rounded to 1 ps. On the copy below, which has no wires, the
+tables give the register's CLK to Q rise within 1 ps of the bench and its
+fall 9 ps slower, the falling bias of a gate-loaded net that
+Characterisation, Results describes at fanout 4.
+
+On the copy with the unbalanced drivers both outputs are alike, and the
+driver's arc is the bulk of the distortion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - OpenSTA rise minus fall
+     - bench rise minus fall
+     - apart
+     - driver arc, OpenSTA and bench
+     - register arc, OpenSTA and bench
+   * - tt_025C_3v30
+     - +283.3
+     - +294.6
+     - 11.3
+     - +257.6, +259.1
+     - +26.4, +35.5
+   * - ss_085C_3v00
+     - +409.1
+     - +422.3
+     - 13.3
+     - +370.0, +371.5
+     - +39.0, +50.9
+
+With the late clock sink planted, sign-off's fault ``late_clock_sink`` found
+``count[0]``'s clock pin 208.9 ps after the earliest, ``count[6]``'s, at tt
+and 288.9 ps after it at ss, and the check failed on both.

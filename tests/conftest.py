@@ -38,3 +38,22 @@ def project_copy(tmp_path, cells):
     for name in cells:
         shutil.copy(ROOT / "cells" / f"{name}.toml", work / "cells" / f"{name}.toml")
     return work
+
+
+def tcl_judge(script, *args):
+    """A run of one of the Tcl judges in scripts/."""
+    assert shutil.which("tclsh"), "tclsh is not on the path"
+    return subprocess.run(["tclsh", str(script), *map(str, args)], capture_output=True, text=True, timeout=60)
+
+
+def judged(ran, name):
+    """Whether a judge passed, by its last line, which must agree with its exit status."""
+    lines = ran.stdout.splitlines()
+    assert lines and lines[-1] in (f"{name}: pass", f"{name}: fail"), ran.stdout + ran.stderr
+    passed = lines[-1] == f"{name}: pass"
+    assert passed == (ran.returncode == 0), ran.stdout
+    return passed
+
+
+def judge_failures(ran):
+    return [line for line in ran.stdout.splitlines() if line.startswith(("fail: ", "error: "))]

@@ -10,8 +10,8 @@ duty-cycle distortion is the defect that the library exists to prevent.
 This release holds the row template, the layout engine, the inverters inv_1
 and inv_2, nand2_1, aoi21_1, clkbuf_4, the data buffer buf_2, dfxtp_1, the
 tie cell tiehilo_1, the tap and the fill cells, the P/N sweep, the
-balance bench and the PWM block, placed and routed from these cells alone
-(`doc/pwm_block.rst`). The rest of the plan stands on the pending list,
+balance bench and the PWM block, placed and routed from these cells alone,
+with its clock check and distortion bench (`doc/pwm_block.rst`). The rest of the plan stands on the pending list,
 `signoff/pending`.
 
 ## Commands
@@ -21,12 +21,12 @@ On a fresh machine, from the project's root, as root:
 | purpose | command |
 |---|---|
 | main job: engine, every cell's views, Liberty at both corners, Verilog and the routed PWM block | `bash .ci/install && make` |
-| tests: engine unit tests, command tests, the full-deck check and sign-off | `bash .ci/install && make test` |
+| tests: engine unit tests, command tests, the full-deck check, the block's clock check and distortion agreement, and sign-off | `bash .ci/install && make test` |
 
 `make test` builds what `make` builds where it is not yet built, then runs
-five stages in turn: the engine unit tests in
-`engine/tests/`, the command tests in `tests/`, `make probe`, `make drc-feol`
-and sign-off. It fails when any stage fails. `make probe` lays out the
+seven stages in turn: the engine unit tests in
+`engine/tests/`, the command tests in `tests/`, `make probe`, `make drc-feol`,
+`make clock-check`, `make agreement` and sign-off. It fails when any stage fails. `make probe` lays out the
 engine's own cases in `tests/cases/` (the searched nand2 and aoi21, the
 split-column cases and the transmission-gate latch) and runs sign-off's drc
 and lvs on them alone, with `tests/cases/engine_probe.toml`. `make drc-feol`
@@ -34,7 +34,12 @@ runs the kit's full KLayout deck with its FEOL section on over the GDS of
 every cell and of the routed PWM block, and fails on any marker
 (`doc/template.rst`, section Checks). It stands in for sign-off where
 sign-off's decks do not check hvdifftap.18 and .24, the spacing of HV n+
-diffusion to an HV nwell. `.ci/run` is what CI runs: it prints the
+diffusion to an HV nwell. `make clock-check` times the routed block with
+OpenSTA at both corners and fails on clock skew or output distortion over the
+limits of `block/pwm/limits.sdc`, or on an output path whose cells differ
+from the distortion bench's. `make agreement` compares OpenSTA's distortion
+with the bench's on the block and on a copy of its path with a deliberately
+unbalanced driver (`doc/pwm_block.rst`, section Clock check). `.ci/run` is what CI runs: it prints the
 pending list, installs the packages, builds the cells, the Liberty files and
 the block as three stages of `make`, and calls `make test`, printing the time
 of each stage.
@@ -77,6 +82,7 @@ what it touches and requires the named check to fail.
 |---|---|---|
 | `router_clearance` | `tests/faults/router_clearance.patch`, the router's clearance one grid step inside the spacing rule | `drc` |
 | `clkbuf_equal_widths_whole`, `_stage1`, `_stage2` | `tests/faults/clkbuf_equal_widths.patch`, every pmos of clkbuf_4 at the width of its nmos | the rows `balance_clkbuf_4`, `balance_clkbuf_4_stage1` and `balance_clkbuf_4_stage2` |
+| `late_clock_sink` | `tests/faults/late_clock_sink.patch`, `count[0]` of the PWM block clocked through two inverters, with the block rebuilt | `make clock-check`, on the skew |
 
 ## Known misses
 
@@ -97,6 +103,8 @@ they do not fail `make test`.
 | `signoff` | the project's sign-off: drc, lvs, pex, lef, abutment, original, rebuilt and the specification rows | installed on the machine |
 | Icarus Verilog, Yosys | the command tests read every written Verilog model with `iverilog -g2012` and `yosys read_verilog`, and run the PWM block's testbench on its RTL and final netlist | installed on the machine |
 | OpenROAD-flow-scripts, OpenROAD, Yosys | `make block` maps, places and routes the PWM block | installed on the machine in `$FLOW_HOME` |
+| OpenSTA (`sta`) | `make clock-check` and `make agreement` time the block and the copy of its output path | installed on the machine with OpenROAD |
+| tclsh | runs the judges `scripts/clock_check.tcl` and `scripts/distortion_agreement.tcl` | Debian `tcl` |
 | time | the flow times each step with `/usr/bin/time` | Debian `time` |
 | Magic, Netgen, KLayout, ngspice | run by `signoff`; ngspice also runs the studies and the P/N sweep's second simulation, and KLayout runs the kit's full deck in `make drc-feol` | installed on the machine |
 | KLayout's Python module | `scripts/drc_feol.py` reads the report databases of `make drc-feol`, and its tests draw their probe layouts | installed on the machine for `/usr/bin/python3` |
@@ -138,8 +146,8 @@ the forms that they accept.
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `block/pwm/` | the PWM block's RTL, testbench, constraints, flow configuration and locked limits |
 | `tests/` | command tests, own cases in `tests/cases/` and planted faults in `tests/faults/` |
-| `scripts/` | `stage`, which times a stage of CI, and `drc_feol.py`, the check of `make drc-feol` |
-| `benches/` | ngspice benches: the balance bench that sign-off runs, the P/N sweep and its second simulation |
+| `scripts/` | `stage`, which times a stage of CI, `drc_feol.py`, the check of `make drc-feol`, and the OpenSTA script and judges of `make clock-check` and `make agreement` |
+| `benches/` | ngspice benches: the balance and distortion benches that sign-off runs, the P/N sweep and its second simulation |
 | `studies/` | decks of short studies that the documents cite |
 | `doc/` | the template manual, the cell circuits, the sizing rules, the P/N sweep report, the PWM block and the design review table |
 
