@@ -303,8 +303,10 @@ The figures below come from ``make block`` and the sign-off that
      - 86, 77, 53, 85
      - the flow's filler placement
 
-The flow checks setup and hold at tt only. The clock check and the
-agreement at both corners gave the figures below, in ps. OpenSTA's arrivals
+The flow checks setup and hold at tt only. ``make clock-check`` and
+``make agreement`` gave the figures below, in ps, in the ``.ci/run`` of a
+clean clone of commit 1a89671 on two cores, which also ran the block and
+sign-off's faults. OpenSTA's arrivals
 run from the clock edge at ``clk`` and hold the clock tree's root buffer and
 the routed wires, and the bench's run from its clock buffer's input, so only
 the differences of rise and fall are compared.
