@@ -198,7 +198,7 @@ agreement: $(CLOCK_FOLDER)/reports.stamp build/extracted.stamp
 
 # engine cases that sign-off judges on their own, in a configuration of theirs
 PROBE_CASES := $(addprefix tests/cases/,search_nand2.toml search_aoi21.toml split_tg.toml split_mux2.toml \
-  split_pair.toml tg_latch.toml) cells/tap_1.toml
+  split_pair.toml tg_latch.toml driver_unbalanced.toml) cells/tap_1.toml
 
 probe: $(AGAVE)
 	rm -rf build/probe

@@ -128,7 +128,7 @@ list, ``signoff/pending``.
      - On a balanced path a distortion read at twice its value still agrees with the bench within 20 ps, and the falling bias of the tables can put a correct library past 20 ps.
      - medium
      - The agreement is also taken on a copy of the path with a deliberately unbalanced driver, and a miss is listed with its figures.
-     - ``make agreement`` compares at both corners on the routed block and on a copy of the path whose drivers are the deliberately unbalanced case ``tests/cases/driver_unbalanced.toml``, where OpenSTA gives 283.3 ps at tt and 409.1 ps at ss against the bench's 294.6 and 422.3 ps. In ``tests/test_distortion_agreement.py`` a distortion read at twice its value on an unbalanced path and a swapped edge both fail. No miss. Closed.
+     - ``make agreement`` compares at both corners on the routed block and on a copy of the path whose drivers are the deliberately unbalanced case ``tests/cases/driver_unbalanced.toml``, where OpenSTA gives 283.3 ps at tt and 409.1 ps at ss against the bench's 294.6 and 422.3 ps (``doc/pwm_block.rst``, Results). In ``tests/test_distortion_agreement.py`` a distortion read at twice its value on an unbalanced path and a swapped edge both fail. No miss. Closed.
    * - B4
      - Stage shares measured on 8 cores grow about fourfold on 2 cores, and a width search that routes a few placements at each of many widths costs over a minute on one failing cell in every CI run and fault copy.
      - medium

@@ -172,7 +172,7 @@ and the driver arc from each. It then makes the same comparison once more on
 a copy of the path whose two drivers are the deliberately unbalanced case
 ``tests/cases/driver_unbalanced.toml``, clkbuf_4 with its second-stage pmos
 at the width of its nmos (design review B3). The case is laid out by
-``agave layout``, extracted by ``signoff extract`` with
+``agave layout``, passes sign-off's drc and lvs in ``make probe``, is extracted by ``signoff extract`` with
 ``tests/cases/dcd_unbalanced.toml`` and characterised by ``agave char`` at
 both corners. OpenSTA times ``tests/cases/dcd_unbalanced.v``, the bench's
 instances, under ``tests/cases/dcd_unbalanced.sdc`` with no SPEF, and the

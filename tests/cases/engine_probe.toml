@@ -6,7 +6,7 @@ kit = "sky130"
 
 [library]
 cells = ["case__search_nand2", "case__search_aoi21", "case__split_tg", "case__split_mux2", "case__split_pair",
-         "case__tg_latch", "agave__tap_1"]
+         "case__tg_latch", "case__driver_unbalanced", "agave__tap_1"]
 layout = "build/probe/mag/{cell}.mag"
 schematic = "build/probe/cdl/{cell}.cdl"
 lef = ["build/probe/lef/{cell}.lef", "lef/agave_site.lef"]

@@ -28,7 +28,7 @@ seven stages in turn: the engine unit tests in
 `engine/tests/`, the command tests in `tests/`, `make probe`, `make drc-feol`,
 `make clock-check`, `make agreement` and sign-off. It fails when any stage fails. `make probe` lays out the
 engine's own cases in `tests/cases/` (the searched nand2 and aoi21, the
-split-column cases and the transmission-gate latch) and runs sign-off's drc
+split-column cases, the transmission-gate latch and the unbalanced driver of `make agreement`) and runs sign-off's drc
 and lvs on them alone, with `tests/cases/engine_probe.toml`. `make drc-feol`
 runs the kit's full KLayout deck with its FEOL section on over the GDS of
 every cell and of the routed PWM block, and fails on any marker
