@@ -94,6 +94,8 @@ they do not fail `make test`.
 | test | miss |
 |---|---|
 | `tests/test_verilog.py::test_a_setup_violation_makes_q_unknown` | Icarus Verilog 13 parses `$setup` and does not run it, so a setup violation in a simulation of dfxtp_1's model leaves Q at the stored value; a test that toggles the notifier directly shows that the model makes Q unknown |
+| `tests/test_constraints.py::test_hold_of_d_falling_at_0_4_ns_keeps_the_high_at_its_typical_liberty_entry` | dfxtp_1's hold of D falling at 0.4 ns clock and data slews at tt is -45.4 ps in the table, and the cell keeps the high only from -34.2 ps on, because the setup and hold searches run at a 100 ps step |
+| `tests/test_constraints.py::test_the_flip_flop_stores_the_right_level_at_every_constraint_entry[tt_025C_3v30]` | at tt the cell stores the wrong level at three entries, setup of D falling at 2 ns clock and 0.04 ns data slew and hold of D falling at 0.4 and at 2 ns slews, for the same reason |
 | `tests/test_pn_sweep.py::test_wire_power_at_ratio_five_agrees_with_a_hand_calculation` | the hand calculation from wire, load gate and driver drain capacitance gives 55% of the swept power, because it leaves out the loads' outputs and short-circuit current; the sweep's power agrees with the second simulation |
 
 ## Tools
