@@ -5,7 +5,7 @@ TEMPLATE := spec/template.toml
 CELLS := $(sort $(wildcard cells/*.toml))
 ENGINE_SOURCES := $(wildcard engine/CMakeLists.txt engine/src/*.cpp engine/src/*/*.cpp engine/include/agave/*.hpp)
 
-.PHONY: all engine cells views verilog models liberty characterise bench-char platform block clock-check agreement probe drc-feol expected test ctest pytest signoff bench-engine study-aoi21 study-aoi21-sizing study-nand2 study-pn clean
+.PHONY: all engine cells views verilog models liberty characterise bench-char constraint-step platform block clock-check agreement probe drc-feol expected test ctest pytest signoff bench-engine study-aoi21 study-aoi21-sizing study-nand2 study-pn clean
 
 STAMP := build/cells.stamp
 STUDIES ?= build/studies
@@ -93,6 +93,20 @@ liberty: build/lib.stamp
 # prints each corner's wall time and count of transient runs
 bench-char: build/extracted.stamp
 	@$(MAKE) --no-print-directory characterise CHAR_OUT=build/bench-char
+
+# dfxtp_1 at both corners with the constraint searches at half their step,
+# into tests/cases/constraint_step/, which tests/test_constraints.py compares
+# with the committed Liberty files. It runs after the library, whose run
+# folders it reuses.
+CONSTRAINT_STEP := tests/cases/constraint_step
+
+constraint-step: build/lib.stamp
+	mkdir -p $(CONSTRAINT_STEP)
+	{ echo '# written by make constraint-step from $(CHAR_GRID), with constraint_step_ps halved'; \
+	  awk '/^constraint_step_ps = / { print "constraint_step_ps = " $$3 / 2; next } { print }' $(CHAR_GRID); \
+	} > $(CONSTRAINT_STEP)/characterisation.toml
+	$(MAKE) --no-print-directory characterise CHAR_GRID=$(CONSTRAINT_STEP)/characterisation.toml \
+	  CHAR_OUT=$(CONSTRAINT_STEP) LIB_SOURCES=cells/dfxtp_1.toml
 
 # The block's platform, assembled from platform/, the kit's technology LEF,
 # RC rules and layer properties, and the built views. Magic writes each

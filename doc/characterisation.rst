@@ -66,7 +66,8 @@ entries of ``slews_ns``,        2 to 10          two are the least that a timer 
 thresholds                      0.1 to 0.9       of the supply, short of the tails where an output creeps
 ``settle_ns``                   0.5 to 50 ns     ten times the committed 5 ns
 ``step_ps``,                    1 to 500 ps      the step is held to the ramp over ``edge_points`` as well,
-``clocked_step_ps``                              and at 1 ps a 50 ns run already takes 50,000 points
+``clocked_step_ps``,                             and at 1 ps a 50 ns run already takes 50,000 points
+``constraint_step_ps``
 ``edge_points``                 2 to 100         two points are the least that a crossing is interpolated
                                                  between, and 100 is ten times the committed 10
 ``pushout``                     0.01 to 0.5      brackets the customary 10% between a bound close to the
@@ -130,7 +131,16 @@ preamble. The clock rises at the fastest ramp, stays high for
 ``preamble_ns`` and falls again, which stores the level that D holds, and
 the run goes on ``preamble_ns`` after that edge, when the output and the
 local clock buffer are quiet. The time step of these runs is at most
-``clocked_step_ps``.
+``clocked_step_ps``. The setup, hold and pulse width searches run at a step
+of at most ``constraint_step_ps``, which resolves the race between D and the
+clock phases at the master's input.
+
+A flip-flop run that ngspice stops because its time step has fallen below
+the least that it takes is made once more at 0.9 of the step. At a step of a
+few picoseconds a time point can fall a few hundred ulps short of a waveform
+corner or of the run's end, and the step that ngspice then takes to reach it
+is too short for Newton's method to converge. The second run puts its time
+points elsewhere, and a second stop fails the cell.
 
 ================= =====================================================================
 table             measurement
@@ -168,6 +178,25 @@ that passes at its failing end fails the cell with the arc named, and no
 value is written from the search's end point. A clock pulse narrower than its
 ramp turns back before it reaches the rail, so that its two middles are the
 width apart.
+
+Constraint step
+---------------
+
+The step of the constraint searches is checked by ``tests/test_constraints.py``
+on the extracted dfxtp_1, with the characteriser's stimulus and Q at the
+grid's least load. ``make constraint-step`` characterises dfxtp_1 at both
+corners with ``constraint_step_ps`` halved into
+``tests/cases/constraint_step/``, and every setup, hold and pulse width entry
+of the committed Liberty files must lie within 1 ps of that run. Thirteen
+halvings of the 6 ns bracket leave 0.73 ps, so the two runs may differ by one
+halving and no more.
+
+The tests also run ngspice on the cell at every entry of both corners with a
+2 ps step, and the cell must end each run within 10% of the supply of the
+level that it has to store. For the hold of D falling at 0.4 ns clock and
+data slews at tt, the least offset at which the cell keeps the high is found
+to 0.6 ps at a 2 ps and at a 1 ps step. The two must agree within 1 ps, and
+the cell must keep the high at the table's entry.
 
 Failures
 --------
@@ -249,20 +278,29 @@ CLK to Q fall, table at 0.6 ns and 4.5 fF    602.5 ps   826.5 ps
 CLK to Q rise, balance bench                 625.3 ps   864.5 ps
 CLK to Q fall, balance bench                 611.2 ps   839.1 ps
 balance bench, ``balance_dfxtp_1``           2.27%      2.98%
-setup, D rising, CLK and D at 0.4 ns         57.9 ps    68.1 ps
-setup, D falling, CLK and D at 0.4 ns        82.8 ps    90.8 ps
-hold, D rising, CLK and D at 0.4 ns          101.8 ps   165.5 ps
-hold, D falling, CLK and D at 0.4 ns         -45.4 ps   -22.7 ps
+setup, D rising, CLK and D at 0.4 ns         59.3 ps    73.2 ps
+setup, D falling, CLK and D at 0.4 ns        76.2 ps    82.0 ps
+hold, D rising, CLK and D at 0.4 ns          126.7 ps   173.6 ps
+hold, D falling, CLK and D at 0.4 ns         -21.2 ps   -5.9 ps
 ============================================ ========== ==========
 
 The ss column of the bench is from the same command with
 ``--corner ss_085C_3v00``.
 
+In the ``make constraint-step`` run committed in ``tests/cases/constraint_step/``,
+6 of the 42 constraint entries at tt and 3 at ss lie one halving, 0.73 ps,
+from the committed tables, and the others are equal. At 2 ps and at 1 ps the
+cell keeps the high from a hold of -34.2 ps for D falling at 0.4 ns clock and
+data slews at tt, 13.0 ps before the table's entry.
+
 Run time
 --------
 
 ``make bench-char`` characterises both corners as two processes and prints
-each corner's wall time and count of transient runs. A run on an 8-core
-machine with nothing else running printed 135 s and 2540 runs at tt and
-121 s and 2447 runs at ss, buf_2 and tiehilo_1 included. Of the runs at tt,
-1015 are dfxtp_1's.
+each corner's wall time and count of transient runs. ``make liberty`` of
+this change, held to two cores with ``taskset -c 0,1``, printed 531 s and
+2536 runs at tt and 553 s and 2444 runs at ss, buf_2 and tiehilo_1 included.
+Of the runs at tt, 1016 are dfxtp_1's, and its 720 constraint search runs at
+the 5 ps step take most of the time. ``make constraint-step`` is not run by
+``make test``. Its run committed with this document took 1024 s at tt and
+989 s at ss as two processes on a machine with other work running.

@@ -4,7 +4,7 @@ Design review findings
 This table keeps the findings of the design review of the AGAVE plan, R1 to
 R11 and R4b, the cases of a second reading of the plan, C1 and C2, the
 findings E1 to E5 of the review of the engine-growth change, B1 to B5 of
-the review of the block change and F1, found by runs after the fourth
+the review of the block change and F1 and F2, found by runs after the fourth
 review, with the fix, or the reason for none, and the test or run that covers
 each. A
 finding whose part is not built yet names the part and stays on the pending
@@ -78,7 +78,7 @@ list, ``signoff/pending``.
      - The CI shares left no reserve, and 7 x 7 constraint tables need too many bisections.
      - medium
      - Shares leave 15 minutes in reserve, CI prints each stage's time, and constraint tables are to be 3 x 3.
-     - ``.ci/run`` prints each stage's time. ``make bench-char`` characterised both corners as two processes in 135 s and 121 s on an 8-core machine, dfxtp_1, buf_2 and tiehilo_1 included, within the 10-minute share. The flip-flop's setup and hold tables are 3 x 3 over three of the seven slews, and every search halves its bracket a fixed 13 times. Closed.
+     - ``.ci/run`` prints each stage's time. ``make liberty`` held to two cores characterised both corners as two processes in 531 s and 553 s, dfxtp_1, buf_2 and tiehilo_1 included, within the 10-minute share (``doc/characterisation.rst``, Run time). The flip-flop's setup and hold tables are 3 x 3 over three of the seven slews, and every search halves its bracket a fixed 13 times. Closed.
    * - C1
      - The distortion bench prints rise minus fall arrival, a signed number, and the locked row has only a maximum, so an output that falls 250 ps late passes. The OpenSTA figure has the same sign problem.
      - high
@@ -144,3 +144,8 @@ list, ``signoff/pending``.
      - high
      - The well line stands at 1.59 um, hvdifftap.18 above the nmos band, which the template check holds, and aoi21_1's MPA2 takes a third finger in the narrower pmos band (``doc/template.rst``, Device bands). ``make drc-feol`` runs the kit's full KLayout deck with its FEOL section on over every cell and the routed PWM block in ``make test``, and the gap in sign-off stands on the pending list as ``tool:drc:hvdifftap``. The hvntm band runs past the side edges, because the full deck also found hvntm.1 in a lone fill_1.
      - ``every template limit passes at the limit and fails one grid step past it`` holds the band top at hvdifftap.18 below the line and refuses it one grid step closer. ``tests/test_drc_feol.py`` passes a probe whose n+ diffusion stands 0.43 um from the nwell and fails one 5 nm closer on hvdifftap.18 and .24, and fails a missing or garbled report, a missing deck or GDS and a KLayout error. ``scripts/drc_feol.py`` run over the GDS of a build of commit 1482076 found hvdifftap.18 and .24 once each in nand2_1 and dfxtp_1, twice each in aoi21_1, 149 and 4 times in the routed PWM block, and hvntm.1 once in fill_1. ``make drc-feol`` on this change finds no marker in any cell or the routed block. Closed, with the sign-off gap open.
+   * - F2
+     - At a 100 ps step the setup and hold searches misjudged dfxtp_1's capture, leaving three tt entries where it stored the wrong level.
+     - high
+     - The searches run at ``constraint_step_ps``.
+     - ``tests/test_constraints.py`` simulates every entry and checks a half-step run. Closed.

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from test_models import row, table, typed_timing
+from test_models import group, numbers, row, table, typed_timing
 
 FLIP_FLOP = "agave__dfxtp_1"
 NETLIST = ROOT / "build" / "extracted" / f"{FLIP_FLOP}.spice"
@@ -200,8 +200,6 @@ def edge(passes, low, high, halvings):
     return low, high
 
 
-@pytest.mark.xfail(strict=True, reason="miss: the table's hold of D falling at 0.4 ns clock and data slews at tt, "
-                   "-45.4 ps, lies where the cell stores the low, since the searches run at a 100 ps step")
 def test_hold_of_d_falling_at_0_4_ns_keeps_the_high_at_its_typical_liberty_entry(tmp_path):
     corner = CORNERS["tt_025C_3v30"]
     vdd = corner["vdd"]
@@ -261,11 +259,7 @@ def constraint_entries(corner):
     return runs
 
 
-@pytest.mark.parametrize("corner", [
-    pytest.param("tt_025C_3v30", marks=pytest.mark.xfail(
-        strict=True, reason="miss: three tt entries lie where the cell stores the wrong level, since the searches "
-        "run at a 100 ps step")),
-    "ss_085C_3v00"])
+@pytest.mark.parametrize("corner", ["tt_025C_3v30", "ss_085C_3v00"])
 def test_the_flip_flop_stores_the_right_level_at_every_constraint_entry(corner, tmp_path):
     def right(numbered):
         n, (label, capture) = numbered
@@ -275,3 +269,36 @@ def test_the_flip_flop_stores_the_right_level_at_every_constraint_entry(corner, 
         wrong = [label for label in pool.map(right, enumerate(constraint_entries(CORNERS[corner]))) if label]
     assert not wrong, "the flip-flop stores the wrong level at " + "; ".join(wrong)
 
+
+HALF_STEP = ROOT / "tests" / "cases" / "constraint_step"
+
+
+def constraint_tables(text):
+    """Index and values of every setup, hold and pulse width table of the flip-flop."""
+    tables = {}
+    for pin, kind in (("D", "setup_rising"), ("D", "hold_rising"), ("CLK", "min_pulse_width")):
+        timing = typed_timing(text, FLIP_FLOP, pin, kind)
+        for name in ("rise_constraint", "fall_constraint"):
+            body = group(timing, f"{name} (")
+            index = re.findall(r'index_\d \("([^"]*)"\)', body)
+            values = numbers(re.search(r"values \((.*?)\);", body, re.S).group(1))
+            tables[f"{kind} {name}"] = (index, values)
+    return tables
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_3v30", "ss_085C_3v00"])
+def test_every_constraint_entry_agrees_with_a_run_at_half_the_step(corner):
+    grid = HALF_STEP / "characterisation.toml"
+    assert tomllib.loads(grid.read_text()) == {**GRID, "constraint_step_ps": GRID["constraint_step_ps"] / 2}, (
+        f"{grid} is not the grid with constraint_step_ps halved; make constraint-step writes it")
+    half = (HALF_STEP / f"agave__{corner}.lib").read_text()
+    assert half.startswith(f"/* agave__{corner}, written by agave char from {grid.relative_to(ROOT)} */")
+
+    committed, halved = constraint_tables(liberty(corner)), constraint_tables(half)
+    apart = []
+    for name, (index, values) in committed.items():
+        assert halved[name][0] == index and len(halved[name][1]) == len(values) > 0, name
+        for k, (value, other) in enumerate(zip(values, halved[name][1])):
+            if abs(value - other) * 1e3 >= EDGE_MOVE_PS:
+                apart.append(f"{name} entry {k + 1}: {value * 1e3:.1f} ps, {other * 1e3:.1f} ps at half the step")
+    assert not apart, "; ".join(apart)

@@ -29,10 +29,10 @@ module agave__dfxtp_1 (Q, CLK, D);
     // and each check the entry nearest a 0.6 ns slew of CLK and of D.
     specify
         (posedge CLK => (Q +: D)) = (0.933489, 0.917449);  // at 0.7 ns, 0.035 pF
-        $setup(D, posedge CLK, 0.0827637, notifier);  // the larger of D rising and falling, at CLK 0.4 ns, D 0.4 ns
-        $hold(posedge CLK, D, 0.101807, notifier);  // the larger of D rising and falling, at CLK 0.4 ns, D 0.4 ns
-        $width(posedge CLK, 0.419678, 0, notifier);  // at CLK 0.4 ns
-        $width(negedge CLK, 0.457031, 0, notifier);  // at CLK 0.4 ns
+        $setup(D, posedge CLK, 0.0761719, notifier);  // the larger of D rising and falling, at CLK 0.4 ns, D 0.4 ns
+        $hold(posedge CLK, D, 0.126709, notifier);  // the larger of D rising and falling, at CLK 0.4 ns, D 0.4 ns
+        $width(posedge CLK, 0.413818, 0, notifier);  // at CLK 0.4 ns
+        $width(negedge CLK, 0.453369, 0, notifier);  // at CLK 0.4 ns
     endspecify
 endmodule
 `endcelldefine

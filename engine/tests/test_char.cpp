@@ -281,7 +281,7 @@ TEST_CASE("a grid without edge_points or with too few fails")
                              "slew_lower_threshold = 0.2\nslew_upper_threshold = 0.8\ndriver = \"ramp\"\n"
                              "settle_ns = 5\nstep_ps = 25\nconstraint_slews_ns = [0.04, 2]\npushout = 0.1\n"
                              "bisection_steps = 13\nconstraint_range_ns = [-3, 3]\nwidth_high_ns = 6\n"
-                             "preamble_ns = 1.5\nclocked_step_ps = 100\n";
+                             "preamble_ns = 1.5\nclocked_step_ps = 100\nconstraint_step_ps = 5\n";
     REQUIRE(load_grid(write_file("grid.toml", body + "edge_points = 2\n")).edge_points == 2);
     REQUIRE_THROWS_WITH(load_grid(write_file("grid_one.toml", body + "edge_points = 1\n")),
                         ContainsSubstring("edge_points"));
@@ -326,6 +326,46 @@ TEST_CASE("a search that never brackets fails naming the arc")
                             ContainsSubstring("does not bracket"));
 }
 
+TEST_CASE("a run stopped on its time step is made once more at a step that puts its points elsewhere")
+{
+    std::vector<double> steps;
+    Trace done;
+    done.add("time", {0, 1});
+    auto stops_first = [&](double step_ps) {
+        steps.push_back(step_ps);
+        if (steps.size() == 1)
+            throw TimestepError("agave__dfxtp_1 hold of D falling: Timestep too small");
+        return done;
+    };
+    REQUIRE(run_at_step(stops_first, 5).get("time", "run").size() == 2);
+    REQUIRE(steps == std::vector<double>{5, 5 * kRetryStep});
+    REQUIRE(kRetryStep < 1);
+
+    steps.clear();
+    auto always_stops = [&](double step_ps) -> Trace {
+        steps.push_back(step_ps);
+        throw TimestepError("agave__dfxtp_1 hold of D falling: Timestep too small, step " + std::to_string(step_ps));
+    };
+    REQUIRE_THROWS_AS(run_at_step(always_stops, 5), TimestepError);
+    REQUIRE(steps.size() == 2);
+
+    steps.clear();
+    auto fails = [&](double step_ps) -> Trace {
+        steps.push_back(step_ps);
+        throw CharError("agave__dfxtp_1 hold of D falling: the simulation failed: singular matrix");
+    };
+    REQUIRE_THROWS_WITH(run_at_step(fails, 5), ContainsSubstring("singular matrix"));
+    REQUIRE(steps.size() == 1);
+
+    steps.clear();
+    auto passes = [&](double step_ps) {
+        steps.push_back(step_ps);
+        return done;
+    };
+    run_at_step(passes, 5);
+    REQUIRE(steps == std::vector<double>{5});
+}
+
 TEST_CASE("the pulse width is the wider of storing a high and storing a low, in either order")
 {
     auto high_wider = [](bool stored) { return stored ? 0.41 : 0.38; };
@@ -341,9 +381,14 @@ TEST_CASE("a grid without its flip-flop keys fails")
                              "settle_ns = 5\nstep_ps = 25\nedge_points = 10\n";
     const std::string flip_flop = "constraint_slews_ns = [0.04, 2]\npushout = 0.1\nbisection_steps = 13\n"
                                   "constraint_range_ns = [-3, 3]\nwidth_high_ns = 6\npreamble_ns = 1.5\n"
-                                  "clocked_step_ps = 100\n";
+                                  "clocked_step_ps = 100\nconstraint_step_ps = 5\n";
     REQUIRE(load_grid(write_file("grid_ff.toml", body + flip_flop)).bisection_steps == 13);
     REQUIRE_THROWS_WITH(load_grid(write_file("grid_no_ff.toml", body)), ContainsSubstring("constraint_slews_ns"));
+
+    std::string unstepped = flip_flop;
+    unstepped.replace(unstepped.find("constraint_step_ps = 5\n"), 23, "");
+    REQUIRE_THROWS_WITH(load_grid(write_file("grid_unstepped.toml", body + unstepped)),
+                        ContainsSubstring("constraint_step_ps is missing"));
 
     std::string reversed = flip_flop;
     reversed.replace(reversed.find("[-3, 3]"), 7, "[3, -3]");
@@ -371,13 +416,13 @@ std::string grid_at(bool most)
                "slew_lower_threshold = 0.1\nslew_upper_threshold = 0.9\ndriver = \"ramp\"\nsettle_ns = 0.5\n"
                "step_ps = 1\nedge_points = 2\nconstraint_slews_ns = [0.01, 0.02]\npushout = 0.01\n"
                "bisection_steps = 1\nconstraint_range_ns = [-10, -9.99]\nwidth_high_ns = 0.1\npreamble_ns = 0.1\n"
-               "clocked_step_ps = 1\n";
+               "clocked_step_ps = 1\nconstraint_step_ps = 1\n";
     return "slews_ns = " + axis(0.01, 10) + "\nloads_ff = " + axis(0.1, 1000) +
            "\ndelay_threshold = 0.5\nslew_lower_threshold = 0.1\nslew_upper_threshold = 0.9\ndriver = \"ramp\"\n"
            "settle_ns = 50\nstep_ps = 500\nedge_points = 100\nconstraint_slews_ns = " +
            axis(0.01, 10) +
            "\npushout = 0.5\nbisection_steps = 20\nconstraint_range_ns = [9.99, 10]\nwidth_high_ns = 20\n"
-           "preamble_ns = 20\nclocked_step_ps = 500\n";
+           "preamble_ns = 20\nclocked_step_ps = 500\nconstraint_step_ps = 500\n";
 }
 
 std::string limits_with(const std::string& corner)
@@ -395,12 +440,14 @@ TEST_CASE("a grid at the least and at the most of every range loads")
     CHECK(least.edge_points == kLeastEdgePoints);
     CHECK(least.bisection_steps == kLeastBisections);
     CHECK(least.constraint_low_ns == -kMostConstraint);
+    CHECK(least.constraint_step_ps == kLeastStep);
     const Grid most = load_grid(write_file("grid_most.toml", grid_at(true)));
     CHECK(most.slews_ns.size() == kMostIndexEntries);
     CHECK(most.loads_ff.back() == kMostLoad);
     CHECK(most.edge_points == kMostEdgePoints);
     CHECK(most.bisection_steps == kMostBisections);
     CHECK(most.constraint_high_ns == kMostConstraint);
+    CHECK(most.constraint_step_ps == kMostStep);
 }
 
 TEST_CASE("the committed grid and the locked corners load")
@@ -442,6 +489,8 @@ TEST_CASE("a grid past a range, with a key unknown, or with a number not finite 
     refused("width_high_ns = 0.1", "width_high_ns = inf", "width_high_ns is not a finite number");
     refused("preamble_ns = 0.1", "preamble_ns = 0.0999", "preamble_ns = 0.0999 ns is outside 0.1 to 20 ns");
     refused("clocked_step_ps = 1", "clocked_step_ps = 0.999", "clocked_step_ps = 0.999 ps is outside 1 to 500 ps");
+    refused("constraint_step_ps = 1", "constraint_step_ps = 0.999",
+            "constraint_step_ps = 0.999 ps is outside 1 to 500 ps");
     refused("driver = \"ramp\"", "driver = \"sine\"", "driver = \"sine\" is not \"ramp\"");
     refused("settle_ns = 0.5", "settle_ns = 0.5\nsetle_ns = 5", "setle_ns is not a known key");
 
@@ -458,6 +507,10 @@ TEST_CASE("a grid past a range, with a key unknown, or with a number not finite 
     past.replace(past.find("1000.000000]"), 12, "1000.1]");
     REQUIRE_THROWS_WITH(load_grid(write_file("grid_past_most.toml", past)),
                         ContainsSubstring("loads_ff entry 10 = 1000.1 fF is outside 0.1 to 1000 fF"));
+    past = most;
+    past.replace(past.find("constraint_step_ps = 500"), 24, "constraint_step_ps = 500.1");
+    REQUIRE_THROWS_WITH(load_grid(write_file("grid_past_most.toml", past)),
+                        ContainsSubstring("constraint_step_ps = 500.1 ps is outside 1 to 500 ps"));
 }
 
 TEST_CASE("a corner at the ends of its ranges loads and one just past fails naming the key")

@@ -201,6 +201,13 @@ key = "clocked_step_ps"
 reason = "= 0.99 ps is outside 1 to 500 ps"
 
 [[case]]
+id = "constraint_step_just_past_least"
+file = "grid"
+edit = ["constraint_step_ps = 5", "constraint_step_ps = 0.99"]
+key = "constraint_step_ps"
+reason = "= 0.99 ps is outside 1 to 500 ps"
+
+[[case]]
 id = "driver_not_ramp"
 file = "grid"
 edit = ['driver = "ramp"', 'driver = "sine"']

@@ -74,6 +74,7 @@ struct Grid {
     double width_high_ns = 0;
     double preamble_ns = 0;
     double clocked_step_ps = 0;
+    double constraint_step_ps = 0;
 
     // time for the straight ramp to go from rail to rail
     double ramp_ns(double slew_ns) const { return slew_ns / (slew_upper - slew_lower); }
@@ -203,6 +204,24 @@ public:
 private:
     std::map<std::string, std::vector<double>> vectors_;
 };
+
+// A transient run that ngspice stopped because its time step fell below the
+// least that it takes.
+class TimestepError : public CharError {
+public:
+    using CharError::CharError;
+};
+
+// share of the step at which a run stopped on its time step is made again
+constexpr double kRetryStep = 0.9;
+
+// The trace of run(step_ps). At a step of a few picoseconds a time point can
+// fall a few hundred ulps short of a waveform corner, and the step that
+// ngspice then takes to the corner is too short for Newton's method to
+// converge. A run stopped so is made once more at kRetryStep of the step,
+// which puts its time points elsewhere. Any other failure, and a second stop,
+// is thrown.
+Trace run_at_step(const std::function<Trace(double)>& run, double step_ps);
 
 struct PinPower {
     std::string when;

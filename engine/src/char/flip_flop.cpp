@@ -30,12 +30,17 @@ Trace CellRun::simulate(const Capture& c, const std::string& where)
     const std::vector<std::string> changes = {
         c.clock.alter("vin_" + lower(clock_)), c.data.alter("vin_" + lower(data_)),
         "alter cload_" + lower(output_) + " = " + format(c.load_ff * 1e-15)};
-    ++runs_;
-    return spice_.run(changes,
-                      "tran " + format(c.step_ps / 10) + "p " + format(c.stop) + "n 0 " + format(c.step_ps) + "p",
-                      {"v(in_" + lower(clock_) + ")", "v(in_" + lower(data_) + ")", "v(out_" + lower(output_) + ")",
-                       "vdd#branch", "vin_" + lower(clock_) + "#branch", "vin_" + lower(data_) + "#branch"},
-                      where);
+    const std::vector<std::string> vectors = {
+        "v(in_" + lower(clock_) + ")", "v(in_" + lower(data_) + ")", "v(out_" + lower(output_) + ")", "vdd#branch",
+        "vin_" + lower(clock_) + "#branch", "vin_" + lower(data_) + "#branch"};
+    return run_at_step(
+        [&](double step_ps) {
+            ++runs_;
+            return spice_.run(changes,
+                              "tran " + format(step_ps / 10) + "p " + format(c.stop) + "n 0 " + format(step_ps) + "p",
+                              vectors, where);
+        },
+        c.step_ps);
 }
 
 const std::vector<double>& CellRun::output_of(const Trace& trace, const std::string& where) const
@@ -195,6 +200,7 @@ Constraint CellRun::setup_or_hold(const std::string& type)
                 double reference = 0;
                 auto run = [&](double offset) {
                     Capture c = preamble(!stored, false, grid_.loads_ff.front());
+                    c.step_ps = grid_.constraint_step_ps;
                     double edge = 0;
                     if (setup) {
                         edge = after_preamble(false) + std::max(high + data_ramp / 2, clock_ramp / 2);
@@ -244,6 +250,7 @@ Constraint CellRun::pulse_width()
                 double reference = 0;
                 auto run = [&](double width) {
                     Capture c = preamble(!stored, !high_pulse, grid_.loads_ff.front());
+                    c.step_ps = grid_.constraint_step_ps;
                     const double data_edge = after_preamble(!high_pulse) + fast_ramp() / 2;
                     c.data.swing(data_edge, stored ? vdd() : 0, fast_ramp());
                     const double first = data_edge + fast_ramp() / 2 + grid_.constraint_high_ns + ramp / 2;

@@ -104,7 +104,8 @@ Grid load_grid(const std::string& path)
     const Reader in(table, path);
     in.refuse_unknown({"slews_ns", "loads_ff", "delay_threshold", "slew_lower_threshold", "slew_upper_threshold",
                        "driver", "settle_ns", "step_ps", "edge_points", "constraint_slews_ns", "pushout",
-                       "bisection_steps", "constraint_range_ns", "width_high_ns", "preamble_ns", "clocked_step_ps"});
+                       "bisection_steps", "constraint_range_ns", "width_high_ns", "preamble_ns", "clocked_step_ps",
+                       "constraint_step_ps"});
     Grid g;
     g.source = path;
     g.slews_ns = axis(in, table, "slews_ns", kLeastSlew, kMostSlew, " ns");
@@ -140,6 +141,7 @@ Grid load_grid(const std::string& path)
     g.width_high_ns = bounded(in, table, "width_high_ns", kLeastWidth, kMostWidth, " ns");
     g.preamble_ns = bounded(in, table, "preamble_ns", kLeastPreamble, kMostPreamble, " ns");
     g.clocked_step_ps = bounded(in, table, "clocked_step_ps", kLeastStep, kMostStep, " ps");
+    g.constraint_step_ps = bounded(in, table, "constraint_step_ps", kLeastStep, kMostStep, " ps");
     return g;
 }
 

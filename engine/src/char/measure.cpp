@@ -115,4 +115,13 @@ const std::vector<double>& Trace::get(const std::string& name, const std::string
     return found->second;
 }
 
+Trace run_at_step(const std::function<Trace(double)>& run, double step_ps)
+{
+    try {
+        return run(step_ps);
+    } catch (const TimestepError&) {
+        return run(step_ps * kRetryStep);
+    }
+}
+
 }  // namespace agave

@@ -123,6 +123,8 @@ Trace Spice::run(const std::vector<std::string>& changes, const std::string& ana
     if (!session_.errors.empty() || session_.exited) {
         const std::string reason = session_.errors.empty() ? "ngspice quit" : session_.errors.front();
         command("destroy all");
+        if (reason.find("Timestep too small") != std::string::npos)
+            throw TimestepError(where + ": the simulation failed: " + reason);
         throw CharError(where + ": the simulation failed: " + reason);
     }
     Trace trace;

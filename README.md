@@ -48,8 +48,8 @@ of each stage.
 `signoff extract`, characterises them at both corners with `agave char`
 (`doc/characterisation.rst`) into `build/lib/`, and writes their Verilog
 models into `build/verilog/` with `agave verilog`. The two corners run as two
-processes of one ngspice session each, which took 135 s at tt and 121 s at ss
-in `make bench-char` on an 8-core machine. It then assembles the block's
+processes of one ngspice session each (`doc/characterisation.rst`, section
+Run time). It then assembles the block's
 platform in `build/platform/agave/` (`make platform`) and runs
 OpenROAD-flow-scripts on `block/pwm/config.mk` in `build/block/pwm/`
 (`make block`), whose final odb and GDS sign-off's `routed` item judges.
@@ -57,7 +57,9 @@ OpenROAD-flow-scripts on `block/pwm/config.mk` in `build/block/pwm/`
 Other targets are `make views`, which copies the built CDL, LEF, track file
 and track script over the committed ones, `make models`, which copies the built Liberty
 files and Verilog models over the committed ones, `make bench-char`, which
-prints each corner's wall time and count of transient runs, `make expected`, which rewrites the expected
+prints each corner's wall time and count of transient runs, `make constraint-step`, which
+characterises dfxtp_1 with its constraint searches at half their step into
+`tests/cases/constraint_step/` for the command tests to compare, `make expected`, which rewrites the expected
 .mag, LEF and CDL files of the writer and search tests, and `make bench-engine`, which lays
 out every cell once and prints each cell's time, rip-ups and met1 tracks. The
 studies run ngspice with the kit's tt models.
@@ -69,9 +71,10 @@ studies run ngspice with the kit's tt models.
 | `make study-aoi21-sizing` | `studies/aoi21_sizing.sp`, three sizings of aoi21 in every side-input state | `doc/sizing.rst` |
 | `make study-aoi21` | `studies/aoi21_side_states.sp`, B1 delays of aoi21 in each side-input state | `doc/design_review.rst` |
 
-The command tests include the second simulation of the P/N sweep and a rerun
-of the sweep that must reproduce the committed report, so `make pytest` takes
-about a minute.
+The command tests include the second simulation of the P/N sweep, a rerun of
+the sweep that must reproduce the committed report and the runs of dfxtp_1 at
+each of its constraint entries (`doc/characterisation.rst`, section Constraint
+step), so `make pytest` takes about five minutes on two cores.
 
 ## Planted faults
 
@@ -94,8 +97,6 @@ they do not fail `make test`.
 | test | miss |
 |---|---|
 | `tests/test_verilog.py::test_a_setup_violation_makes_q_unknown` | Icarus Verilog 13 parses `$setup` and does not run it, so a setup violation in a simulation of dfxtp_1's model leaves Q at the stored value; a test that toggles the notifier directly shows that the model makes Q unknown |
-| `tests/test_constraints.py::test_hold_of_d_falling_at_0_4_ns_keeps_the_high_at_its_typical_liberty_entry` | dfxtp_1's hold of D falling at 0.4 ns clock and data slews at tt is -45.4 ps in the table, and the cell keeps the high only from -34.2 ps on, because the setup and hold searches run at a 100 ps step |
-| `tests/test_constraints.py::test_the_flip_flop_stores_the_right_level_at_every_constraint_entry[tt_025C_3v30]` | at tt the cell stores the wrong level at three entries, setup of D falling at 2 ns clock and 0.04 ns data slew and hold of D falling at 0.4 and at 2 ns slews, for the same reason |
 | `tests/test_pn_sweep.py::test_wire_power_at_ratio_five_agrees_with_a_hand_calculation` | the hand calculation from wire, load gate and driver drain capacitance gives 55% of the swept power, because it leaves out the loads' outputs and short-circuit current; the sweep's power agrees with the second simulation |
 
 ## Tools
@@ -108,7 +109,7 @@ they do not fail `make test`.
 | OpenSTA (`sta`) | `make clock-check` and `make agreement` time the block and the copy of its output path | installed on the machine with OpenROAD |
 | tclsh | runs the judges `scripts/clock_check.tcl` and `scripts/distortion_agreement.tcl` | Debian `tcl` |
 | time | the flow times each step with `/usr/bin/time` | Debian `time` |
-| Magic, Netgen, KLayout, ngspice | run by `signoff`; ngspice also runs the studies and the P/N sweep's second simulation, and KLayout runs the kit's full deck in `make drc-feol` | installed on the machine |
+| Magic, Netgen, KLayout, ngspice | run by `signoff`; ngspice also runs the studies, the P/N sweep's second simulation and the command tests' runs of dfxtp_1 at its constraint entries, and KLayout runs the kit's full deck in `make drc-feol` | installed on the machine |
 | KLayout's Python module | `scripts/drc_feol.py` reads the report databases of `make drc-feol`, and its tests draw their probe layouts | installed on the machine for `/usr/bin/python3` |
 | libngspice | `agave char` runs one ngspice session per corner through it | installed on the machine in `/usr/local/lib` |
 | sky130A | process kit under `$PDK_ROOT` | installed on the machine |
