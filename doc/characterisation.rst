@@ -297,9 +297,10 @@ Run time
 --------
 
 ``make bench-char`` characterises both corners as two processes and prints
-each corner's wall time and count of transient runs. ``make liberty`` of
-this change, held to two cores with ``taskset -c 0,1``, printed 531 s and
-2536 runs at tt and 553 s and 2444 runs at ss, buf_2 and tiehilo_1 included.
+each corner's wall time and count of transient runs. In ``.ci/run`` on a
+clean clone of commit d1a2086, held to two cores with ``taskset -c 0,1``,
+``agave char`` printed 656 s and 2536 runs at tt and 651 s and 2444 runs at
+ss, buf_2 and tiehilo_1 included, and the characterisation stage took 664 s.
 Of the runs at tt, 1016 are dfxtp_1's, and its 720 constraint search runs at
 the 5 ps step take most of the time. ``make constraint-step`` is not run by
 ``make test``. Its run committed with this document took 1024 s at tt and
