@@ -289,9 +289,11 @@ The ss column of the bench is from the same command with
 
 In the ``make constraint-step`` run committed in ``tests/cases/constraint_step/``,
 6 of the 42 constraint entries at tt and 3 at ss lie one halving, 0.73 ps,
-from the committed tables, and the others are equal. At 2 ps and at 1 ps the
-cell keeps the high from a hold of -34.2 ps for D falling at 0.4 ns clock and
-data slews at tt, 13.0 ps before the table's entry.
+from the committed tables, and the others are equal. The hold test's own
+search, run by hand with the functions of ``tests/test_constraints.py`` on
+commit d1a2086, put the edge for D falling at 0.4 ns clock and data slews at
+tt between -34.8 and -34.2 ps at both the 2 ps and the 1 ps step. The cell
+keeps the high from -34.2 ps, 13.0 ps before the table's entry.
 
 Run time
 --------

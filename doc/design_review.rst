@@ -78,7 +78,7 @@ list, ``signoff/pending``.
      - The CI shares left no reserve, and 7 x 7 constraint tables need too many bisections.
      - medium
      - Shares leave 15 minutes in reserve, CI prints each stage's time, and constraint tables are to be 3 x 3.
-     - ``.ci/run`` prints each stage's time. In ``.ci/run`` on two cores the characterisation stage, both corners as two processes with dfxtp_1, buf_2 and tiehilo_1 included, took 664 s, past its 10-minute share, since dfxtp_1's constraint searches run at a 5 ps step (``doc/characterisation.rst``, Run time). The overrun stands on the pending list as ``miss:ci:stage_shares``. The flip-flop's setup and hold tables are 3 x 3 over three of the seven slews, and every search halves its bracket a fixed 13 times. Closed, with the stage share open.
+     - ``.ci/run`` prints each stage's time. In ``.ci/run`` on a clean clone of commit d1a2086 on two cores the characterisation stage, both corners as two processes with dfxtp_1, buf_2 and tiehilo_1 included, took 664 s, past its 10-minute share, since dfxtp_1's constraint searches run at a 5 ps step (``doc/characterisation.rst``, Run time). The overrun stands on the pending list as ``miss:ci:stage_shares``. The flip-flop's setup and hold tables are 3 x 3 over three of the seven slews, and every search halves its bracket a fixed 13 times. Closed, with the stage share open.
    * - C1
      - The distortion bench prints rise minus fall arrival, a signed number, and the locked row has only a maximum, so an output that falls 250 ps late passes. The OpenSTA figure has the same sign problem.
      - high

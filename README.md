@@ -74,7 +74,8 @@ studies run ngspice with the kit's tt models.
 The command tests include the second simulation of the P/N sweep, a rerun of
 the sweep that must reproduce the committed report and the runs of dfxtp_1 at
 each of its constraint entries (`doc/characterisation.rst`, section Constraint
-step), so `make pytest` takes about four minutes on two cores.
+step), so `make pytest` took 217 s and 219 s on two cores in the two `.ci/run` runs
+of commits d1a2086 and 7a0edaf.
 
 ## Planted faults
 
